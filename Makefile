@@ -1,0 +1,43 @@
+PYTHON ?= python3
+BUILD ?= build
+CESTUNE = $(PYTHON) -m cestune --build $(BUILD)
+SOURCES = $(shell find cestune -name '*.py' -o -name '*.j2' -o -name '*.toml' -o -name '*.lib')
+
+.PHONY: all install size netlist layout extract test signoff pending clean
+
+all: $(BUILD)/extracted/lna_input.spice
+
+$(BUILD)/.installed: pyproject.toml
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	mkdir -p $(BUILD) && touch $@
+
+install: $(BUILD)/.installed
+
+$(BUILD)/sizing/sizing.json: $(BUILD)/.installed $(SOURCES)
+	$(CESTUNE) size
+
+$(BUILD)/netlist/lna_input.spice: $(BUILD)/sizing/sizing.json
+	$(CESTUNE) netlist
+
+$(BUILD)/gds/lna_input.gds: $(BUILD)/sizing/sizing.json
+	$(CESTUNE) layout
+
+$(BUILD)/extracted/lna_input.spice: $(BUILD)/gds/lna_input.gds $(BUILD)/netlist/lna_input.spice
+	$(CESTUNE) extract
+
+size: $(BUILD)/sizing/sizing.json
+netlist: $(BUILD)/netlist/lna_input.spice
+layout: $(BUILD)/gds/lna_input.gds
+extract: $(BUILD)/extracted/lna_input.spice
+
+test: $(BUILD)/.installed
+	$(PYTHON) -m pytest -q
+
+signoff: all
+	signoff run signoff/lna.toml
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,5 @@
+import sys
+
+from cestune.cli import main
+
+sys.exit(main())
