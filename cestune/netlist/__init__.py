@@ -1,0 +1,103 @@
+"""Schematic of lna_input, written from the sizing into build/netlist."""
+
+import json
+import math
+import pathlib
+
+import jinja2
+
+TEMPLATES = pathlib.Path(__file__).parent / "templates"
+
+# the schematic keeps the kit's npn13G2 emitter whatever the layout draws
+EMITTER = {"le": "0.9u", "we": "0.07u"}
+
+# LA LB SUB, as the project's inductor2 subcircuit has them
+INDUCTOR_TERMINALS = 3
+
+HBTS = ("q1", "q2", "qref")
+CAPACITORS = ("cin", "cex", "cdec")
+RESISTORS = ("rb", "rb_ref", "divider_top", "divider_bottom")
+
+
+class SizingError(ValueError):
+    pass
+
+
+def load_sizing(path):
+    path = pathlib.Path(path)
+    try:
+        document = json.loads(path.read_text())
+    except FileNotFoundError as error:
+        raise SizingError(f"{path}: no sizing, run the size step first") from error
+    except json.JSONDecodeError as error:
+        raise SizingError(f"{path}: not JSON ({error})") from error
+    if not isinstance(document, dict) or not isinstance(document.get("input"), dict):
+        raise SizingError(f"{path}: no object under the key 'input'")
+    return document["input"]
+
+
+def _number(sizing, key, field, low=0.0):
+    try:
+        value = sizing[key][field]
+    except (KeyError, TypeError) as error:
+        raise SizingError(f"sizing input has no {key}.{field}") from error
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= low:
+        raise SizingError(f"sizing input {key}.{field} = {value!r} is not a number above {low:g}")
+    return float(value)
+
+
+def _count(sizing, key, field, high):
+    try:
+        value = sizing[key][field]
+    except (KeyError, TypeError) as error:
+        raise SizingError(f"sizing input has no {key}.{field}") from error
+    if isinstance(value, bool) or not isinstance(value, int) or not 1 <= value <= high:
+        raise SizingError(f"sizing input {key}.{field} = {value!r} is not a whole number from 1 to {high}")
+    return value
+
+
+def micron(value):
+    return f"{round(value, 4):g}u"
+
+
+def devices(sizing):
+    """Checked device sizes in the template's form (lengths as SPICE strings)."""
+    if not isinstance(sizing, dict):
+        raise SizingError("sizing input is not an object")
+    context = {}
+    for key in HBTS:
+        context[key] = {"instances": _count(sizing, key, "instances", 64), "nx": _count(sizing, key, "nx", 10)}
+    for key in CAPACITORS + RESISTORS:
+        context[key] = {"w": micron(_number(sizing, key, "w_um")), "l": micron(_number(sizing, key, "l_um"))}
+    context["ls"] = {
+        "w": micron(_number(sizing, "ls", "w_um")),
+        "s": micron(_number(sizing, "ls", "s_um")),
+        "d": micron(_number(sizing, "ls", "d_um")),
+        "turns": _count(sizing, "ls", "turns", 16),
+    }
+    return context
+
+
+def render(sizing, source="build/sizing/sizing.json"):
+    environment = jinja2.Environment(
+        loader=jinja2.FileSystemLoader(TEMPLATES),
+        undefined=jinja2.StrictUndefined,
+        keep_trailing_newline=True,
+    )
+    template = environment.get_template("lna_input.spice.j2")
+    return template.render(
+        source=source,
+        emitter=EMITTER,
+        inductor_terminals=INDUCTOR_TERMINALS,
+        **devices(sizing),
+    )
+
+
+def run(build):
+    build = pathlib.Path(build)
+    sizing_path = build / "sizing" / "sizing.json"
+    text = render(load_sizing(sizing_path), source=sizing_path.as_posix())
+    target = build / "netlist" / "lna_input.spice"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(text)
+    return target
