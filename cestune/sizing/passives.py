@@ -1,0 +1,61 @@
+"""Drawn sizes of cap_cmim and rppd from the figures of the kit's ngspice models.
+
+cap_cmim: the typical corner of the kit's capacitor library gives 1.5 fF/um2 of plate (cap_carea) and
+0.04 fF/um of edge (CJSW of cmim_core). rppd: the typical corner of the kit's resistor library gives a body
+sheet resistance of 260 ohm/sq (rsh_rppd); the rppd subcircuit widens the body by 0.006 um (weff) and adds a
+head resistance of 35 ohm um (rzspec) divided by the width at each end.
+"""
+
+import math
+
+from scipy.optimize import brentq
+
+CMIM_AREA_F_PER_UM2 = 1.5e-15
+CMIM_EDGE_F_PER_UM = 40e-18
+CMIM_GRID_UM = 0.005
+CMIM_MINIMUM_UM = 1.14
+
+RPPD_SHEET_OHM = 260.0
+RPPD_WIDTH_DELTA_UM = 0.006
+RPPD_HEAD_OHM_UM = 35.0
+RPPD_MINIMUM_WIDTH_UM = 0.5
+RPPD_MINIMUM_LENGTH_UM = 0.5
+RPPD_GRID_UM = 0.01
+
+
+def on_grid(value, grid):
+    return round(round(value / grid) * grid, 6)
+
+
+def cmim_capacitance(w_um, l_um):
+    return CMIM_AREA_F_PER_UM2 * w_um * l_um + CMIM_EDGE_F_PER_UM * 2 * (w_um + l_um)
+
+
+def cmim(c_pf):
+    """A square cap_cmim on the 5 nm grid whose capacitance is nearest c_pf; returns w_um, l_um, c_pf."""
+    if not c_pf > 0:
+        raise ValueError(f"cap_cmim of {c_pf} pF cannot be drawn")
+    side = brentq(lambda x: cmim_capacitance(x, x) - c_pf * 1e-12, 0.0, 1e4)
+    w_um = max(on_grid(side, CMIM_GRID_UM), CMIM_MINIMUM_UM)
+    return {"w_um": w_um, "l_um": w_um, "c_pf": round(cmim_capacitance(w_um, w_um) * 1e12, 5)}
+
+
+def rppd_resistance(w_um, l_um, sheet_ohm=RPPD_SHEET_OHM):
+    return sheet_ohm * l_um / (w_um + RPPD_WIDTH_DELTA_UM) + 2 * RPPD_HEAD_OHM_UM / w_um
+
+
+def rppd(ohm, w_um=RPPD_MINIMUM_WIDTH_UM):
+    """An unbent rppd of width w_um whose length on the 10 nm grid gives the resistance nearest ohm."""
+    if w_um < RPPD_MINIMUM_WIDTH_UM:
+        raise ValueError(f"rppd width {w_um} um is below {RPPD_MINIMUM_WIDTH_UM} um")
+    head = 2 * RPPD_HEAD_OHM_UM / w_um
+    if not ohm > head:
+        raise ValueError(f"rppd of {ohm} ohm is below the head resistance of {head:.1f} ohm at w {w_um} um")
+    l_um = on_grid((ohm - head) * (w_um + RPPD_WIDTH_DELTA_UM) / RPPD_SHEET_OHM, RPPD_GRID_UM)
+    if l_um < RPPD_MINIMUM_LENGTH_UM:
+        raise ValueError(f"rppd of {ohm} ohm at w {w_um} um would be {l_um} um long, below the minimum")
+    return {"w_um": w_um, "l_um": l_um, "ohm": round(rppd_resistance(w_um, l_um), 2)}
+
+
+def reactance_ohm(c_pf, frequency_hz):
+    return 1 / (2 * math.pi * frequency_hz * c_pf * 1e-12)
