@@ -13,7 +13,7 @@ import sys
 
 TABLE = pathlib.Path(__file__).with_name("data") / "npn13g2.csv"
 COLUMNS = ["corner", "temp_c", "nx", "ic_ma", "vce_v", "vbe_v", "ib_ua", "gm_ms", "gpi_us", "y11_re_ms", "y11_im_ms",
-           "y21_re_ms", "y21_im_ms"]
+           "y21_re_ms", "y21_im_ms", "y12_re_ms", "y12_im_ms"]
 
 CORNERS = {
     "tt": ("hbt_typ", 27.0),
@@ -94,6 +94,11 @@ def deck(corner, nx):
         lines += [f"let yre_{k} = -real(i(vac{k}))", f"let yim_{k} = -imag(i(vac{k}))",
                   f"let yfre_{k} = real(i(vc{k}))", f"let yfim_{k} = imag(i(vc{k}))",
                   f"print yre_{k} yim_{k} yfre_{k} yfim_{k}"]
+    for k in range(len(DENSITY_MA)):
+        lines += [f"alter vac{k} acmag=0", f"alter vc{k} acmag=1"]
+    lines += [f"ac lin 1 {FREQUENCY_HZ} {FREQUENCY_HZ}"]
+    for k in range(len(DENSITY_MA)):
+        lines += [f"let yrre_{k} = real(i(vac{k}))", f"let yrim_{k} = imag(i(vac{k}))", f"print yrre_{k} yrim_{k}"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -109,7 +114,8 @@ def characterise(folder):
                     rows.append([corner, temperature, nx, density * nx, VCE_V, found[f"vbe_{k}"],
                                  found[f"ib_{k}"] * 1e6, found[f"gm_{k}"] * 1e3, found[f"gpi_{k}"] * 1e6,
                                  found[f"yre_{k}"] * 1e3, found[f"yim_{k}"] * 1e3,
-                                 found[f"yfre_{k}"] * 1e3, found[f"yfim_{k}"] * 1e3])
+                                 found[f"yfre_{k}"] * 1e3, found[f"yfim_{k}"] * 1e3,
+                                 found[f"yrre_{k}"] * 1e3, found[f"yrim_{k}"] * 1e3])
                 except KeyError as missing:
                     raise RuntimeError(f"{corner} Nx {nx}: ngspice printed no {missing}") from None
     return rows

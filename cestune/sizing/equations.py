@@ -6,7 +6,7 @@ import numpy as np
 import sympy
 
 s = sympy.Symbol("s")
-gm, gpi, cpi, rb, cex, ls, rls = sympy.symbols("g_m g_pi C_pi r_b C_ex L_s R_Ls", positive=True)
+gm, gpi, cpi, cmu, rb, re, cex, ls, rls = sympy.symbols("g_m g_pi C_pi C_mu r_b r_e C_ex L_s R_Ls", positive=True)
 rfeed, cin, cpad, lg, rlg = sympy.symbols("R_feed C_in C_pad L_g R_Lg", positive=True)
 
 
@@ -14,25 +14,29 @@ rfeed, cin, cpad, lg, rlg = sympy.symbols("R_feed C_in C_pad L_g R_Lg", positive
 def core_impedance():
     """Impedance into the external base of Q1, with Cex from base to emitter and Ls (with its loss) to ground.
 
-    The hybrid-pi model has the base resistance rb ahead of Cpi and gpi, and the collector at AC ground, which
-    the cascode makes nearly true.
+    The hybrid-pi model has rb ahead of Cpi and gpi, and re inside the device, so Cex bypasses both. The
+    collector is at AC ground, which the cascode makes nearly true. Note that re placed outside Cex, in series
+    with Ls, reads about 20 percent high in Re(Zin) for Q1 at 3 mA. Cmu is taken from the external base to
+    the collector.
     """
-    vb, vbi, ve, current = sympy.symbols("v_b v_bi v_e i_in")
+    vb, vbi, vei, ve, current = sympy.symbols("v_b v_bi v_ei v_e i_in")
     ypi = gpi + s * cpi
     zls = s * ls + rls
     equations = [
-        sympy.Eq(current, (vb - ve) * s * cex + (vb - vbi) / rb),
-        sympy.Eq((vb - vbi) / rb, (vbi - ve) * ypi),
-        sympy.Eq((vb - ve) * s * cex + (vbi - ve) * (ypi + gm), ve / zls),
+        sympy.Eq(current, (vb - ve) * s * cex + (vb - vbi) / rb + vb * s * cmu),
+        sympy.Eq((vb - vbi) / rb, (vbi - vei) * ypi),
+        sympy.Eq((vbi - vei) * (ypi + gm), (vei - ve) / re),
+        sympy.Eq((vb - ve) * s * cex + (vei - ve) / re, ve / zls),
     ]
-    solution = sympy.solve(equations, [vb, vbi, ve], dict=True)[0]
+    solution = sympy.solve(equations, [vb, vbi, vei, ve], dict=True)[0]
     return sympy.simplify(solution[vb] / current)
 
 
 @functools.cache
 def ideal_impedance():
-    """The textbook limit: no base resistance, no gpi, a lossless Ls."""
-    return sympy.simplify(sympy.limit(core_impedance().subs({gpi: 0, rls: 0}), rb, 0))
+    """The textbook limit: no rb, re, gpi or Cmu, and a lossless Ls."""
+    limit = sympy.limit(core_impedance().subs({gpi: 0, rls: 0, cmu: 0}), rb, 0)
+    return sympy.simplify(sympy.limit(limit, re, 0))
 
 
 @functools.cache
@@ -51,13 +55,13 @@ def package_impedance():
 @functools.cache
 def numeric(expression_name):
     expression = {"core": core_impedance, "package": package_impedance, "ideal": ideal_impedance}[expression_name]()
-    arguments = [s, gm, gpi, cpi, rb, cex, ls, rls, rfeed, cin, cpad, lg, rlg]
+    arguments = [s, gm, gpi, cpi, cmu, rb, re, cex, ls, rls, rfeed, cin, cpad, lg, rlg]
     return sympy.lambdify(arguments, expression, "numpy")
 
 
 def evaluate(expression_name, frequency_hz, parameters):
     """Evaluate one of the impedances at frequency_hz (a number or an array) from a dict of SI values."""
-    names = ["gm", "gpi", "cpi", "rb", "cex", "ls", "rls", "rfeed", "cin", "cpad", "lg", "rlg"]
+    names = ["gm", "gpi", "cpi", "cmu", "rb", "re", "cex", "ls", "rls", "rfeed", "cin", "cpad", "lg", "rlg"]
     missing = [name for name in names if name not in parameters]
     if missing:
         raise KeyError(f"impedance parameters missing: {', '.join(missing)}")

@@ -9,7 +9,7 @@ import numpy as np
 
 TABLE = pathlib.Path(__file__).with_name("data") / "npn13g2.csv"
 FREQUENCY_HZ = 2.165e9
-NUMERIC = ["temp_c", "nx", "ic_ma", "vce_v", "vbe_v", "ib_ua", "gm_ms", "gpi_us", "y11_re_ms", "y11_im_ms", "y21_re_ms", "y21_im_ms"]
+NUMERIC = ["temp_c", "nx", "ic_ma", "vce_v", "vbe_v", "ib_ua", "gm_ms", "gpi_us", "y11_re_ms", "y11_im_ms", "y21_re_ms", "y21_im_ms", "y12_re_ms", "y12_im_ms"]
 
 
 @dataclass(frozen=True)
@@ -32,6 +32,7 @@ class Operating:
     gm_s: float
     gpi_s: float
     cpi_f: float
+    cmu_f: float
     rb_ohm: float
     re_ohm: float
 
@@ -57,18 +58,22 @@ def read_table(path=TABLE):
     return rows
 
 
-def fit_hybrid_pi(y11, y21, gm_s, frequency_hz=FREQUENCY_HZ):
-    """Hybrid-pi figures (rb, re, gpi, Cpi) from Y11 and Y21 with the collector at AC ground and gm of the op.
+def fit_hybrid_pi(y11, y21, y12, gm_s, frequency_hz=FREQUENCY_HZ):
+    """Hybrid-pi figures (rb, re, gpi, Cpi, Cmu) from the Y parameters with the emitter at ground.
 
-    With vpi across Cpi, Y21/Y11 = gm/ypi and gm/Y21 = 1 + rb ypi + re (ypi + gm), which is linear in rb and re.
+    Cmu comes from Y12 and is removed from Y11 and Y21 first. With vpi across Cpi, Y21/Y11 = gm/ypi and
+    gm/Y21 = 1 + rb ypi + re (ypi + gm), which is linear in rb and re.
     """
     if y11 == 0 or y21 == 0 or not gm_s > 0:
         raise ValueError(f"Y11 {y11} S, Y21 {y21} S and gm {gm_s} S cannot be fitted")
+    omega = 2 * math.pi * frequency_hz
+    cmu_f = -y12.imag / omega
+    y11, y21 = y11 + y12, y21 - y12
     ypi = gm_s * y11 / y21
     excess = gm_s / y21 - 1
     matrix = np.array([[ypi.real, (ypi + gm_s).real], [ypi.imag, (ypi + gm_s).imag]])
     rb_ohm, re_ohm = np.linalg.solve(matrix, [excess.real, excess.imag])
-    return float(rb_ohm), float(re_ohm), float(ypi.real), float(ypi.imag / (2 * math.pi * frequency_hz))
+    return float(rb_ohm), float(re_ohm), float(ypi.real), float(ypi.imag / omega), float(cmu_f)
 
 
 def operating(device, current_ma, corner="tt", table=None):
@@ -89,7 +94,8 @@ def operating(device, current_ma, corner="tt", table=None):
     gm_s = at("gm_ms") * 1e-3
     y11 = complex(at("y11_re_ms"), at("y11_im_ms")) * 1e-3
     y21 = complex(at("y21_re_ms"), at("y21_im_ms")) * 1e-3
-    rb_ohm, re_ohm, gpi_s, cpi_f = fit_hybrid_pi(y11, y21, gm_s)
+    y12 = complex(at("y12_re_ms"), at("y12_im_ms")) * 1e-3
+    rb_ohm, re_ohm, gpi_s, cpi_f, cmu_f = fit_hybrid_pi(y11, y21, y12, gm_s)
     ib_ua = at("ib_ua")
     return Operating(
         vbe_v=at("vbe_v"),
@@ -98,6 +104,7 @@ def operating(device, current_ma, corner="tt", table=None):
         gm_s=gm_s * device.instances,
         gpi_s=gpi_s * device.instances,
         cpi_f=cpi_f * device.instances,
+        cmu_f=cmu_f * device.instances,
         rb_ohm=rb_ohm / device.instances,
         re_ohm=re_ohm / device.instances,
     )

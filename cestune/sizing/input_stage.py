@@ -38,6 +38,10 @@ DIVIDER_CURRENT_MA = 0.1
 TANK_STAND_IN_OHM = 300.0
 
 CORNERS = ("tt", "slow_cold", "slow_hot", "fast_hot")
+# MIM capacitance of the kit's capacitor corners (cap_carea), taken with the HBT corner of the same name
+CAP_SCALE = {"tt": 1.0, "slow_cold": 1.1, "slow_hot": 1.1, "fast_hot": 0.9}
+# Re(Zin) at tt is set a little above the source so that the hot corners, where gm falls, still match
+RESISTANCE_TARGETS = np.array([1.0, 1.05, 1.1, 1.15, 1.2])
 BAND_POINTS = 64
 
 
@@ -74,83 +78,103 @@ def _grid(value, grid=0.005):
     return math.floor(value / grid + 0.5) * grid
 
 
-def parameters(operating, spiral, d_um, cex_pf, cin_pf, lg_nh, frequency_hz, request):
-    ls_h = spiral.inductance_nh(d_um) * 1e-9
-    lg_h = lg_nh * 1e-9
-    omega = 2 * math.pi * frequency_hz
+@dataclass(frozen=True)
+class Match:
+    spiral: Spiral
+    d_um: float
+    cex_pf: float
+    cin_pf: float
+    lg_nh: float
+
+
+def parameters(device, match, frequency_hz, request, cap_scale=1.0):
+    """SI values for the impedance equations; Lg keeps the loss of its Q at the band centre, as in the bench."""
+    lg_h = match.lg_nh * 1e-9
     return {
-        "gm": operating.gm_s,
-        "gpi": operating.gpi_s,
-        "cpi": operating.cpi_f,
-        "rb": operating.rb_ohm,
-        "cex": cex_pf * 1e-12,
-        "ls": ls_h,
-        "rls": spiral.resistance_ohm(d_um, frequency_hz) + operating.re_ohm,
+        "gm": device.gm_s,
+        "gpi": device.gpi_s,
+        "cpi": device.cpi_f,
+        "cmu": device.cmu_f,
+        "rb": device.rb_ohm,
+        "re": device.re_ohm,
+        "cex": match.cex_pf * 1e-12 * cap_scale,
+        "ls": match.spiral.inductance_nh(match.d_um) * 1e-9,
+        "rls": match.spiral.resistance_ohm(match.d_um, frequency_hz),
         "rfeed": RB_OHM,
-        "cin": cin_pf * 1e-12,
+        "cin": match.cin_pf * 1e-12 * cap_scale,
         "cpad": PAD_FF * 1e-15,
         "lg": lg_h,
-        "rlg": omega * lg_h / LG_Q,
+        "rlg": 2 * math.pi * request.centre_ghz * 1e9 * lg_h / LG_Q,
     }
 
 
-def package_impedance(operating, spiral, d_um, cex_pf, cin_pf, lg_nh, frequency_hz, request):
-    values = parameters(operating, spiral, d_um, cex_pf, cin_pf, lg_nh, frequency_hz, request)
+def package_impedance(device, match, frequency_hz, request, cap_scale=1.0):
+    values = parameters(device, match, frequency_hz, request, cap_scale)
     return complex(equations.evaluate("package", frequency_hz, values))
 
 
-def match(operating, spiral, cex_pf, cin_pf, request):
-    """d and Lg that give exactly the source resistance at the band centre, at the package side of Lg."""
+def solve_match(device, spiral, cex_pf, cin_pf, request, resistance_ohm):
+    """d and Lg that give resistance_ohm and no reactance at the band centre, at the package side of Lg."""
     centre = request.centre_ghz * 1e9
 
     def error(unknowns):
         d_um, lg_nh = unknowns
-        impedance = package_impedance(operating, spiral, d_um, cex_pf, cin_pf, lg_nh, centre, request)
-        return [impedance.real - request.source_ohm, impedance.imag]
+        impedance = package_impedance(device, Match(spiral, d_um, cex_pf, cin_pf, lg_nh), centre, request)
+        return [impedance.real - resistance_ohm, impedance.imag]
 
-    start_d = spiral.diameter_for(0.5)
-    solution, _, status, message = fsolve(error, [start_d, 7.0], full_output=True)
+    solution, _, status, message = fsolve(error, [spiral.diameter_for(0.5), 7.0], full_output=True)
     if status != 1 or min(solution) <= 0:
         raise SizingError(f"no input match with Cex {cex_pf} pF and w {spiral.w_um} um: {message}")
-    return float(solution[0]), float(solution[1])
+    return Match(spiral, float(solution[0]), cex_pf, cin_pf, float(solution[1]))
 
 
-def resonate(operating, spiral, d_um, cex_pf, cin_pf, request):
-    """Lg that cancels the reactance at the band centre for a fixed spiral."""
+def resonate(device, match, request):
+    """The same match with Lg tuned again so that the reactance at the band centre is zero."""
     centre = request.centre_ghz * 1e9
 
     def reactance(lg_nh):
-        return package_impedance(operating, spiral, d_um, cex_pf, cin_pf, lg_nh, centre, request).imag
+        trial = Match(match.spiral, match.d_um, match.cex_pf, match.cin_pf, lg_nh)
+        return package_impedance(device, trial, centre, request).imag
 
-    return brentq(reactance, 0.01, 100.0)
+    return Match(match.spiral, match.d_um, match.cex_pf, match.cin_pf, brentq(reactance, 0.01, 100.0))
 
 
-def band_reflection(operating, spiral, d_um, cex_pf, cin_pf, lg_nh, request, points=BAND_POINTS):
+def band_reflection(device, match, request, cap_scale=1.0, points=BAND_POINTS):
     frequencies = np.linspace(request.low_ghz, request.high_ghz, points) * 1e9
-    values = [equations.reflection_db(package_impedance(operating, spiral, d_um, cex_pf, cin_pf, lg_nh, f, request),
-                                      request.source_ohm) for f in frequencies]
+    values = [equations.reflection_db(package_impedance(device, match, f, request, cap_scale), request.source_ohm)
+              for f in frequencies]
     return frequencies, np.array(values)
 
 
-def choose_match(operating, cin_pf, request):
-    """Widest spiral, then the Cex in its range with the best worst-of-band reflection."""
+def worst_over_corners(devices, match, request, points=BAND_POINTS):
+    """Worst reflection over the band and the corners, with the corner and frequency where it occurs."""
+    results = []
+    for corner, device in devices.items():
+        worst, frequency = equations.worst_of_band(*band_reflection(device, match, request, CAP_SCALE[corner],
+                                                                    points))
+        results.append((worst, corner, frequency))
+    return max(results)
+
+
+def choose_match(devices, cin_pf, request):
+    """Widest spiral, then the Cex and the Re(Zin) target at tt with the best reflection over the corners."""
     for width in SPIRAL_WIDTHS_UM:
         spiral = Spiral(width, SPIRAL_SPACE_UM, SPIRAL_TURNS)
         best = None
-        for cex_pf in np.round(np.arange(CEX_RANGE_PF[0], CEX_RANGE_PF[1] + 1e-9, 0.01), 3):
-            try:
-                d_um, lg_nh = match(operating, spiral, cex_pf, cin_pf, request)
-            except SizingError:
-                continue
-            ls_nh = spiral.inductance_nh(d_um)
-            if d_um < spiral.minimum_d_um() or not LS_RANGE_NH[0] <= ls_nh <= LS_RANGE_NH[1]:
-                continue
-            worst, _ = equations.worst_of_band(*band_reflection(operating, spiral, d_um, cex_pf, cin_pf, lg_nh,
-                                                                request, points=16))
-            if best is None or worst < best[0]:
-                best = (worst, spiral, float(cex_pf), d_um)
+        for cex_pf in np.round(np.arange(CEX_RANGE_PF[0], CEX_RANGE_PF[1] + 1e-9, 0.05), 3):
+            for target in RESISTANCE_TARGETS * request.source_ohm:
+                try:
+                    match = solve_match(devices["tt"], spiral, float(cex_pf), cin_pf, request, float(target))
+                except SizingError:
+                    continue
+                ls_nh = spiral.inductance_nh(match.d_um)
+                if match.d_um < spiral.minimum_d_um() or not LS_RANGE_NH[0] <= ls_nh <= LS_RANGE_NH[1]:
+                    continue
+                worst = worst_over_corners(devices, match, request, points=16)[0]
+                if best is None or worst < best[0]:
+                    best = (worst, match, float(target))
         if best is not None:
-            return best[1:]
+            return best[1], best[2]
     raise SizingError("no spiral width and Cex in range give the input match")
 
 
@@ -235,19 +259,21 @@ def size(request, table=None):
     table = hbt.read_table() if table is None else table
     stage = request.stage_current_ma
     centre = request.centre_ghz * 1e9
-    operating_q1 = hbt.operating(Q1, stage, "tt", table)
+    devices = {corner: hbt.operating(Q1, stage, corner, table) for corner in CORNERS}
+    typical = devices["tt"]
 
     cin = passives.cmim(bypass_pf(request))
     cdec = passives.cmim(bypass_pf(request))
-    spiral, cex_target, d_um = choose_match(operating_q1, cin["c_pf"], request)
-    cex = passives.cmim(cex_target)
+    chosen, target_ohm = choose_match(devices, cin["c_pf"], request)
+    cex = passives.cmim(chosen.cex_pf)
 
-    # d is drawn on a 10 nm grid, so Lg is tuned again for the drawn spiral and the drawn Cex
-    d_um = max(round(round(d_um / SPIRAL_GRID_UM) * SPIRAL_GRID_UM, 2), spiral.minimum_d_um())
-    _, lg_nh = match(operating_q1, spiral, cex["c_pf"], cin["c_pf"], request)
-    lg_nh = resonate(operating_q1, spiral, d_um, cex["c_pf"], cin["c_pf"], request)
+    # d is drawn on a 10 nm grid and Cex on the 5 nm grid, so Lg is tuned again for what is drawn
+    solved = solve_match(typical, chosen.spiral, cex["c_pf"], cin["c_pf"], request, target_ohm)
+    d_um = max(round(round(solved.d_um / SPIRAL_GRID_UM) * SPIRAL_GRID_UM, 2), chosen.spiral.minimum_d_um())
+    match = resonate(typical, Match(chosen.spiral, d_um, cex["c_pf"], cin["c_pf"], solved.lg_nh), request)
+    spiral = match.spiral
 
-    reference_ma, ratio = reference_current(operating_q1, request, spiral, d_um, table)
+    reference_ma, ratio = reference_current(typical, request, spiral, d_um, table)
     rb = passives.rppd(RB_OHM, RPPD_FEED_WIDTH_UM)
     rb_ref = passives.rppd(RB_OHM * ratio, RPPD_FEED_WIDTH_UM)
     top_ohm, bottom_ohm = divider(request, spiral, d_um, table)
@@ -261,10 +287,9 @@ def size(request, table=None):
         raise SizingError(f"stage one alone draws {rail_ma:.2f} mA, over the {request.rf_rail_budget_ma} mA budget")
 
     def predict(corner):
-        device = hbt.operating(Q1, stage, corner, table)
-        frequencies, values = band_reflection(device, spiral, d_um, cex["c_pf"], cin["c_pf"], lg_nh, request)
-        worst, worst_at = equations.worst_of_band(frequencies, values)
-        impedance = package_impedance(device, spiral, d_um, cex["c_pf"], cin["c_pf"], lg_nh, centre, request)
+        device, scale = devices[corner], CAP_SCALE[corner]
+        worst, worst_at = equations.worst_of_band(*band_reflection(device, match, request, scale))
+        impedance = package_impedance(device, match, centre, request, scale)
         return {
             "rezin_ohm": round(impedance.real, 3),
             "imzin_ohm": round(impedance.imag, 3),
@@ -273,15 +298,13 @@ def size(request, table=None):
         }
 
     def edge(frequency_ghz):
-        impedance = package_impedance(operating_q1, spiral, d_um, cex["c_pf"], cin["c_pf"], lg_nh,
-                                      frequency_ghz * 1e9, request)
+        impedance = package_impedance(typical, match, frequency_ghz * 1e9, request)
         return round(float(equations.reflection_db(impedance, request.source_ohm)), 3)
 
-    centre_impedance = package_impedance(operating_q1, spiral, d_um, cex["c_pf"], cin["c_pf"], lg_nh, centre,
-                                         request)
+    centre_impedance = package_impedance(typical, match, centre, request)
     ls_nh = spiral.inductance_nh(d_um)
-    ct_f = operating_q1.cpi_f + cex["c_pf"] * 1e-12
-    lg_r = 2 * math.pi * centre * lg_nh * 1e-9 / LG_Q
+    lg_r = 2 * math.pi * centre * match.lg_nh * 1e-9 / LG_Q
+    cold = {name: hbt.operating(device, stage, "slow_cold", table) for name, device in (("q1", Q1), ("q2", Q2))}
 
     return {
         "band_ghz": [request.low_ghz, request.high_ghz],
@@ -294,8 +317,8 @@ def size(request, table=None):
         "qref": {"instances": QREF.instances, "nx": QREF.nx},
         "mirror_ratio": int(ratio),
         "ls": {"w_um": spiral.w_um, "s_um": spiral.s_um, "d_um": d_um, "turns": spiral.turns,
-               "l_nh": round(ls_nh, 4), "r_ohm_dc": round(spiral.resistance_ohm(d_um), 4),
-               "r_ohm_centre": round(spiral.resistance_ohm(d_um, centre), 4)},
+               "l_nh": round(ls_nh, 4), "r_dc_ohm": round(spiral.resistance_ohm(d_um), 4),
+               "r_centre_ohm": round(spiral.resistance_ohm(d_um, centre), 4)},
         "cex": cex,
         "cin": cin,
         "rb": rb,
@@ -303,23 +326,24 @@ def size(request, table=None):
         "divider_top": divider_top,
         "divider_bottom": divider_bottom,
         "cdec": cdec,
-        "lg_nh": round(lg_nh, 4),
+        "lg_nh": round(match.lg_nh, 4),
         "lg_q": LG_Q,
         "lg_r_ohm": round(lg_r, 4),
         "pad_ff": PAD_FF,
         "tank_stand_in_ohm": TANK_STAND_IN_OHM,
         "ibias_ua": round(reference_ma * 1e3, 3),
         "rf_rail_ma": round(rail_ma, 4),
-        "q1_tt": {"gm_ms": round(operating_q1.gm_s * 1e3, 3), "cpi_ff": round(operating_q1.cpi_f * 1e15, 3),
-                  "rb_ohm": round(operating_q1.rb_ohm, 3), "re_ohm": round(operating_q1.re_ohm, 3),
-                  "vbe_v": round(operating_q1.vbe_v, 4), "beta": round(operating_q1.beta, 1)},
-        "vbe_slow_cold_v": {"q1": round(hbt.operating(Q1, stage, "slow_cold", table).vbe_v, 4),
-                            "q2": round(hbt.operating(Q2, stage, "slow_cold", table).vbe_v, 4)},
+        "q1_tt": {"gm_ms": round(typical.gm_s * 1e3, 3), "cpi_ff": round(typical.cpi_f * 1e15, 3),
+                  "cmu_ff": round(typical.cmu_f * 1e15, 3), "rb_ohm": round(typical.rb_ohm, 3),
+                  "re_ohm": round(typical.re_ohm, 3), "vbe_v": round(typical.vbe_v, 4),
+                  "beta": round(typical.beta, 1)},
+        "vbe_slow_cold_v": {name: round(figures.vbe_v, 4) for name, figures in cold.items()},
         "vce": vce,
         "predicted": {
             "rezin_ohm": round(centre_impedance.real, 3),
             "imzin_ohm": round(centre_impedance.imag, 3),
-            "rezin_core_ohm": round(operating_q1.gm_s * ls_nh * 1e-9 / ct_f, 3),
+            "rezin_target_ohm": round(target_ohm, 3),
+            "rezin_core_ohm": round(typical.gm_s * ls_nh * 1e-9 / (typical.cpi_f + cex["c_pf"] * 1e-12), 3),
             "s11_db_low_edge": edge(request.low_ghz),
             "s11_db_centre": edge(request.centre_ghz),
             "s11_db_high_edge": edge(request.high_ghz),

@@ -2,8 +2,8 @@
 
 cap_cmim: the typical corner of the kit's capacitor library gives 1.5 fF/um2 of plate (cap_carea) and
 0.04 fF/um of edge (CJSW of cmim_core). rppd: the typical corner of the kit's resistor library gives a body
-sheet resistance of 260 ohm/sq (rsh_rppd); the rppd subcircuit widens the body by 0.006 um (weff) and adds a
-head resistance of 35 ohm um (rzspec) divided by the width at each end.
+sheet resistance of 260 ohm/sq (rsh_rppd), and the rppd subcircuit adds a head resistance of 35 ohm um
+(rzspec) divided by the width at each end.
 """
 
 import math
@@ -16,7 +16,9 @@ CMIM_GRID_UM = 0.005
 CMIM_MINIMUM_UM = 1.14
 
 RPPD_SHEET_OHM = 260.0
-RPPD_WIDTH_DELTA_UM = 0.006
+# the rppd subcircuit widens the body by 0.006 um and its r3_cmc model by xw = 0.006 um again; an ngspice op
+# of the kit's model agrees with this within 0.1 percent, while 0.006 um alone reads 1.2 percent high
+RPPD_WIDTH_DELTA_UM = 0.012
 RPPD_HEAD_OHM_UM = 35.0
 RPPD_MINIMUM_WIDTH_UM = 0.5
 RPPD_MINIMUM_LENGTH_UM = 0.5
