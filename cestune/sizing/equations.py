@@ -6,7 +6,8 @@ import numpy as np
 import sympy
 
 s = sympy.Symbol("s")
-gm, gpi, cpi, cmu, rb, re, cex, ls, rls = sympy.symbols("g_m g_pi C_pi C_mu r_b r_e C_ex L_s R_Ls", positive=True)
+gm, gpi, cpi, cmu, rb, re, cex, ls, rls, cls = sympy.symbols("g_m g_pi C_pi C_mu r_b r_e C_ex L_s R_Ls C_Ls",
+                                                            positive=True)
 rfeed, cin, cpad, lg, rlg = sympy.symbols("R_feed C_in C_pad L_g R_Lg", positive=True)
 
 
@@ -17,11 +18,11 @@ def core_impedance():
     The hybrid-pi model has rb ahead of Cpi and gpi, and re inside the device, so Cex bypasses both. The
     collector is at AC ground, which the cascode makes nearly true. Note that re placed outside Cex, in series
     with Ls, reads about 20 percent high in Re(Zin) for Q1 at 3 mA. Cmu is taken from the external base to
-    the collector.
+    the collector. C_Ls is the spiral's capacitance to its shield at the emitter end.
     """
     vb, vbi, vei, ve, current = sympy.symbols("v_b v_bi v_ei v_e i_in")
     ypi = gpi + s * cpi
-    zls = s * ls + rls
+    zls = (s * ls + rls) / (1 + s * cls * (s * ls + rls))
     equations = [
         sympy.Eq(current, (vb - ve) * s * cex + (vb - vbi) / rb + vb * s * cmu),
         sympy.Eq((vb - vbi) / rb, (vbi - vei) * ypi),
@@ -34,8 +35,8 @@ def core_impedance():
 
 @functools.cache
 def ideal_impedance():
-    """The textbook limit: no rb, re, gpi or Cmu, and a lossless Ls."""
-    limit = sympy.limit(core_impedance().subs({gpi: 0, rls: 0, cmu: 0}), rb, 0)
+    """The textbook limit: no rb, re, gpi or Cmu, and a lossless Ls with no capacitance."""
+    limit = sympy.limit(core_impedance().subs({gpi: 0, rls: 0, cmu: 0, cls: 0}), rb, 0)
     return sympy.simplify(sympy.limit(limit, re, 0))
 
 
@@ -55,13 +56,13 @@ def package_impedance():
 @functools.cache
 def numeric(expression_name):
     expression = {"core": core_impedance, "package": package_impedance, "ideal": ideal_impedance}[expression_name]()
-    arguments = [s, gm, gpi, cpi, cmu, rb, re, cex, ls, rls, rfeed, cin, cpad, lg, rlg]
+    arguments = [s, gm, gpi, cpi, cmu, rb, re, cex, ls, rls, cls, rfeed, cin, cpad, lg, rlg]
     return sympy.lambdify(arguments, expression, "numpy")
 
 
 def evaluate(expression_name, frequency_hz, parameters):
     """Evaluate one of the impedances at frequency_hz (a number or an array) from a dict of SI values."""
-    names = ["gm", "gpi", "cpi", "cmu", "rb", "re", "cex", "ls", "rls", "rfeed", "cin", "cpad", "lg", "rlg"]
+    names = ["gm", "gpi", "cpi", "cmu", "rb", "re", "cex", "ls", "rls", "cls", "rfeed", "cin", "cpad", "lg", "rlg"]
     missing = [name for name in names if name not in parameters]
     if missing:
         raise KeyError(f"impedance parameters missing: {', '.join(missing)}")

@@ -70,6 +70,9 @@ class Spiral:
     def resistance_ohm(self, d_um, frequency_hz=0.0):
         return spiral_estimate.resistance_ohm(self.w_um, self.s_um, d_um, self.turns, frequency_hz)
 
+    def end_capacitance_f(self, d_um):
+        return spiral_estimate.end_capacitance_f(self.w_um, self.s_um, d_um, self.turns)
+
     def diameter_for(self, inductance_nh):
         return brentq(lambda d: self.inductance_nh(d) - inductance_nh, 1.0, 2000.0)
 
@@ -100,6 +103,7 @@ def parameters(device, match, frequency_hz, request, cap_scale=1.0):
         "cex": match.cex_pf * 1e-12 * cap_scale,
         "ls": match.spiral.inductance_nh(match.d_um) * 1e-9,
         "rls": match.spiral.resistance_ohm(match.d_um, frequency_hz),
+        "cls": match.spiral.end_capacitance_f(match.d_um),
         "rfeed": RB_OHM,
         "cin": match.cin_pf * 1e-12 * cap_scale,
         "cpad": PAD_FF * 1e-15,

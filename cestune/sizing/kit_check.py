@@ -17,6 +17,8 @@ CORNERS = {
     "fast_hot": {"hbt": "hbt_bcs", "res": "res_bcs", "temp": 125.0, "supply": "high"},
 }
 RESISTORS = ("rb", "rb_ref", "divider_top", "divider_bottom")
+CAPACITORS = ("cin", "cex", "cdec")
+CAP_LIBRARY = {"tt": "cap_typ", "slow_cold": "cap_wcs", "slow_hot": "cap_wcs", "fast_hot": "cap_bcs"}
 
 
 def supply_v(sizing, which, tolerance=0.1):
@@ -30,6 +32,7 @@ def deck(sizing, corner):
         f"stage one operating point at {corner}",
         f".lib cornerHBT.lib {setting['hbt']}",
         f".lib cornerRES.lib {setting['res']}",
+        f".lib cornerCAP.lib {CAP_LIBRARY[corner]}",
         f".temp {setting['temp']}",
         f"vsupply vcc 0 {vcc}",
         "vout vcc out 0",
@@ -46,6 +49,9 @@ def deck(sizing, corner):
     for name in RESISTORS:
         lines += [f"vunit_{name} unit_{name} 0 1",
                   f"xunit_{name} unit_{name} 0 0 rppd w={sizing[name]['w_um']}u l={sizing[name]['l_um']}u b=0 ps=0.18u"]
+    for name in CAPACITORS:
+        lines += [f"vcap_{name} cap_{name} 0 dc 0 ac 1",
+                  f"xcap_{name} cap_{name} 0 cap_cmim w={sizing[name]['w_um']}u l={sizing[name]['l_um']}u"]
     lines += [".control", "op"]
     lines += [
         "let vce_q1_v = v(c1) - v(e1)",
@@ -56,6 +62,9 @@ def deck(sizing, corner):
     ]
     for name in RESISTORS:
         lines += [f"let r_{name} = -1 / i(vunit_{name})", f"print r_{name}"]
+    lines += ["ac lin 1 1e9 1e9"]
+    for name in CAPACITORS:
+        lines += [f"let c_{name}_pf = -imag(i(vcap_{name})) / (2 * pi * 1e9) * 1e12", f"print c_{name}_pf"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -66,7 +75,8 @@ def operating_points(sizing, folder, corners=tuple(CORNERS)):
     result = {}
     for corner in corners:
         found = characterise.values(characterise.run_deck(folder, f"stage_one_{corner}", deck(sizing, corner)))
-        names = ["vce_q1_v", "vce_q2_v", "ic_q1_ma", "vce_qref_v"] + [f"r_{name}" for name in RESISTORS]
+        names = (["vce_q1_v", "vce_q2_v", "ic_q1_ma", "vce_qref_v"] + [f"r_{name}" for name in RESISTORS]
+                 + [f"c_{name}_pf" for name in CAPACITORS])
         missing = [name for name in names if name not in found]
         if missing:
             raise RuntimeError(f"{corner}: ngspice printed no {', '.join(missing)}")

@@ -40,3 +40,11 @@ def resistance_ohm(w_um, s_um, d_um, turns, frequency_hz=0.0, temperature_c=proc
     depth = math.sqrt(sheet * thickness / (math.pi * frequency_hz * process.MU_0))
     ratio = thickness / (2 * depth)
     return direct * max(1.0, ratio / (1 - math.exp(-ratio)))
+
+
+def end_capacitance_f(w_um, s_um, d_um, turns):
+    """Half the plate capacitance of the TopMetal2 turns to a Metal1 shield."""
+    flats = [d_um + w_um + 2 * k * (w_um + s_um) for k in range(turns)]
+    area = sum(8 * math.tan(math.pi / 8) * diameter * w_um for diameter in flats) * 1e-12
+    thickness = process.oxide_between("Metal1", "TopMetal2")
+    return process.EPSILON_0 * process.EPSILON_OXIDE * area / thickness / 2
