@@ -1,0 +1,177 @@
+import re
+import sys
+from dataclasses import dataclass
+
+# labels that the kit's inductor2 PCell places on its own pins
+SPIRAL_LABELS = {"la", "lb", "lc"}
+TIES = {"ptap1", "ntap1"}
+MICRO = 1e-6
+
+
+class WriterError(ValueError):
+    pass
+
+
+@dataclass
+class Spiral:
+    """Spiral geometry as read from the drawn shapes; lengths in micrometres."""
+
+    w: float
+    s: float
+    d: float
+    turns: int
+    shorted: bool = False
+    separate_turns: int = None
+
+
+def read_ports(schematic, cell):
+    """Port order of cell in the schematic's .subckt line."""
+    lines = []
+    try:
+        text = open(schematic).read()
+    except OSError as error:
+        raise WriterError(f"can't read the schematic {schematic}: {error.strerror}") from None
+    for raw in text.splitlines():
+        line = raw.strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    for line in lines:
+        tokens = line.split()
+        if len(tokens) >= 2 and tokens[0].lower() == ".subckt" and tokens[1] == cell:
+            ports = [token for token in tokens[2:] if "=" not in token]
+            if not ports:
+                raise WriterError(f"{schematic}: .subckt {cell} has no ports")
+            return ports
+    raise WriterError(f"{schematic}: no .subckt {cell}")
+
+
+def subcircuit_terminals(library, name):
+    """Terminal count of a .subckt in a SPICE library."""
+    try:
+        text = open(library).read()
+    except OSError as error:
+        raise WriterError(f"can't read {library}: {error.strerror}") from None
+    for raw in text.splitlines():
+        tokens = raw.split()
+        if len(tokens) >= 2 and tokens[0].lower() == ".subckt" and tokens[1] == name:
+            return len([token for token in tokens[2:] if "=" not in token])
+    raise WriterError(f"{library}: no .subckt {name}")
+
+
+def aliases(name):
+    return [part for part in re.split(r"[|,]", name) if part]
+
+
+class NetNames:
+    """Nets of the deck netlist joined across substrate and well ties, with the names to write."""
+
+    def __init__(self, netlist, ports):
+        self.parent = {}
+        for net in netlist.nets():
+            self.parent.setdefault(net, net)
+        for device in netlist.devices:
+            if device.model in TIES:
+                first, second = device.nets
+                self.parent[self.find(first)] = self.find(second)
+
+        groups = {}
+        for net in self.parent:
+            groups.setdefault(self.find(net), []).append(net)
+
+        self.name = {}
+        used = set()
+        unnamed = 0
+        for root, members in sorted(groups.items(), key=lambda item: sorted(item[1])):
+            labels = []
+            for member in sorted(members):
+                labels += [alias for alias in aliases(member) if alias not in labels]
+            port_labels = [port for port in ports if port in labels]
+            other_labels = [label for label in labels
+                            if not label.startswith("$") and label.lower() not in SPIRAL_LABELS]
+            if len(port_labels) > 1:
+                print(f"cestune extract: ports {' and '.join(port_labels)} are one net in the layout",
+                      file=sys.stderr)
+            if port_labels:
+                chosen = port_labels[0]
+            elif other_labels:
+                chosen = other_labels[0]
+            else:
+                unnamed += 1
+                chosen = f"net{unnamed}"
+            while chosen in used:
+                unnamed += 1
+                chosen = f"net{unnamed}"
+            used.add(chosen)
+            for member in members:
+                self.name[member] = chosen
+
+    def find(self, net):
+        while self.parent[net] != net:
+            self.parent[net] = self.parent[self.parent[net]]
+            net = self.parent[net]
+        return net
+
+    def __getitem__(self, net):
+        return self.name[net]
+
+    def written(self):
+        return set(self.name.values())
+
+
+def length(value):
+    return f"{value:.6g}u"
+
+
+def spiral_turns(spiral, name):
+    if not spiral.shorted:
+        return spiral.turns
+    separate = spiral.separate_turns if spiral.separate_turns is not None else spiral.turns
+    print(f"cestune extract: spiral {name} has shorted turns; written with the {separate} turns that are "
+          f"really separate", file=sys.stderr)
+    return separate
+
+
+def inductor_line(name, nets, spiral, terminals=3):
+    """Instance line of the project's inductor2 model; spiral lengths in micrometres."""
+    if terminals not in (2, 3):
+        raise WriterError(f"inductor2 with {terminals} terminals is not supported")
+    if spiral.turns < 1 or min(spiral.w, spiral.s, spiral.d) <= 0:
+        raise WriterError(f"spiral {name} has no usable geometry: {spiral}")
+    turns = spiral_turns(spiral, name)
+    pins = " ".join(nets[:terminals])
+    return (f"X{name} {pins} inductor2 w={length(spiral.w)} s={length(spiral.s)} d={length(spiral.d)} "
+            f"nr_r={turns}")
+
+
+def device_line(name, device, nets):
+    parameters = device.parameters
+    if device.model == "npn13G2":
+        return (f"X{name} {' '.join(nets)} npn13G2 Nx={int(round(parameters['Nx']))} "
+                f"le={length(parameters['le'] / MICRO)} we={length(parameters['we'] / MICRO)}")
+    if device.model == "rppd":
+        bends = int(round(parameters.get("b", 0)))
+        line = (f"X{name} {' '.join(nets)} rppd w={length(parameters['w'] / MICRO)} "
+                f"l={length(parameters['l'] / MICRO)} b={bends}")
+        if bends:
+            line += f" ps={length(parameters['ps'] / MICRO)}"
+        return line
+    if device.model == "cap_cmim":
+        return (f"X{name} {' '.join(nets)} cap_cmim w={length(parameters['w'] / MICRO)} "
+                f"l={length(parameters['l'] / MICRO)}")
+    raise WriterError(f"no line for device model {device.model}")
+
+
+def write_netlist(path, source, cell, ports, device_lines, capacitors, ground="gnd"):
+    """Write the extracted cell; capacitors is a list of (net, farads) to ground."""
+    lines = [f"* {cell}, generated by cestune extract from {source}; do not edit",
+             f".subckt {cell} {' '.join(ports)}", ""]
+    lines += device_lines
+    if capacitors:
+        lines += ["", "* wiring capacitance to the substrate"]
+        for index, (net, farads) in enumerate(capacitors, 1):
+            lines.append(f"Cw{index} {net} {ground} {farads:.4e}")
+    lines += ["", f".ends {cell}", ""]
+    with open(path, "w") as file:
+        file.write("\n".join(lines))
