@@ -6,7 +6,8 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.optimize import brentq, fsolve
 
-from cestune.sizing import equations, hbt, passives, spiral_estimate
+from cestune import spiral as spiral_model
+from cestune.sizing import equations, hbt, passives
 
 Q1 = hbt.Device(instances=4, nx=4)
 Q2 = hbt.Device(instances=3, nx=10)
@@ -38,8 +39,23 @@ DIVIDER_CURRENT_MA = 0.1
 TANK_STAND_IN_OHM = 300.0
 
 CORNERS = ("tt", "slow_cold", "slow_hot", "fast_hot")
-# MIM capacitance of the kit's capacitor corners (cap_carea), taken with the HBT corner of the same name
-CAP_SCALE = {"tt": 1.0, "slow_cold": 1.1, "slow_hot": 1.1, "fast_hot": 0.9}
+
+
+@dataclass(frozen=True)
+class Passives:
+    """MIM scale of the kit's capacitor corner (cap_carea), metal corner and temperature of the spiral."""
+
+    cap_scale: float
+    metal: str
+    temperature_c: float
+
+
+PASSIVES = {
+    "tt": Passives(1.0, "typical", 27.0),
+    "slow_cold": Passives(1.1, "maximum", -40.0),
+    "slow_hot": Passives(1.1, "maximum", 125.0),
+    "fast_hot": Passives(0.9, "minimum", 125.0),
+}
 # Re(Zin) at tt is set a little above the source so that the hot corners, where gm falls, still match
 RESISTANCE_TARGETS = np.array([1.0, 1.05, 1.1, 1.15, 1.2])
 BAND_POINTS = 64
@@ -64,14 +80,17 @@ class Spiral:
         crossing = _grid(self.s_um * 0.4143)
         return _grid((first + crossing + 0.02 + self.w_um) * 2 * (1 + root) + 0.01)
 
-    def inductance_nh(self, d_um):
-        return spiral_estimate.inductance_nh(self.w_um, self.s_um, d_um, self.turns)
+    def geometry(self, d_um):
+        return spiral_model.from_micrometres(self.w_um, self.s_um, d_um, self.turns)
 
-    def resistance_ohm(self, d_um, frequency_hz=0.0):
-        return spiral_estimate.resistance_ohm(self.w_um, self.s_um, d_um, self.turns, frequency_hz)
+    def inductance_nh(self, d_um):
+        return spiral_model.inductance(self.geometry(d_um)) * 1e9
+
+    def resistance_ohm(self, d_um, frequency_hz=0.0, metal="typical", temperature_c=27.0):
+        return spiral_model.resistance(self.geometry(d_um), frequency_hz, metal, temperature_c)
 
     def end_capacitance_f(self, d_um):
-        return spiral_estimate.end_capacitance_f(self.w_um, self.s_um, d_um, self.turns)
+        return spiral_model.oxide_capacitance(self.geometry(d_um)) / 2
 
     def diameter_for(self, inductance_nh):
         return brentq(lambda d: self.inductance_nh(d) - inductance_nh, 1.0, 2000.0)
@@ -90,9 +109,10 @@ class Match:
     lg_nh: float
 
 
-def parameters(device, match, frequency_hz, request, cap_scale=1.0):
+def parameters(device, match, frequency_hz, request, corner="tt"):
     """SI values for the impedance equations; Lg keeps the loss of its Q at the band centre, as in the bench."""
     lg_h = match.lg_nh * 1e-9
+    passive = PASSIVES[corner]
     return {
         "gm": device.gm_s,
         "gpi": device.gpi_s,
@@ -100,20 +120,20 @@ def parameters(device, match, frequency_hz, request, cap_scale=1.0):
         "cmu": device.cmu_f,
         "rb": device.rb_ohm,
         "re": device.re_ohm,
-        "cex": match.cex_pf * 1e-12 * cap_scale,
+        "cex": match.cex_pf * 1e-12 * passive.cap_scale,
         "ls": match.spiral.inductance_nh(match.d_um) * 1e-9,
-        "rls": match.spiral.resistance_ohm(match.d_um, frequency_hz),
+        "rls": match.spiral.resistance_ohm(match.d_um, frequency_hz, passive.metal, passive.temperature_c),
         "cls": match.spiral.end_capacitance_f(match.d_um),
         "rfeed": RB_OHM,
-        "cin": match.cin_pf * 1e-12 * cap_scale,
+        "cin": match.cin_pf * 1e-12 * passive.cap_scale,
         "cpad": PAD_FF * 1e-15,
         "lg": lg_h,
         "rlg": 2 * math.pi * request.centre_ghz * 1e9 * lg_h / LG_Q,
     }
 
 
-def package_impedance(device, match, frequency_hz, request, cap_scale=1.0):
-    values = parameters(device, match, frequency_hz, request, cap_scale)
+def package_impedance(device, match, frequency_hz, request, corner="tt"):
+    values = parameters(device, match, frequency_hz, request, corner)
     return complex(equations.evaluate("package", frequency_hz, values))
 
 
@@ -143,9 +163,9 @@ def resonate(device, match, request):
     return Match(match.spiral, match.d_um, match.cex_pf, match.cin_pf, brentq(reactance, 0.01, 100.0))
 
 
-def band_reflection(device, match, request, cap_scale=1.0, points=BAND_POINTS):
+def band_reflection(device, match, request, corner="tt", points=BAND_POINTS):
     frequencies = np.linspace(request.low_ghz, request.high_ghz, points) * 1e9
-    values = [equations.reflection_db(package_impedance(device, match, f, request, cap_scale), request.source_ohm)
+    values = [equations.reflection_db(package_impedance(device, match, f, request, corner), request.source_ohm)
               for f in frequencies]
     return frequencies, np.array(values)
 
@@ -154,7 +174,7 @@ def worst_over_corners(devices, match, request, points=BAND_POINTS):
     """Worst reflection over the band and the corners, with the corner and frequency where it occurs."""
     results = []
     for corner, device in devices.items():
-        worst, frequency = equations.worst_of_band(*band_reflection(device, match, request, CAP_SCALE[corner],
+        worst, frequency = equations.worst_of_band(*band_reflection(device, match, request, corner,
                                                                     points))
         results.append((worst, corner, frequency))
     return max(results)
@@ -291,9 +311,9 @@ def size(request, table=None):
         raise SizingError(f"stage one alone draws {rail_ma:.2f} mA, over the {request.rf_rail_budget_ma} mA budget")
 
     def predict(corner):
-        device, scale = devices[corner], CAP_SCALE[corner]
-        worst, worst_at = equations.worst_of_band(*band_reflection(device, match, request, scale))
-        impedance = package_impedance(device, match, centre, request, scale)
+        device = devices[corner]
+        worst, worst_at = equations.worst_of_band(*band_reflection(device, match, request, corner))
+        impedance = package_impedance(device, match, centre, request, corner)
         return {
             "rezin_ohm": round(impedance.real, 3),
             "imzin_ohm": round(impedance.imag, 3),
