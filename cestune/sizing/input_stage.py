@@ -22,7 +22,7 @@ SPIRAL_TURNS = 2
 SPIRAL_WIDTHS_UM = (8.0, 6.0, 5.0, 4.0, 3.0)
 SPIRAL_GRID_UM = 0.01
 
-# feed resistor of Q1; at 3 kohm its noise adds about 0.3 dB behind the input match
+# feed resistor of Q1; a hand estimate puts its noise at about 0.3 dB of NF behind the input match
 RB_OHM = 3000.0
 RPPD_FEED_WIDTH_UM = 0.5
 RPPD_DIVIDER_WIDTH_UM = 1.0
@@ -56,7 +56,7 @@ PASSIVES = {
     "slow_hot": Passives(1.1, "maximum", 125.0),
     "fast_hot": Passives(0.9, "minimum", 125.0),
 }
-# Re(Zin) at tt is set a little above the source so that the hot corners, where gm falls, still match
+# Re(Zin) at tt may be set above the source, so that the hot corners, where gm falls, still match
 RESISTANCE_TARGETS = np.array([1.0, 1.05, 1.1, 1.15, 1.2])
 BAND_POINTS = 64
 
@@ -168,6 +168,17 @@ def band_reflection(device, match, request, corner="tt", points=BAND_POINTS):
     values = [equations.reflection_db(package_impedance(device, match, f, request, corner), request.source_ohm)
               for f in frequencies]
     return frequencies, np.array(values)
+
+
+def resonance_ghz(device, match, request, corner="tt"):
+    """Series resonance at the package side of Lg: the zero of the reactance within 20 percent of the band."""
+    def reactance(frequency_hz):
+        return package_impedance(device, match, frequency_hz, request, corner).imag
+
+    low, high = 0.8 * request.low_ghz * 1e9, 1.2 * request.high_ghz * 1e9
+    if reactance(low) * reactance(high) > 0:
+        raise SizingError(f"no input resonance between {low / 1e9:.3f} and {high / 1e9:.3f} GHz at {corner}")
+    return brentq(reactance, low, high) / 1e9
 
 
 def worst_over_corners(devices, match, request, points=BAND_POINTS):
@@ -319,6 +330,7 @@ def size(request, table=None):
             "imzin_ohm": round(impedance.imag, 3),
             "s11_db_worst": round(worst, 3),
             "s11_worst_ghz": round(worst_at / 1e9, 4),
+            "f0_ghz": round(resonance_ghz(device, match, request, corner), 4),
         }
 
     def edge(frequency_ghz):
@@ -371,7 +383,7 @@ def size(request, table=None):
             "s11_db_low_edge": edge(request.low_ghz),
             "s11_db_centre": edge(request.centre_ghz),
             "s11_db_high_edge": edge(request.high_ghz),
-            "f0_ghz": request.centre_ghz,
+            "f0_ghz": round(resonance_ghz(typical, match, request), 4),
             "reference": "package side of Lg",
             "corners": {corner: predict(corner) for corner in CORNERS},
         },
