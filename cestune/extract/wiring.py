@@ -45,7 +45,8 @@ def area_capacitance(metal):
 
 def fringe_capacitance(metal):
     """Capacitance to the substrate per edge length, F/m."""
-    ratio = process.THICKNESS[metal] / plate_height(metal)
+    height = plate_height(metal)
+    ratio = process.THICKNESS[metal] / height
     return PERMITTIVITY * 1.40 * ratio ** 0.222
 
 
@@ -110,7 +111,10 @@ def read_geometry(path):
         if kind == "cell" and len(tokens) == 2:
             cell = tokens[1]
         elif kind == "device" and len(tokens) == 5:
-            devices[tokens[1]] = (tokens[2], float(tokens[3]), float(tokens[4]))
+            try:
+                devices[tokens[1]] = (tokens[2], float(tokens[3]), float(tokens[4]))
+            except ValueError:
+                raise GeometryError(f"{where}: garbled device position") from None
         elif kind == "net" and len(tokens) == 2:
             current = nets.setdefault(tokens[1], [])
         elif kind in ("poly", "hole") and len(tokens) >= 8 and len(tokens) % 2 == 0:
