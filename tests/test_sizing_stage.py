@@ -105,8 +105,12 @@ def test_rppd_below_its_head_resistance_raises():
         passives.rppd(139.0, 0.5)
 
 
-@pytest.mark.parametrize("c_pf", [0.0, -1.0])
-def test_cmim_refuses_no_capacitance(c_pf):
+def test_cmim_at_the_largest_single_device():
+    assert passives.cmim(8.0)["c_pf"] == pytest.approx(8.0, rel=0.005)
+
+
+@pytest.mark.parametrize("c_pf", [0.0, -1.0, 8.001])
+def test_cmim_refuses_what_one_device_cannot_hold(c_pf):
     with pytest.raises(ValueError):
         passives.cmim(c_pf)
 

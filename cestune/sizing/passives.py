@@ -14,6 +14,8 @@ CMIM_AREA_F_PER_UM2 = 1.5e-15
 CMIM_EDGE_F_PER_UM = 40e-18
 CMIM_GRID_UM = 0.005
 CMIM_MINIMUM_UM = 1.14
+# the kit's cmim PCell draws up to 8 pF in one device
+CMIM_MAXIMUM_PF = 8.0
 
 RPPD_SHEET_OHM = 260.0
 # the rppd subcircuit widens the body by 0.006 um and its r3_cmc model by xw = 0.006 um again; an ngspice op
@@ -35,8 +37,8 @@ def cmim_capacitance(w_um, l_um):
 
 def cmim(c_pf):
     """A square cap_cmim on the 5 nm grid whose capacitance is nearest c_pf; returns w_um, l_um, c_pf."""
-    if not c_pf > 0:
-        raise ValueError(f"cap_cmim of {c_pf} pF cannot be drawn")
+    if not 0 < c_pf <= CMIM_MAXIMUM_PF:
+        raise ValueError(f"cap_cmim of {c_pf} pF cannot be drawn as one device")
     side = brentq(lambda x: cmim_capacitance(x, x) - c_pf * 1e-12, 0.0, 1e4)
     w_um = max(on_grid(side, CMIM_GRID_UM), CMIM_MINIMUM_UM)
     return {"w_um": w_um, "l_um": w_um, "c_pf": round(cmim_capacitance(w_um, w_um) * 1e12, 5)}
