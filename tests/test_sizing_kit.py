@@ -54,6 +54,22 @@ def test_sizing_vce_agrees_with_the_kit(sized, points):
             assert values["vce"][corner][name] == pytest.approx(points[corner][name], abs=0.01)
 
 
+def test_kit_check_with_a_missing_size_raises(sized, tmp_path):
+    _, values = sized
+    damaged = json.loads(json.dumps(values))
+    del damaged["rb"]
+    with pytest.raises(KeyError, match="rb"):
+        kit_check.operating_points(damaged, tmp_path, corners=("tt",))
+
+
+def test_kit_check_with_a_garbled_size_raises(sized, tmp_path):
+    _, values = sized
+    damaged = json.loads(json.dumps(values))
+    damaged["divider_top"]["l_um"] = "garbled"
+    with pytest.raises(RuntimeError):
+        kit_check.operating_points(damaged, tmp_path, corners=("tt",))
+
+
 def core_deck(current_ma, cex_pf, ls_nh, rls_ohm, frequency_hz):
     lines = ["Q1 with Cex and Ls, input impedance", ".lib cornerHBT.lib hbt_typ",
              f"iset 0 n {current_ma}m", "fsense 0 n vc 1", "cloop n 0 1", "ebase x 0 n 0 1", "lfeed x b 1",

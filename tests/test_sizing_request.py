@@ -47,6 +47,22 @@ def test_bad_field_raises(tmp_path, old, new, message):
         request.read(path)
 
 
+@pytest.mark.parametrize("old, new, accepted", [
+    ("vcc_tolerance = 0.1", "vcc_tolerance = 0.499", True),
+    ("vcc_tolerance = 0.1", "vcc_tolerance = 0.5", False),
+    ("current_ma = 3.0", "current_ma = 7.99", True),
+    ("current_ma = 3.0", "current_ma = 8.0", False),
+])
+def test_limits_of_the_request(tmp_path, old, new, accepted):
+    path = tmp_path / "request.toml"
+    path.write_text(DEFAULT_TEXT.replace(old, new))
+    if accepted:
+        request.read(path)
+    else:
+        with pytest.raises(request.RequestError):
+            request.read(path)
+
+
 def test_band_just_open_is_read(tmp_path):
     path = tmp_path / "request.toml"
     path.write_text(DEFAULT_TEXT.replace("high_ghz = 2.48", "high_ghz = 1.8501"))

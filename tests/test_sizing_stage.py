@@ -68,6 +68,20 @@ def test_divider_refuses_a_supply_too_low(tmp_path):
         input_stage.divider(request.read(path), input_stage.Spiral(8.0, 2.1, 2), 90.0, hbt.read_table())
 
 
+@pytest.mark.parametrize("margin_ma, accepted", [(0.01, True), (-0.01, False)])
+def test_rail_budget_either_side(tmp_path, margin_ma, accepted):
+    demand = request.read(None)
+    rail_ma = input_stage.size(demand)["rf_rail_ma"]
+    path = tmp_path / "request.toml"
+    path.write_text(request.DEFAULT.read_text().replace("rf_rail_budget_ma = 8.0",
+                                                        f"rf_rail_budget_ma = {rail_ma + margin_ma:.4f}"))
+    if accepted:
+        assert input_stage.size(request.read(path))["rf_rail_ma"] == pytest.approx(rail_ma)
+    else:
+        with pytest.raises(input_stage.SizingError, match="over the"):
+            input_stage.size(request.read(path))
+
+
 # passives
 
 @pytest.mark.parametrize("c_pf", [0.5, 0.9, 4.3])
