@@ -182,6 +182,57 @@ def shield_polygons(apothem_outer, diagonal_outer):
     return frame + [gdstk.Polygon(points) for points in fingers]
 
 
+def turn_outlines(w_nm, s_nm, d_nm, turns):
+    """Inner and outer (apothem, diagonal offset) of every turn, innermost first."""
+    pitch = w_nm + s_nm
+    width_diagonal = snap_up(w_nm * SQRT2, 2 * GRID)
+    space_diagonal = snap_up(s_nm * SQRT2, 2 * GRID)
+    outlines = []
+    inner_diagonal = snap_up(d_nm / 2 * SQRT2, 2 * GRID)
+    for k in range(turns):
+        inner = (d_nm // 2 + k * pitch, inner_diagonal)
+        outer = (inner[0] + w_nm, inner_diagonal + width_diagonal)
+        outlines.append((inner, outer))
+        inner_diagonal = outer[1] + space_diagonal
+    return outlines
+
+
+def strip_edges(outlines, w_nm, s_nm):
+    """Left edges of the LA lead, the crossings and the LB lead, one pitch apart, or None if they do not fit.
+
+    Every strip must land on the straight part of its turn's bottom side, and the LB lead on the outermost
+    turn's outer edge.
+    """
+    pitch = w_nm + s_nm
+    turns = len(outlines)
+    lower, upper = -math.inf, math.inf
+    for k, ((ai, ci), (ao, co)) in enumerate(outlines):
+        lower = max(lower, -(ci - ai) - k * pitch)
+        if k < turns - 1:
+            upper = min(upper, (ci - ai) - (k + 1) * pitch - w_nm)
+        else:
+            upper = min(upper, (co - ao) - turns * pitch - w_nm, (ci - ai) - turns * pitch)
+    if lower > upper:
+        return None
+    start = snap_down((lower + upper) / 2, GRID)
+    return [start + j * pitch for j in range(turns + 1)]
+
+
+def minimum_diameter(w, s, turns):
+    """Smallest inner diameter in um (on the 10 nm grid) at which the generator can draw the spiral."""
+    w_nm, s_nm = to_nm(w, "w"), to_nm(s, "s")
+    low, high = 2 * GRID, 2 * GRID
+    while strip_edges(turn_outlines(w_nm, s_nm, high, turns), w_nm, s_nm) is None:
+        low, high = high, 2 * high
+    while high - low > 2 * GRID:
+        middle = (low + high) // (4 * GRID) * (2 * GRID)
+        if strip_edges(turn_outlines(w_nm, s_nm, middle, turns), w_nm, s_nm) is None:
+            low = middle
+        else:
+            high = middle
+    return high / 1000
+
+
 def draw_spiral(name, w, s, d, turns, shield=True):
     """Draw a spiral cell. w, s and d (inner diameter across the flats) in um; the cell is in um."""
     w_nm = to_nm(w, "w")
@@ -194,29 +245,10 @@ def draw_spiral(name, w, s, d, turns, shield=True):
     if s_nm < max(TOPMETAL2_SPACE, TOPMETAL1_SPACE):
         raise ValueError(f"spiral s = {s} um is below the 2.0 um TopMetal2 space")
 
-    pitch = w_nm + s_nm
-    width_diagonal = snap_up(w_nm * SQRT2, 2 * GRID)
-    space_diagonal = snap_up(s_nm * SQRT2, 2 * GRID)
-    turns_geometry = []
-    inner_diagonal = snap_up(d_nm / 2 * SQRT2, 2 * GRID)
-    for k in range(turns):
-        inner = (d_nm // 2 + k * pitch, inner_diagonal)
-        outer = (inner[0] + w_nm, inner_diagonal + width_diagonal)
-        turns_geometry.append((inner, outer))
-        inner_diagonal = outer[1] + space_diagonal
-
-    # strips on the bottom sides: LA lead, the crossings, LB lead, one pitch apart
-    lower, upper = -math.inf, math.inf
-    for k, ((ai, ci), (ao, co)) in enumerate(turns_geometry):
-        lower = max(lower, -(ci - ai) - k * pitch)
-        if k < turns - 1:
-            upper = min(upper, (ci - ai) - (k + 1) * pitch - w_nm)
-        else:
-            upper = min(upper, (co - ao) - turns * pitch - w_nm, (ci - ai) - turns * pitch)
-    if lower > upper:
+    turns_geometry = turn_outlines(w_nm, s_nm, d_nm, turns)
+    edges = strip_edges(turns_geometry, w_nm, s_nm)
+    if edges is None:
         raise ValueError(f"spiral d = {d} um is too small for {turns} turns of w = {w} um on the bottom side")
-    start = snap_down((lower + upper) / 2, GRID)
-    edges = [start + j * pitch for j in range(turns + 1)]
 
     (am_base, cm_base) = turns_geometry[-1][1]
     marker_apothem = am_base + MARKER_MARGIN
