@@ -1,0 +1,27 @@
+"""Layout of lna_input: kit PCells, the project's spiral, placement, routing and the guard ring."""
+
+import pathlib
+
+import gdstk
+
+from cestune.layout import kitcells
+from cestune.layout.lna_input import Builder, devices
+from cestune.netlist import load_sizing
+
+
+def build_library(sizing, folder):
+    cells = kitcells.draw(devices(sizing), folder)
+    top = Builder(sizing, cells).layout()
+    library = gdstk.Library("lna_input", unit=1e-6, precision=1e-9)
+    library.add(top, *top.dependencies(True))
+    return library
+
+
+def run(build):
+    build = pathlib.Path(build)
+    sizing = load_sizing(build / "sizing" / "sizing.json")
+    library = build_library(sizing, build / "layout" / "kitcells")
+    target = build / "gds" / "lna_input.gds"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(target)
+    return target

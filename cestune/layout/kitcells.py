@@ -1,0 +1,94 @@
+"""Kit devices from the SG13_dev PCells, drawn in one KLayout batch run and read back with gdstk."""
+
+import hashlib
+import json
+import os
+import pathlib
+import shutil
+import subprocess
+
+import gdstk
+
+BATCH = pathlib.Path(__file__).with_name("pcells_batch.py")
+
+# npn13G2 emitter, as drawn; the kit's LVS deck knows no other
+EMITTER_LENGTH = "0.9u"
+EMITTER_WIDTH = "0.07u"
+
+
+class KitError(RuntimeError):
+    pass
+
+
+def micron(value):
+    return f"{round(value, 4):g}u"
+
+
+def npn13g2(nx):
+    return "npn13G2", {"Nx": int(nx), "le": EMITTER_LENGTH, "we": EMITTER_WIDTH}
+
+
+def rppd(w, l, bends=0):
+    return "rppd", {"w": micron(w), "l": micron(l), "b": str(bends), "ps": "0.18u"}
+
+
+def cmim(w, l):
+    return "cmim", {"w": micron(w), "l": micron(l)}
+
+
+def ptap1(w, l):
+    return "ptap1", {"w": micron(w), "l": micron(l)}
+
+
+def cell_name(pcell, parameters):
+    digest = hashlib.sha1(json.dumps([pcell, parameters], sort_keys=True).encode()).hexdigest()[:8]
+    return f"{pcell}_{digest}"
+
+
+def klayout_environment():
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise KitError("PDK_ROOT is not set")
+    kit = pathlib.Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "klayout"
+    if not kit.is_dir():
+        raise KitError(f"no KLayout set-up of ihp-sg13g2 under {kit}")
+    environment = dict(os.environ)
+    environment["KLAYOUT_PATH"] = str(kit)
+    return environment
+
+
+def draw(devices, folder):
+    """Draw every distinct (pcell, parameters) of devices once; returns {(pcell, key): gdstk.Cell}."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    jobs = {}
+    for pcell, parameters in devices:
+        name = cell_name(pcell, parameters)
+        jobs[name] = {"pcell": pcell, "parameters": parameters, "name": name, "gds": str((folder / f"{name}.gds").resolve())}
+
+    missing = [job for job in jobs.values() if not pathlib.Path(job["gds"]).exists()]
+    if missing:
+        klayout = shutil.which("klayout")
+        if klayout is None:
+            raise KitError("klayout is not on the PATH")
+        job_file = folder / "jobs.json"
+        job_file.write_text(json.dumps(missing, indent=1))
+        result = subprocess.run(
+            [klayout, "-zz", "-rd", f"jobs={job_file.resolve()}", "-r", str(BATCH)],
+            env=klayout_environment(), capture_output=True, text=True, timeout=600,
+        )
+        unwritten = [job["name"] for job in missing if not pathlib.Path(job["gds"]).exists()]
+        if result.returncode != 0 or unwritten:
+            raise KitError(f"KLayout PCell run failed (exit {result.returncode}, not written {unwritten}):\n"
+                           f"{result.stdout[-2000:]}\n{result.stderr[-2000:]}")
+
+    cells = {}
+    for name, job in jobs.items():
+        library = gdstk.read_gds(job["gds"])
+        tops = [cell for cell in library.top_level() if cell.name == name]
+        if len(tops) != 1:
+            raise KitError(f"{job['gds']} holds no top cell {name}")
+        cell = tops[0].copy(name)
+        cell.flatten()
+        cells[name] = cell
+    return cells
