@@ -17,17 +17,23 @@ lg package lgloss {lg}
 rlg lgloss rfin {lg_r}
 cpad rfin 0 {cpad}
 
+.csparam flow={flow}
+.csparam fhigh={fhigh}
+.csparam fcentre={fcentre}
+.csparam rsource={rsource}
+
 .control
 set num_threads=1
-op
-ac lin 631 1.85g 2.48g
-let current = (v(source) - v(package)) / 50
+* 1 MHz steps, so that the band centre is a point of the sweep
+let points = floor((fhigh - flow) / 1e6 + 0.5) + 1
+ac lin $&points $&flow $&fhigh
+let current = (v(source) - v(package)) / rsource
 let zin = v(package) / current
-let gamma = (zin - 50) / (zin + 50)
+let gamma = (zin - rsource) / (zin + rsource)
 let reflection = db(gamma)
 let resistance = real(zin)
-meas ac s11_db max reflection from=1.85g to=2.48g
-meas ac rezin_ohm find resistance at=2.165g
+meas ac s11_db max reflection from=$&flow to=$&fhigh
+meas ac rezin_ohm find resistance at=$&fcentre
 print s11_db rezin_ohm
 .endc
 .end
