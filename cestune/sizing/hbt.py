@@ -7,9 +7,11 @@ from dataclasses import dataclass
 
 import numpy as np
 
-TABLE = pathlib.Path(__file__).with_name("data") / "npn13g2.csv"
-FREQUENCY_HZ = 2.165e9
-NUMERIC = ["temp_c", "nx", "ic_ma", "vce_v", "vbe_v", "ib_ua", "gm_ms", "gpi_us", "y11_re_ms", "y11_im_ms", "y21_re_ms", "y21_im_ms", "y12_re_ms", "y12_im_ms"]
+from cestune.sizing import characterise
+
+TABLE = characterise.TABLE
+FREQUENCY_HZ = characterise.FREQUENCY_HZ
+NUMERIC = characterise.COLUMNS[1:]
 
 
 @dataclass(frozen=True)
