@@ -138,17 +138,18 @@ def test_extract_without_ground_port_raises(fake_kit, monkeypatch, tmp_path):
 
 
 def test_kit_deck_reads_labelled_metal(tmp_path):
-    """Runs the kit's deck itself on two labelled wires, one of them on a substrate tie (a few seconds)."""
+    """Runs the kit's deck itself on labelled wires (a few seconds)."""
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     cell = library.new_cell("lna_input")
-    # the deck drops a circuit without devices, so wire a carries a ptap1
-    cell.add(gdstk.rectangle((0, 0), (10, 2), layer=8, datatype=0))
-    cell.add(gdstk.rectangle((0.2, 0.2), (1.2, 1.2), layer=1, datatype=0))
-    cell.add(gdstk.rectangle((0.17, 0.17), (1.23, 1.23), layer=14, datatype=0))
-    cell.add(gdstk.rectangle((0.62, 0.62), (0.78, 0.78), layer=6, datatype=0))
-    cell.add(gdstk.rectangle((0.2, 0.2), (1.2, 1.2), layer=40, datatype=0))
-    cell.add(gdstk.Label("sub!", (0.7, 0.3), layer=63, texttype=0))
-    cell.add(gdstk.Label("a", (1, 1), layer=8, texttype=25))
+    # two pieces labelled a, each on a ptap1 because the deck drops a circuit without devices
+    for x in (0, 20):
+        cell.add(gdstk.rectangle((x, 0), (x + 10, 2), layer=8, datatype=0))
+        cell.add(gdstk.rectangle((x + 0.2, 0.2), (x + 1.2, 1.2), layer=1, datatype=0))
+        cell.add(gdstk.rectangle((x + 0.17, 0.17), (x + 1.23, 1.23), layer=14, datatype=0))
+        cell.add(gdstk.rectangle((x + 0.62, 0.62), (x + 0.78, 0.78), layer=6, datatype=0))
+        cell.add(gdstk.rectangle((x + 0.2, 0.2), (x + 1.2, 1.2), layer=40, datatype=0))
+        cell.add(gdstk.Label("sub!", (x + 0.7, 0.3), layer=63, texttype=0))
+        cell.add(gdstk.Label("a", (x + 5, 1), layer=8, texttype=25))
     cell.add(gdstk.rectangle((0, 20), (20, 30), layer=134, datatype=0))
     cell.add(gdstk.Label("b", (1, 21), layer=134, texttype=25))
     gds = tmp_path / "wires.gds"
@@ -157,8 +158,9 @@ def test_kit_deck_reads_labelled_metal(tmp_path):
     result = deck.run_deck(gds, "lna_input", tmp_path / "run")
     netlist = deck.read_netlist(result.netlist)
     geometry = wiring.read_geometry(result.geometry)
-    assert [device.model for device in netlist.devices] == ["ptap1"]
-    assert wiring.net_capacitance(geometry.nets["a"]) == pytest.approx(1.7503e-15, rel=0.005)
+    assert [device.model for device in netlist.devices] == ["ptap1", "ptap1"]
+    assert sorted(netlist.ports) == ["a", "a$1"]
+    for piece in ("a", "a$1"):
+        assert wiring.net_capacitance(geometry.nets[piece]) == pytest.approx(1.7503e-15, rel=0.005)
     # the deck purges a net that touches no device, so the floating wire b has neither a port nor shapes
-    assert netlist.ports == ["a"]
     assert "b" not in geometry.nets

@@ -167,3 +167,19 @@ def test_fewer_spirals_than_inductors_raises():
     inductors = [deck.Device("4$5", "inductor", ("a", "b", "c"), {})]
     with pytest.raises(writer.WriterError):
         extract.pair_spirals(inductors, [], Geometry("lna_input", {}, {}))
+
+
+def test_port_in_two_pieces_is_reported(capsys):
+    netlist = deck.DeckNetlist("lna_input", ["gnd", "gnd$1"])
+    netlist.devices.append(deck.Device("R$1", "rppd", ("gnd", "gnd$1", "gnd"), {}))
+    names = writer.NetNames(netlist, ["gnd"])
+    assert names["gnd"] == "gnd"
+    assert names["gnd$1"] != "gnd"
+    assert "gnd is in more than one piece" in capsys.readouterr().err
+
+
+def test_port_without_label_is_reported(capsys):
+    writer.NetNames(deck.DeckNetlist("lna_input", ["a"]), ["a", "vcc"])
+    err = capsys.readouterr().err
+    assert "port vcc has no label" in err
+    assert "port a" not in err

@@ -35,8 +35,17 @@ File.open($geometry, 'w') do |file|
     file.puts format('device %s %s %.4f %.4f', device.expanded_name, device.device_class.name,
                      device.trans.disp.x, device.trans.disp.y)
   end
+  # the SPICE writer tells apart pieces that carry the same label by a $ suffix, and so does this
+  used_names = {}
   geometry_top.each_net do |net|
-    file.puts "net #{net.expanded_name}"
+    name = net.expanded_name
+    suffix = 0
+    while used_names[name]
+      suffix += 1
+      name = "#{net.expanded_name}$#{suffix}"
+    end
+    used_names[name] = true
+    file.puts "net #{name}"
     geometry_layers.each do |layer_name, layer|
       region = l2n_data.shapes_of_net(net, layer.data, true)
       # the top plate over the MIM dielectric belongs to the cap_cmim model

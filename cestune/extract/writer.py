@@ -64,6 +64,12 @@ def aliases(name):
     return [part for part in re.split(r"[|,]", name) if part]
 
 
+def label_of(alias):
+    """The label behind a net name, without the suffix that tells apart pieces of one label."""
+    match = re.match(r"^([^$].*?)\$\d+$", alias)
+    return match.group(1) if match else alias
+
+
 class NetNames:
     """Nets of the deck netlist joined across substrate and well ties, with the names to write."""
 
@@ -86,7 +92,7 @@ class NetNames:
         for root, members in sorted(groups.items(), key=lambda item: sorted(item[1])):
             labels = []
             for member in sorted(members):
-                labels += [alias for alias in aliases(member) if alias not in labels]
+                labels += [label_of(alias) for alias in aliases(member) if label_of(alias) not in labels]
             port_labels = [port for port in ports if port in labels]
             other_labels = [label for label in labels
                             if not label.startswith("$") and label.lower() not in SPIRAL_LABELS]
@@ -100,12 +106,19 @@ class NetNames:
             else:
                 unnamed += 1
                 chosen = f"net{unnamed}"
+            if chosen in used:
+                print(f"cestune extract: {chosen} is in more than one piece in the layout; the others get "
+                      f"their own names", file=sys.stderr)
             while chosen in used:
                 unnamed += 1
                 chosen = f"net{unnamed}"
             used.add(chosen)
             for member in members:
                 self.name[member] = chosen
+
+        for port in ports:
+            if port not in used:
+                print(f"cestune extract: port {port} has no label on a net of the layout", file=sys.stderr)
 
     def find(self, net):
         while self.parent[net] != net:
