@@ -82,6 +82,21 @@ def test_rail_budget_either_side(tmp_path, margin_ma, accepted):
             input_stage.size(request.read(path))
 
 
+@pytest.mark.parametrize("width", input_stage.SPIRAL_WIDTHS_UM)
+def test_spiral_bound_covers_the_generator(width):
+    from cestune.layout import spiral as spiral_layout
+    bound = input_stage.Spiral(width, 2.1, 2).minimum_d_um()
+    assert bound >= spiral_layout.minimum_diameter(width, 2.1, 2)
+    # the kit's inductor2 PCell takes 75.31 um at w 8 um, s 2.1 um and two turns
+    if width == 8.0:
+        assert bound == pytest.approx(75.31)
+
+
+def test_spiral_bound_refuses_other_turn_counts():
+    with pytest.raises(input_stage.SizingError, match="two turns"):
+        input_stage.Spiral(8.0, 2.1, 3).minimum_d_um()
+
+
 # passives
 
 @pytest.mark.parametrize("c_pf", [0.5, 0.9, 4.3])
@@ -233,6 +248,8 @@ def test_sizing_sizes_lie_on_their_grids(written):
         for side in ("w_um", "l_um"):
             assert abs(produced[name][side] / 0.005 - round(produced[name][side] / 0.005)) < 1e-6
     assert abs(produced["ls"]["d_um"] / 0.01 - round(produced["ls"]["d_um"] / 0.01)) < 1e-6
+    spiral = input_stage.Spiral(produced["ls"]["w_um"], produced["ls"]["s_um"], produced["ls"]["turns"])
+    assert produced["ls"]["d_um"] >= spiral.minimum_d_um()
     for name in ("rb", "rb_ref", "divider_top", "divider_bottom"):
         assert produced[name]["w_um"] >= 0.5
 

@@ -7,6 +7,7 @@ import numpy as np
 from scipy.optimize import brentq, fsolve
 
 from cestune import spiral as spiral_model
+from cestune.layout import spiral as spiral_layout
 from cestune.sizing import equations, hbt, passives
 
 Q1 = hbt.Device(instances=4, nx=4)
@@ -72,13 +73,18 @@ class Spiral:
     turns: int
 
     def minimum_d_um(self):
-        """Smallest inner diameter that the kit's inductor2 PCell accepts for two turns."""
-        root = math.sqrt(2)
+        """Smallest inner diameter that both the project's generator and the kit's inductor2 PCell accept.
+
+        The kit's bound is known for two turns only, and it is kept so that the spiral stays within the
+        sizes that the kit's own inductor2 can take.
+        """
         if self.turns != 2:
             raise SizingError("the spiral's lower bound on d is known for two turns only")
+        root = math.sqrt(2)
         first = _grid(self.w_um / root + self.s_um / 2)
         crossing = _grid(self.s_um * 0.4143)
-        return _grid((first + crossing + 0.02 + self.w_um) * 2 * (1 + root) + 0.01)
+        kit = _grid((first + crossing + 0.02 + self.w_um) * 2 * (1 + root) + 0.01)
+        return max(kit, spiral_layout.minimum_diameter(self.w_um, self.s_um, self.turns))
 
     def geometry(self, d_um):
         return spiral_model.from_micrometres(self.w_um, self.s_um, d_um, self.turns)
