@@ -183,3 +183,19 @@ def test_port_without_label_is_reported(capsys):
     err = capsys.readouterr().err
     assert "port vcc has no label" in err
     assert "port a" not in err
+
+
+@pytest.mark.parametrize("alias, label", [
+    ("gnd$1", "gnd"), ("gnd$12", "gnd"), ("gnd", "gnd"), ("$5", "$5"), ("a$b", "a$b"), ("x$1$2", "x$1")])
+def test_label_behind_a_net_name(alias, label):
+    assert writer.label_of(alias) == label
+
+
+@pytest.mark.parametrize("nets, ends", [
+    (("LA|e1", "LB|gnd", "$1"), ("LA|e1", "LB|gnd", "$1")),
+    (("LB|gnd", "LA|e1", "$1"), ("LA|e1", "LB|gnd", "$1")),
+    (("e1", "gnd", "$1"), ("e1", "gnd", "$1")),
+    (("gnd", "e1", "$1"), ("gnd", "e1", "$1")),
+])
+def test_spiral_end_labelled_la_comes_first(nets, ends):
+    assert writer.spiral_ends(nets) == ends

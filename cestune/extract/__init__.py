@@ -49,11 +49,11 @@ def extract(gds, schematic, output, folder, cell=CELL, spirals=None):
         prefix = PREFIX[device.model]
         counters[prefix] = counters.get(prefix, 0) + 1
         name = f"{prefix}{counters[prefix]}"
-        nets = [names[net] for net in device.nets]
         if device.model == "inductor":
+            nets = [names[net] for net in writer.spiral_ends(device.nets)]
             lines.append(writer.inductor_line(name, nets, paired[device.name], terminals))
         else:
-            lines.append(writer.device_line(name, device, nets))
+            lines.append(writer.device_line(name, device, [names[net] for net in device.nets]))
 
     capacitors = wiring_capacitors(geometry, names)
     output.parent.mkdir(parents=True, exist_ok=True)

@@ -133,6 +133,16 @@ class NetNames:
         return set(self.name.values())
 
 
+def spiral_ends(nets):
+    """The deck orders an inductor's ends by position; put the end labelled LA first."""
+    first, second = nets[0], nets[1]
+    first_labels = {alias.lower() for alias in aliases(first)}
+    second_labels = {alias.lower() for alias in aliases(second)}
+    if "lb" in first_labels and "la" in second_labels:
+        return (second, first) + tuple(nets[2:])
+    return tuple(nets)
+
+
 def length(value):
     return f"{value:.6g}u"
 
