@@ -1,0 +1,54 @@
+import json
+import os
+import pathlib
+import shutil
+import subprocess
+
+import pytest
+
+from cestune import netlist, sizing
+from cestune.sizing import characterise
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+BENCH = ROOT / "benches" / "input.sp"
+INDUCTOR = ROOT / "cestune" / "spice" / "inductor2.lib"
+LIBRARIES = {
+    "tt": ("hbt_typ", "res_typ", "cap_typ", 27, 1.5),
+    "slow_cold": ("hbt_wcs", "res_wcs", "cap_wcs", -40, 1.35),
+    "slow_hot": ("hbt_wcs", "res_wcs", "cap_wcs", 125, 1.35),
+    "fast_hot": ("hbt_bcs", "res_bcs", "cap_bcs", 125, 1.65),
+}
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    if shutil.which("ngspice") is None or not os.environ.get("PDK_ROOT"):
+        raise RuntimeError("ngspice and the kit are needed to run the input bench")
+    build = tmp_path_factory.mktemp("build")
+    sizing.run(build, None)
+    netlist.run(build)
+    return build
+
+
+def run_bench(build, corner):
+    hbt, res, cap, temperature, vdd = LIBRARIES[corner]
+    folder = build / f"bench_{corner}"
+    characterise.prepare(folder)
+    title, *body = BENCH.read_text().splitlines()
+    header = [title, f".lib cornerHBT.lib {hbt}", f".lib cornerRES.lib {res}", f".lib cornerCAP.lib {cap}",
+              f".temp {temperature}", f".param vdd={vdd}", f".include {INDUCTOR}",
+              f".include {build / 'netlist' / 'lna_input.spice'}"]
+    text = "\n".join(header + body).replace("$ROOT/build", str(build))
+    found = characterise.values(characterise.run_deck(folder, "input", text + "\n"))
+    if "s11_db" not in found or "rezin_ohm" not in found:
+        raise RuntimeError(f"the input bench printed no figures at {corner}")
+    return found
+
+
+@pytest.mark.parametrize("corner", list(LIBRARIES))
+def test_bench_agrees_with_the_prediction(built, corner):
+    predicted = json.loads((built / "sizing" / "sizing.json").read_text())["input"]["predicted"]["corners"][corner]
+    found = run_bench(built, corner)
+    assert found["rezin_ohm"] == pytest.approx(predicted["rezin_ohm"], rel=0.06)
+    assert found["s11_db"] == pytest.approx(predicted["s11_db_worst"], abs=1.0)
+    assert found["s11_db"] <= -8
