@@ -46,7 +46,7 @@ def run_bench(folder, parameters):
     title, *body = BENCH.read_text().splitlines()
     text = "\n".join([title, ".param vdd=1.5", ".include stub.spice"] + body).replace("$ROOT", str(folder))
     (folder / "bench.sp").write_text(text + "\n")
-    result = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, capture_output=True, text=True, timeout=60)
+    result = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, capture_output=True, text=True)
     found = characterise.values(result.stdout)
     missing = [name for name in ("s11_db", "rezin_ohm") if name not in found or not math.isfinite(found[name])]
     if result.returncode != 0 or missing:

@@ -44,12 +44,12 @@ def prepare(folder):
         handle.write("set num_threads=1\n")
 
 
-def run_deck(folder, name, text, timeout=120):
+def run_deck(folder, name, text):
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     environment = dict(os.environ, PDK="ihp-sg13g2")
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
-                            capture_output=True, text=True, timeout=timeout)
+                            capture_output=True, text=True)
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise RuntimeError(f"ngspice failed on {deck}: see {name}.log")
