@@ -1,10 +1,9 @@
 """Reads an inductor2 spiral back from drawn shapes, the way the kit's LVS deck derives its parameters.
 
 Turns are the separate merged TopMetal2 pieces inside the marker. Width and space are the smallest
-projected TopMetal2 width (over runs of at least 10 um) and space. d is the length of the core's extent
-edge opposite the pins, less 2 (n - 1) s and 2 n w. A short between turns shows up in the TopMetal1
-crossings: every crossing must join two different pieces through TopVia2, and the pieces and crossings
-must form one chain.
+projected TopMetal2 width and space. d is the length of the core's extent edge opposite the pins, less
+2 (n - 1) s and 2 n w. A short between turns shows up in the TopMetal1 crossings: every crossing must join
+two different pieces through TopVia2, and the pieces and crossings must form one chain.
 """
 
 import pathlib
@@ -14,7 +13,9 @@ import klayout.db as db
 
 from cestune import layers
 
-MIN_PROJECTION_UM = 10.0
+# The deck passes min_projection 10 to Region#width_check as an integer, which KLayout takes in database
+# units, so any facing pair of edges counts. Keep it that way to read what the deck reads.
+MIN_PROJECTION_DBU = 10
 # vias closer than this belong to one array
 VIA_CLUSTER_UM = 1.2
 
@@ -141,10 +142,10 @@ def read_marker(layout, cell, marker):
     longest = max(edge.length() for edge in marker.edges().each())
 
     widths = [pair.distance() for pair in topmetal2.merged().width_check(
-        longest, metrics=db.Metrics.Projection, min_projection=round(MIN_PROJECTION_UM / dbu)).each()]
+        longest, metrics=db.Metrics.Projection, min_projection=MIN_PROJECTION_DBU).each()]
     widths = [value for value in widths if value > 0]
     if not widths:
-        raise ValueError("no TopMetal2 trace of 10 um or longer inside the marker")
+        raise ValueError("no TopMetal2 width can be measured inside the marker")
     width = min(widths) * dbu
 
     spaces = [pair.distance() for pair in topmetal2.merged().space_check(
