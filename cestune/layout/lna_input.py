@@ -176,7 +176,9 @@ class Builder:
             right + 1.5 + LARGE + 1.5,
             self.rows_box.y1 + 1.5,
         )
-        self.ring = guard.draw(self.top, inner)
+        ring = gdstk.Cell("lna_input_guard")
+        self.ring = guard.draw(ring, inner)
+        self.top.add(gdstk.Reference(ring))
         self.ring_inner = inner
         wire(self.top, "Metal1", [(x, y), (x, inner.y0 - 0.1)], 0.6)
 
