@@ -88,6 +88,25 @@ def inductance(geometry):
     return inductance_current_sheet(geometry) - thickness_correction(geometry)
 
 
+GREENHOUSE_LIMIT = 0.05
+
+
+def disagreement(model, reference):
+    """Relative difference of an inductance from its reference, |model - reference| / reference."""
+    for name, value in (("model", model), ("reference", reference)):
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise ValueError(f"{name} inductance must be a positive number of henries, got {value!r}")
+    return abs(model - reference) / reference
+
+
+def check_inductance(geometry, limit=GREENHOUSE_LIMIT):
+    """The model's inductance against the Greenhouse summation; raises beyond the limit."""
+    difference = disagreement(inductance(geometry), inductance_greenhouse(geometry))
+    if difference > limit:
+        raise ValueError(f"spiral inductance is {100 * difference:.1f} percent off the Greenhouse summation")
+    return difference
+
+
 # greenhouse summation
 
 def octagon_segments(apothem):

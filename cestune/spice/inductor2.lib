@@ -3,8 +3,9 @@
 * Geometry as the kit's LVS deck reports it: w, s, d in metres (d across the flats of the innermost turn,
 * inner edge), nr_r turns. The metal corner follows the kit's rppd sheet parameter rsh_rppd of
 * cornerRES.lib (res_typ 260, res_wcs 286, res_bcs 234), which selects the typical, maximum and minimum
-* TopMetal2 and TopMetal1 sheet resistances. Temperature enters through the first-order coefficients
-* with tnom 27 C.
+* TopMetal2 and TopMetal1 sheet resistances. rsh_rppd must be defined before this file is read: every
+* signoff simulation includes cornerRES.lib ahead of it, and a plain deck needs .param rsh_rppd=260.
+* Temperature enters through the first-order coefficients with tnom 27 C.
 
 .subckt inductor2 LA LB SUB w=8u s=2.1u d=60u nr_r=2
 
