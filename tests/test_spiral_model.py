@@ -2,6 +2,7 @@ import math
 
 import numpy as np
 import pytest
+from scipy import integrate
 
 from cestune import process, spiral
 
@@ -83,6 +84,23 @@ def test_parallel_closed_form_equals_neumann_integral():
     reverse = (second[1], second[0])
     assert spiral.mutual_parallel_offset(first, reverse, 1e-12) == pytest.approx(
         -spiral.mutual_neumann(first, second), rel=1e-6)
+
+
+@pytest.mark.parametrize("second", [
+    (np.array([10e-6, 0.0]), np.array([17e-6, 7e-6])),
+    (np.array([17e-6, 7e-6]), np.array([10e-6, 0.0])),
+    (np.array([12e-6, 3e-6]), np.array([19e-6, 10e-6])),
+])
+def test_neumann_quadrature_against_adaptive_integration(second):
+    first = (np.array([0.0, 0.0]), np.array([10e-6, 0.0]))
+    da, db = first[1] - first[0], second[1] - second[0]
+
+    def integrand(v, u):
+        return 1.0 / np.linalg.norm(first[0] + u * da - second[0] - v * db)
+
+    value, _ = integrate.dblquad(integrand, 0.0, 1.0, 0.0, 1.0, epsabs=1e-13, epsrel=1e-9)
+    expected = 1e-7 * float(np.dot(da, db)) * value
+    assert spiral.mutual_neumann(first, second) == pytest.approx(expected, rel=1e-6)
 
 
 def test_perpendicular_filaments_have_no_mutual():
