@@ -65,6 +65,21 @@ def test_topmetal2_bridge_across_two_turns_is_flagged():
     assert any("both ends" in reason for reason in reading.reasons)
 
 
+@pytest.mark.parametrize("key, inner_turn", [(LS, 0), (TANK, 0), (TANK, 1)])
+def test_planted_bridge_is_flagged(key, inner_turn):
+    spiral = copy_of(key)
+    layout_spiral.bridge_turns(spiral, inner_turn)
+    reading = spiral_reader.read_spiral(spiral.cell, "spiral")
+    assert reading.shorted
+    assert reading.turns == key[3] - 1
+
+
+@pytest.mark.parametrize("inner_turn", [-1, 1, 2])
+def test_bridge_needs_two_turns(inner_turn):
+    with pytest.raises(ValueError):
+        layout_spiral.bridge_turns(copy_of(LS), inner_turn)
+
+
 def test_topmetal2_bridge_closing_a_gap_is_flagged():
     spiral = copy_of(LS)
     gap_left = spiral.pins["LA"].box[0][0] + 8.0

@@ -23,7 +23,7 @@ SQRT2 = math.sqrt(2.0)
 NOFILL = [(1, 23), (5, 23), (8, 23), (10, 23), (30, 23), (50, 23), (67, 23), (126, 23), (134, 23)]
 NORCX = (148, 0)
 
-# SG13G2 layout rules (TopVia2, TopMetal1, TopMetal2, Metal1, slits), in nm
+# SG13G2 layout rules (TopVia2, TopMetal1, TopMetal2 and slits), in nm
 VIA_SIZE = 900
 VIA_SPACE = 1060
 VIA_ENCLOSURE = 500
@@ -63,6 +63,7 @@ class Spiral:
     shield_tie: Pin = None
     crossings: int = 0
     metal_layers: dict = field(default_factory=dict)
+    turn_apothems: list = field(default_factory=list)
 
 
 def to_nm(value, name, step=GRID):
@@ -345,4 +346,16 @@ def draw_spiral(name, w, s, d, turns, shield=True):
         shield_tie=tie,
         crossings=turns - 1,
         metal_layers={"turns": layers.TOPMETAL2, "crossings": layers.TOPMETAL1, "shield": layers.METAL1},
+        turn_apothems=[(inner[0] * scale, outer[0] * scale) for inner, outer in turns_geometry],
     )
+
+
+def bridge_turns(spiral, inner_turn=0):
+    """Short turn inner_turn to the next one with a TopMetal2 bridge on the right side (a planted fault)."""
+    if not 0 <= inner_turn < spiral.turns - 1:
+        raise ValueError(f"a {spiral.turns}-turn spiral has no turns {inner_turn} and {inner_turn + 1} to bridge")
+    outer_edge = spiral.turn_apothems[inner_turn][1]
+    next_inner = spiral.turn_apothems[inner_turn + 1][0]
+    half = spiral.w / 2
+    spiral.cell.add(gdstk.rectangle((outer_edge - half, -half), (next_inner + half, half),
+                                    layer=layers.TOPMETAL2[0], datatype=layers.TOPMETAL2[1]))
