@@ -139,8 +139,9 @@ def mutual_parallel_offset(first, second, width):
     direction = (a1 - a0) / np.linalg.norm(a1 - a0)
     normal_offset = (b0 - a0) - np.dot(b0 - a0, direction) * direction
     distance = float(np.linalg.norm(normal_offset))
-    ratio = width / distance
-    distance *= math.exp(-(ratio ** 2 / 12 + ratio ** 4 / 60 + ratio ** 6 / 168))
+    if width > 0:
+        ratio = width / distance
+        distance *= math.exp(-(ratio ** 2 / 12 + ratio ** 4 / 60 + ratio ** 6 / 168))
 
     p0, p1 = 0.0, float(np.dot(a1 - a0, direction))
     q0, q1 = float(np.dot(b0 - a0, direction)), float(np.dot(b1 - a0, direction))
@@ -221,6 +222,39 @@ def inductance_greenhouse(geometry, thickness=None):
             else:
                 total += 2 * mutual_neumann(first, second)
     return total
+
+
+def inductance_filaments(geometry, across=4, through=3, thickness=None):
+    """Low-frequency inductance from a partial-inductance summation over sub-filaments of every trace.
+
+    Each trace is split into across by through parallel bars of equal section that carry equal currents,
+    so L = sum of all partial inductances over the square of the bar count. Unlike the Greenhouse
+    summation above, the thickness enters through the mutual terms between the bars.
+    """
+    if thickness is None:
+        thickness = process.THICKNESS["TopMetal2"]
+    segments = []
+    for k in range(geometry.turns):
+        inner, _ = geometry.apothems(k)
+        for i in range(across):
+            apothem = inner + (i + 0.5) * geometry.w / across
+            for j in range(through):
+                height = (j + 0.5) * thickness / through
+                for start, end in octagon_segments(apothem):
+                    segments.append((np.append(start, height), np.append(end, height)))
+
+    bar_width, bar_thickness = geometry.w / across, thickness / through
+    total = 0.0
+    for i, first in enumerate(segments):
+        da = first[1] - first[0]
+        total += self_inductance_bar(float(np.linalg.norm(da)), bar_width, bar_thickness)
+        for second in segments[i + 1:]:
+            db = second[1] - second[0]
+            if np.linalg.norm(np.cross(da, db)) < 1e-9 * np.linalg.norm(da) * np.linalg.norm(db):
+                total += 2 * mutual_parallel_offset(first, second, 0.0)
+            else:
+                total += 2 * mutual_neumann(first, second)
+    return total / (across * through) ** 2
 
 
 # series resistance

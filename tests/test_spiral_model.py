@@ -34,6 +34,11 @@ def test_bare_current_sheet_agrees_with_greenhouse(key, greenhouse):
     assert spiral.disagreement(spiral.inductance_current_sheet(geometry), greenhouse[key]) < 0.05
 
 
+def test_model_agrees_with_filament_summation():
+    geometry = spiral.from_micrometres(*LS)
+    assert spiral.disagreement(spiral.inductance(geometry), spiral.inductance_filaments(geometry)) < 0.05
+
+
 def test_thin_sheet_limit_agrees_within_one_percent():
     geometry = spiral.from_micrometres(*LS)
     thin = spiral.inductance_greenhouse(geometry, thickness=1e-8)
