@@ -59,10 +59,17 @@ def test_inductor_terminal_count_past_its_limits_raises(terminals):
 
 
 def test_shorted_spiral_is_written_with_its_separate_turns(capsys):
-    spiral = writer.Spiral(w=6.0, s=2.1, d=61.88, turns=3, shorted=True, separate_turns=2)
+    # a TopMetal2 bridge across the two turns leaves one separate piece, which is what the reader counts
+    spiral = writer.Spiral(w=6.0, s=2.1, d=61.88, turns=1, shorted=True, reasons=["bridge"])
     line = writer.inductor_line("L1", ["e1", "gnd", "gnd"], spiral)
-    assert line.endswith("nr_r=2")
-    assert "shorted" in capsys.readouterr().err
+    assert line.endswith("nr_r=1")
+    err = capsys.readouterr().err
+    assert "L1 is shorted (bridge)" in err
+
+
+def test_sound_spiral_is_written_quietly(capsys):
+    writer.inductor_line("L1", ["e1", "gnd", "gnd"], writer.Spiral(w=6.0, s=2.1, d=61.88, turns=2))
+    assert capsys.readouterr().err == ""
 
 
 def test_spiral_without_turns_raises():
@@ -141,14 +148,9 @@ def test_inductor_terminals_from_the_library(tmp_path):
         writer.subcircuit_terminals(tmp_path / "absent.lib", "inductor2")
 
 
-class Placed(writer.Spiral):
-    pass
-
-
 def placed(d, centre):
-    spiral = Placed(w=6.0, s=2.1, d=d, turns=2)
-    spiral.centre = centre
-    return spiral
+    x, y = centre
+    return writer.Spiral(w=6.0, s=2.1, d=d, turns=2, marker_box=((x - 50, y - 50), (x + 50, y + 50)))
 
 
 @pytest.mark.parametrize("order", [0, 1])

@@ -88,13 +88,16 @@ def wiring_capacitors(geometry, names):
 def read_spirals(gds, cell):
     from cestune.extract import spiral_reader
 
-    return spiral_reader.read(gds, cell)
+    return spiral_reader.read_spirals(gds, cell)
 
 
 def pair_spirals(inductors, spirals, geometry):
     """Give every extracted inductor the drawn spiral whose marker lies nearest to it."""
     if len(spirals) < len(inductors):
         raise writer.WriterError(f"{len(inductors)} inductors extracted, {len(spirals)} spirals read")
+    if len(spirals) > len(inductors):
+        print(f"cestune extract: {len(spirals)} spirals drawn, but the deck extracted {len(inductors)} inductors",
+              file=sys.stderr)
     paired = {}
     free = list(spirals)
     for device in inductors:
@@ -114,7 +117,8 @@ def geometry_position(device, geometry):
 
 
 def spiral_distance(spiral, position):
-    centre = getattr(spiral, "centre", None)
-    if position is None or centre is None:
+    box = getattr(spiral, "marker_box", None)
+    if position is None or box is None:
         return 0.0
-    return math.dist(centre, position)
+    (left, bottom), (right, top) = box
+    return math.dist(((left + right) / 2, (bottom + top) / 2), position)

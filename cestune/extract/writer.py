@@ -1,6 +1,6 @@
 import re
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 # labels that the kit's inductor2 PCell places on its own pins
 SPIRAL_LABELS = {"la", "lb", "lc"}
@@ -14,14 +14,15 @@ class WriterError(ValueError):
 
 @dataclass
 class Spiral:
-    """Spiral geometry as read from the drawn shapes; lengths in micrometres."""
+    """Spiral geometry in the form of the spiral reader's results; lengths in micrometres."""
 
     w: float
     s: float
     d: float
     turns: int
     shorted: bool = False
-    separate_turns: int = None
+    reasons: list = field(default_factory=list)
+    marker_box: tuple = None
 
 
 def read_ports(schematic, cell):
@@ -147,25 +148,20 @@ def length(value):
     return f"{value:.6g}u"
 
 
-def spiral_turns(spiral, name):
-    if not spiral.shorted:
-        return spiral.turns
-    separate = spiral.separate_turns if spiral.separate_turns is not None else spiral.turns
-    print(f"cestune extract: spiral {name} has shorted turns; written with the {separate} turns that are "
-          f"really separate", file=sys.stderr)
-    return separate
-
-
 def inductor_line(name, nets, spiral, terminals=3):
     """Instance line of the project's inductor2 model; spiral lengths in micrometres."""
     if terminals not in (2, 3):
         raise WriterError(f"inductor2 with {terminals} terminals is not supported")
     if spiral.turns < 1 or min(spiral.w, spiral.s, spiral.d) <= 0:
         raise WriterError(f"spiral {name} has no usable geometry: {spiral}")
-    turns = spiral_turns(spiral, name)
+    # the reader counts the TopMetal2 pieces that are really separate, as the deck does, so a short stays visible
+    if spiral.shorted:
+        reasons = "; ".join(getattr(spiral, "reasons", None) or ["no reason given"])
+        print(f"cestune extract: spiral {name} is shorted ({reasons}); written with the {spiral.turns} turns "
+              f"that are really separate", file=sys.stderr)
     pins = " ".join(nets[:terminals])
     return (f"X{name} {pins} inductor2 w={length(spiral.w)} s={length(spiral.s)} d={length(spiral.d)} "
-            f"nr_r={turns}")
+            f"nr_r={spiral.turns}")
 
 
 def device_line(name, device, nets):
