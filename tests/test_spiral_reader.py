@@ -54,6 +54,15 @@ def test_spiral_placed_in_a_larger_cell():
     assert (reading.w, reading.s, reading.d, reading.turns) == (8.0, 2.1, 60.0, 2)
 
 
+@pytest.mark.parametrize("rotation", [0.5, 1.0, 1.5])
+def test_turned_spiral_reads_the_same(rotation):
+    spiral = copy_of(TANK)
+    top = gdstk.Cell("top")
+    top.add(gdstk.Reference(spiral.cell, (50.0, -20.0), rotation=rotation * 3.141592653589793))
+    reading = spiral_reader.read_spiral(top, "top")
+    assert (reading.w, reading.s, reading.d, reading.turns) == (10.0, 2.1, 150.0, 3)
+
+
 # shorts
 
 def test_topmetal2_bridge_across_two_turns_is_flagged():
