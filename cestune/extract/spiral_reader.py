@@ -155,7 +155,7 @@ def read_marker(layout, cell, marker):
     if turns > 1 and space <= 0:
         raise ValueError("no space between the TopMetal2 turns")
 
-    # pins: IND pin boxes on the core that reach the marker's edge
+    # pin boxes on the core at the marker's edge
     core = (topmetal2 + topmetal1).merged()
     pin_boxes = (region(layout, cell, layers.IND_PIN) & core).interacting(marker.edges())
     if pin_boxes.is_empty():
