@@ -28,16 +28,12 @@ def npn13g2(nx):
     return "npn13G2", {"Nx": int(nx), "le": EMITTER_LENGTH, "we": EMITTER_WIDTH}
 
 
-def rppd(w, l, bends=0):
-    return "rppd", {"w": micron(w), "l": micron(l), "b": str(bends), "ps": "0.18u"}
+def rppd(w, l):
+    return "rppd", {"w": micron(w), "l": micron(l), "b": "0", "ps": "0.18u"}
 
 
 def cmim(w, l):
     return "cmim", {"w": micron(w), "l": micron(l)}
-
-
-def ptap1(w, l):
-    return "ptap1", {"w": micron(w), "l": micron(l)}
 
 
 def cell_name(pcell, parameters):
@@ -58,7 +54,7 @@ def klayout_environment():
 
 
 def draw(devices, folder):
-    """Draw every distinct (pcell, parameters) of devices once; returns {(pcell, key): gdstk.Cell}."""
+    """Draw every distinct (pcell, parameters) of devices once; returns the cells by cell_name."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     jobs = {}
@@ -66,6 +62,7 @@ def draw(devices, folder):
         name = cell_name(pcell, parameters)
         jobs[name] = {"pcell": pcell, "parameters": parameters, "name": name, "gds": str((folder / f"{name}.gds").resolve())}
 
+    # a device drawn by an earlier run is read back from its file
     missing = [job for job in jobs.values() if not pathlib.Path(job["gds"]).exists()]
     if missing:
         klayout = shutil.which("klayout")

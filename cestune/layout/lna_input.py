@@ -149,16 +149,15 @@ class Builder:
         self.qref = Row(self.top, hbtr, qref["instances"], left1, y0)
         self.rows = self.q1.outline.union(self.q2.outline).union(self.qref.outline)
 
-        # c1: one Metal2 plate from the collector rail of Q1 to the emitter bar of Q2
+        # c1 plate
         x0 = max(self.q1.collector.x0, self.q2.emitter.x0)
         x1 = min(self.q1.collector.x1, self.q2.emitter.x1)
         rect(self.top, layers.METAL2, Box(x0, self.q1.collector.y0, x1, self.q2.emitter.y1))
         centre = self.q1.collector.centre[1]
         cut_array(self.top, CUTS["Metal1"], Box(x0 + 0.05, centre - 0.095, x1 - 0.05, centre + 0.095))
 
-    def rail_strap(self, rail, side, x0, x1):
-        """A Metal2 to Metal5 strap beside the emitter bar over a Metal1 rail, with one row of Via1 onto the rail."""
-        bar = self.q1.emitter if rail is self.q1.base else self.q2.emitter
+    def rail_strap(self, rail, bar, side, x0, x1):
+        """A Metal2 to Metal5 strap over a Metal1 rail beside the emitter bar, with one row of Via1 onto the rail."""
         if side > 0:
             strap = Box(x0, bar.y1 + STRAP_SPACE, x1, bar.y1 + STRAP_SPACE + STRAP_WIDTH)
             centre = max(rail.centre[1], strap.y0 + 0.105)
@@ -172,11 +171,11 @@ class Builder:
     def straps(self):
         """Low-resistance buses over the base and emitter of Q1 and the collector of Q2, out to their landings."""
         self.b1_landing = (snap(self.rows.x0 - 1.5 - LANDING_PITCH), None)
-        self.base_strap = self.rail_strap(self.q1.base, -1, self.b1_landing[0] - HUGE / 2, self.q1.base.x1)
+        self.base_strap = self.rail_strap(self.q1.base, self.q1.emitter, -1, self.b1_landing[0] - HUGE / 2, self.q1.base.x1)
         self.b1_landing = (self.b1_landing[0], snap(self.base_strap.centre[1]))
 
         x_out = snap(self.rows.x1 + 1.5)
-        self.collector_strap = self.rail_strap(self.q2.collector, 1, self.q2.collector.x0, x_out + SMALL / 2)
+        self.collector_strap = self.rail_strap(self.q2.collector, self.q2.emitter, 1, self.q2.collector.x0, x_out + SMALL / 2)
         self.points["out"] = (x_out, snap(self.collector_strap.centre[1]))
 
         bar = self.q1.emitter
@@ -197,7 +196,7 @@ class Builder:
             x = snap(self.rows.x0 - 1.5 - k * LANDING_PITCH)
             rect(self.top, layers.METAL1, Box(x, rail.y0, rail.x0 + 0.1, rail.y1))
             if net == "b1":
-                # the base strap already holds Metal2 to Metal5 and its cuts here
+                # only Metal5 upwards here, because the base strap's own cuts already fill the levels below
                 x, y = self.b1_landing
                 stack(self.top, around(x, y, size), "Metal5", metal)
             else:
@@ -208,7 +207,7 @@ class Builder:
         x, y = self.points["e1"]
         stack(self.top, around(x, y, LARGE), "Metal5", "TopMetal1")
 
-        # Qref emitter to gnd: Metal2 to a landing right of Qref, then Metal1 down to the ring
+        # Qref emitter to the ring
         bar = self.qref.emitter
         xq = snap(self.qref.outline.x1 + 1.0)
         yq = snap(bar.centre[1])
@@ -374,13 +373,13 @@ class Builder:
         def moved(point):
             return (snap(point[0] + origin[0]), snap(point[1] + origin[1]))
 
-        # e1 down from its landing, across and up into LA
+        # e1 to LA
         la_x, la_y = moved(la.position)
         wire(self.top, "TopMetal1", [(xe, ye), (xe, y_e1)], 2.0)
         wire(self.top, "TopMetal1", [(xe, y_e1), (la_x, y_e1)], 3.0)
         wire(self.top, "TopMetal1", [(la_x, y_e1), (la_x, la_y)], spiral.w)
 
-        # gnd from the ring's bottom side down, across and up into LB
+        # gnd to LB
         lb_x, lb_y = moved(lb.position)
         xg = snap(xe - 1.0 - 1.64 - HUGE / 2 - 1.0)
         yg = snap(self.ring.y0 + guard.METAL_WIDTH / 2)
@@ -388,7 +387,7 @@ class Builder:
         wire(self.top, "TopMetal2", [(xg, yg), (xg, y_gnd), (lb_x, y_gnd)], 3.0)
         wire(self.top, "TopMetal2", [(lb_x, y_gnd), (lb_x, lb_y)], spiral.w)
 
-        # shield tie: Metal1 out to the left, a stack up to TopMetal2, down to the gnd wire
+        # shield tie to gnd
         (tx0, ty0), (tx1, ty1) = spiral.shield_tie.box
         tie = Box(tx0, ty0, tx1, ty1).moved(*origin)
         xt = snap(tie.x0 - 3.0)

@@ -1,5 +1,5 @@
-# Runs inside KLayout: klayout -zz -rd jobs=JOBS.json -r pcells_batch.py
-# Each job draws one kit PCell of SG13_dev and writes it, flattened, to its own GDS file.
+"""Kit PCells of SG13_dev drawn inside KLayout (klayout -zz -rd jobs=FILE -r pcells_batch.py), one GDS file a job."""
+
 import json
 
 import pya
