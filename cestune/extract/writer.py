@@ -130,9 +130,6 @@ class NetNames:
     def __getitem__(self, net):
         return self.name[net]
 
-    def written(self):
-        return set(self.name.values())
-
 
 def spiral_ends(nets):
     """The deck orders an inductor's ends by position; put the end labelled LA first."""
