@@ -197,3 +197,8 @@ def test_command_line_fails_on_a_problem(tmp_path, capsys):
     library.write_gds(path)
     assert checks.main([str(path)]) == 1
     assert "not inside a closed ptap ring" in capsys.readouterr().out
+
+
+def test_command_line_fails_when_it_cannot_check(tmp_path, capsys):
+    assert checks.main([str(tmp_path / "absent.gds")]) == 2
+    assert "cannot check" in capsys.readouterr().out
