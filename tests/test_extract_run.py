@@ -184,6 +184,8 @@ def test_run_without_layout_raises(fake_kit, monkeypatch, tmp_path):
     build = tmp_path / "build"
     (build / "netlist").mkdir(parents=True)
     (build / "netlist" / "lna_input.spice").write_text(SCHEMATIC)
+    (build / "extracted").mkdir()
+    (build / "extracted" / "lna_input.spice").write_text("* an earlier extraction\n")
     with pytest.raises(deck.DeckError, match="no layout"):
         extract.run(build)
     assert not (build / "extracted" / "lna_input.spice").exists()

@@ -23,6 +23,8 @@ def run(build):
 def extract(gds, schematic, output, folder, cell=CELL, spirals=None):
     """Write the extracted netlist of cell; spirals overrides the reading of the drawn spirals."""
     gds, output = pathlib.Path(gds), pathlib.Path(output)
+    # a failed run must not leave the previous netlist behind for sign-off to judge
+    output.unlink(missing_ok=True)
     ports = writer.read_ports(schematic, cell)
     if GROUND not in ports:
         raise writer.WriterError(f"the schematic's ports of {cell} have no {GROUND}")
