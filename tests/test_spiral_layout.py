@@ -166,7 +166,8 @@ def test_pin_texts_inside_pin_boxes(drawn):
     (8.0025, 2.1, 60.0, 2),
     (8.0, 2.1, 60.005, 2),
     (1.995, 2.1, 60.0, 2),
-    (30.005, 2.1, 300.0, 2),
+    (30.0, 2.1, 200.0, 2),
+    (8.0, 2.1, 343.82, 2),
     (8.0, 1.995, 60.0, 2),
     (8.0, 2.1, 60.0, 0),
     (8.0, 2.1, 60.0, 2.0),
@@ -178,9 +179,18 @@ def test_bad_geometry_raises(args):
         layout_spiral.draw_spiral("bad", *args)
 
 
-@pytest.mark.parametrize("args", [(2.0, 2.1, 60.0, 2), (30.0, 2.1, 300.0, 2), (8.0, 2.0, 60.0, 2)])
+@pytest.mark.parametrize("args", [(2.0, 2.1, 60.0, 2), (29.995, 2.1, 200.0, 2), (8.0, 2.0, 60.0, 2),
+                                  (8.0, 2.1, 343.8, 2)])
 def test_limits_themselves_are_drawn(args):
-    layout_spiral.draw_spiral("edge", *args)
+    spiral = layout_spiral.draw_spiral("edge", *args)
+    assert min(y for _, y in spiral.marker) >= -200.0
+
+
+def test_diagonal_sides_stay_within_30um():
+    spiral = layout_spiral.draw_spiral("wide", 29.995, 2.1, 200.0, 2)
+    topmetal2 = region(spiral.cell, layers.TOPMETAL2).merged()
+    assert topmetal2.sized(-15000).is_empty()
+    assert not topmetal2.sized(-14990).is_empty()
 
 
 @pytest.mark.parametrize("w, s, turns", [(8.0, 2.1, 2), (10.0, 2.1, 3), (8.0, 2.1, 4)])

@@ -31,6 +31,8 @@ TOPMETAL1_SPACE = 1640
 TOPMETAL2_WIDTH = 2000
 TOPMETAL2_SPACE = 2000
 MAXIMUM_WIDTH_WITHOUT_SLIT = 30000
+# GFil.i, the largest side of the GatPoly:nofill bounding box that the marker carries
+MAXIMUM_NOFILL_SIDE = 400000
 
 # shield and marker, in nm
 MARKER_MARGIN = 10000
@@ -241,7 +243,8 @@ def draw_spiral(name, w, s, d, turns, shield=True):
     d_nm = to_nm(d, "d", 2 * GRID)
     if not isinstance(turns, int) or isinstance(turns, bool) or turns < 1:
         raise ValueError(f"spiral turns must be a positive integer, got {turns!r}")
-    if w_nm < TOPMETAL2_WIDTH or w_nm > MAXIMUM_WIDTH_WITHOUT_SLIT:
+    # The 45 degree sides come out up to 10 nm wider than w, and they too must stay within 30 um.
+    if w_nm < TOPMETAL2_WIDTH or snap_up(w_nm * SQRT2, 2 * GRID) > MAXIMUM_WIDTH_WITHOUT_SLIT * SQRT2:
         raise ValueError(f"spiral w = {w} um is outside 2 to 30 um (TopMetal2 width, no slits)")
     if s_nm < max(TOPMETAL2_SPACE, TOPMETAL1_SPACE):
         raise ValueError(f"spiral s = {s} um is below the 2.0 um TopMetal2 space")
@@ -254,6 +257,8 @@ def draw_spiral(name, w, s, d, turns, shield=True):
     (am_base, cm_base) = turns_geometry[-1][1]
     marker_apothem = am_base + MARKER_MARGIN
     marker_diagonal = cm_base + snap_up(MARKER_MARGIN * SQRT2, 2 * GRID)
+    if 2 * marker_apothem > MAXIMUM_NOFILL_SIDE:
+        raise ValueError(f"spiral marker is {2 * marker_apothem / 1000} um wide, above the 400 um of GFil.i")
     lead_end = -marker_apothem - LEAD_OUTSIDE
 
     topmetal2 = []
