@@ -251,12 +251,14 @@ class Builder:
         stack(self.top, around(x, track, size), "Metal3", metal)
         self.taps[net].append(x)
 
-    def clear_x(self, start, low, high, width, step=0.5):
-        """The x nearest start within [low, high] where a column of width keeps clear of every claimed one."""
+    def clear_x(self, start, low, high, width, bottom, top, step=0.5):
+        """The x nearest start within [low, high] where a column of width from bottom to top clears the others."""
         for k in range(int((high - low) / step) + 1):
             for x in (start + k * step, start - k * step):
-                if low <= x <= high and all(abs(x - other) >= (width + other_width) / 2 + 1.0
-                                            for _, other, _, _, other_width in self.columns):
+                if low <= x <= high and all(
+                    abs(x - other) >= (width + other_width) / 2 + 1.0 or other_high <= bottom or top <= other_low
+                    for _, other, other_low, other_high, other_width in self.columns
+                ):
                     return snap(x)
         raise ValueError(f"no free column between {low} and {high}")
 
@@ -319,9 +321,9 @@ class Builder:
             raise ValueError("the b2 landing column does not reach the top plate of Cdec")
         wire(self.top, "TopMetal1", [(x, y), (x, top_plate.y0 + 2.0)], 2.0)
 
-        xg = self.clear_x(top_plate.centre[0], plate.x0 + 2.0, min(plate.x1, self.ring.x1) - 2.0, 3.0)
         yg = snap(self.ring.y1 - guard.METAL_WIDTH / 2)
-        self.claim("gnd", xg, yg - 1.0, plate.y0 + 1.0, 3.0)
+        xg = self.clear_x(top_plate.centre[0], plate.x0 + 2.0, min(plate.x1, self.ring.x1) - 2.0, 3.0, yg - 1.0, yg + 1.0)
+        self.claim("gnd", xg, yg - 1.0, yg + 1.0, 3.0)
         stack(self.top, around(xg, yg, 2.0), "Metal1", "Metal5")
         wire(self.top, "Metal5", [(xg, yg), (xg, plate.y0 + 1.0)], 3.0)
 
@@ -342,8 +344,9 @@ class Builder:
 
     def ground_tie(self):
         """gnd track to the ring's top side through a Metal1 to Metal3 stack."""
-        x = self.clear_x(self.ring.x1 - 3.0, self.ring.x0 + 2.0, self.ring.x1 - 1.0, SMALL)
         y = snap(self.ring.y1 - guard.METAL_WIDTH / 2)
+        x = self.clear_x(self.ring.x1 - 3.0, self.ring.x0 + 2.0, self.ring.x1 - 1.0, SMALL, y - SMALL, self.tracks["gnd"])
+        self.claim("gnd", x, y - SMALL, self.tracks["gnd"], SMALL)
         stack(self.top, around(x, y, SMALL), "Metal1", "Metal3")
         wire(self.top, "Metal3", [(x, y), (x, self.tracks["gnd"])], TRACK)
         self.taps["gnd"].append(x)
