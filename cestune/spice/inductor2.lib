@@ -73,7 +73,7 @@
 .param skin1_f1 = {t_tm1 / (delta1_f1 * (1 - exp(-t_tm1 / delta1_f1)))}
 
 * One R parallel L rung per metal adds the skin excess exactly at f0 and f1 (f1 = 2 f0):
-* with x = w L / R at f0, the real part is R x^2 / (1 + x^2), and the ratio r of the excesses at f1 and f0
+* with x = omega L / R at f0, the real part is R x^2 / (1 + x^2), and the ratio r of the excesses at f1 and f0
 * gives x^2 = (4 - r) / (4 (r - 1)).
 .param ratio2 = {(skin2_f1 - 1) / (skin2_f0 - 1)}
 .param ratio1 = {(skin1_f1 - 1) / (skin1_f0 - 1)}
@@ -95,8 +95,8 @@
 .param area_tm2 = {8 * tan225 * nr_r * w * (d + w + pitch * (nr_r - 1))}
 .param cend = {eps0 * eps_ox * area_tm2 / t_ox / 2}
 
-.model rtm2_inductor2 r tnom=27 tc1=tc1_tm2
-.model rtm1_inductor2 r tnom=27 tc1=tc1_tm1
+.model rtm2_inductor2 r tnom=27 tc1={tc1_tm2}
+.model rtm1_inductor2 r tnom=27 tc1={tc1_tm1}
 
 lseries LA n1 {lseries} tc1={tc1_series}
 rdc2 n1 n2 rtm2_inductor2 r={rdc2 * k2}
