@@ -26,7 +26,12 @@ def built(tmp_path_factory):
         raise RuntimeError("ngspice and the kit are needed to run the input bench")
     build = tmp_path_factory.mktemp("build")
     sizing.run(build, None)
-    netlist.run(build)
+    target = netlist.run(build)
+    # the prediction holds the wiring capacitance of the base and the emitter that the extraction finds
+    wiring = json.loads((build / "sizing" / "sizing.json").read_text())["input"]["predicted"]["wiring_ff"]
+    text = target.read_text().replace(".ends lna_input", f"Cwireb b1 gnd {wiring['base']}f\n"
+                                      f"Cwiree e1 gnd {wiring['emitter']}f\n.ends lna_input")
+    target.write_text(text)
     return build
 
 

@@ -16,7 +16,7 @@ def hand_values(**changes):
     thermal_voltage = BOLTZMANN * 300.15 / CHARGE
     values = {
         "gm": 3e-3 / thermal_voltage, "gpi": 0.0, "cpi": 0.1e-12, "cmu": 0.0, "rb": 0.0, "re": 0.0,
-        "cex": 0.7e-12, "ls": 0.4e-9, "rls": 0.0, "cls": 0.0, "rfeed": 1e15, "cin": 1.0, "cpad": 0.0,
+        "cex": 0.7e-12, "ls": 0.4e-9, "rls": 0.0, "cls": 0.0, "rfeed": 1e15, "cbase": 0.0, "cin": 1.0, "cpad": 0.0,
         "lg": 6.355e-9, "rlg": 0.0,
     }
     values.update(changes)

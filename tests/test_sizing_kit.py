@@ -89,7 +89,7 @@ def test_zin_equations_against_ngspice(tmp_path):
     device = hbt.operating(hbt.Device(4, 4), 3.0, "tt")
     values = {"gm": device.gm_s, "gpi": device.gpi_s, "cpi": device.cpi_f, "cmu": device.cmu_f,
               "rb": device.rb_ohm, "re": device.re_ohm, "cex": 0.9e-12, "ls": 0.6e-9, "rls": 1.5, "cls": 0.0,
-              "rfeed": 1e15, "cin": 1.0, "cpad": 0.0, "lg": 0.0, "rlg": 0.0}
+              "rfeed": 1e15, "cbase": 0.0, "cin": 1.0, "cpad": 0.0, "lg": 0.0, "rlg": 0.0}
     predicted = equations.evaluate("core", frequency, values)
     assert found["zre"] == pytest.approx(predicted.real, rel=0.03)
     assert found["zim"] == pytest.approx(predicted.imag, rel=0.03)

@@ -8,7 +8,7 @@ import sympy
 s = sympy.Symbol("s")
 gm, gpi, cpi, cmu, rb, re, cex, ls, rls, cls = sympy.symbols("g_m g_pi C_pi C_mu r_b r_e C_ex L_s R_Ls C_Ls",
                                                             positive=True)
-rfeed, cin, cpad, lg, rlg = sympy.symbols("R_feed C_in C_pad L_g R_Lg", positive=True)
+rfeed, cbase, cin, cpad, lg, rlg = sympy.symbols("R_feed C_base C_in C_pad L_g R_Lg", positive=True)
 
 
 @functools.cache
@@ -44,10 +44,11 @@ def ideal_impedance():
 def package_impedance():
     """Impedance at the package side of Lg: Lg with its loss, the pad capacitance, then Cin into the core.
 
-    The base feed resistor is placed from the base to AC ground, in parallel with the core.
+    The base feed resistor and the wiring capacitance of the base are placed from the base to AC ground, in
+    parallel with the core.
     """
     zcore = core_impedance()
-    zbase = zcore * rfeed / (zcore + rfeed)
+    zbase = 1 / (1 / zcore + 1 / rfeed + s * cbase)
     zrfin = 1 / (s * cin) + zbase
     zpad = zrfin / (1 + s * cpad * zrfin)
     return s * lg + rlg + zpad
@@ -56,13 +57,13 @@ def package_impedance():
 @functools.cache
 def numeric(expression_name):
     expression = {"core": core_impedance, "package": package_impedance, "ideal": ideal_impedance}[expression_name]()
-    arguments = [s, gm, gpi, cpi, cmu, rb, re, cex, ls, rls, cls, rfeed, cin, cpad, lg, rlg]
+    arguments = [s, gm, gpi, cpi, cmu, rb, re, cex, ls, rls, cls, rfeed, cbase, cin, cpad, lg, rlg]
     return sympy.lambdify(arguments, expression, "numpy")
 
 
 def evaluate(expression_name, frequency_hz, parameters):
     """Evaluate one of the impedances at frequency_hz (a number or an array) from a dict of SI values."""
-    names = ["gm", "gpi", "cpi", "cmu", "rb", "re", "cex", "ls", "rls", "cls", "rfeed", "cin", "cpad", "lg", "rlg"]
+    names = ["gm", "gpi", "cpi", "cmu", "rb", "re", "cex", "ls", "rls", "cls", "rfeed", "cbase", "cin", "cpad", "lg", "rlg"]
     missing = [name for name in names if name not in parameters]
     if missing:
         raise KeyError(f"impedance parameters missing: {', '.join(missing)}")

@@ -36,6 +36,11 @@ VCE_MAX_V = 1.6
 VCE_MARGIN_V = 0.03
 DIVIDER_CURRENT_MA = 0.1
 
+# wiring capacitance to the substrate of the base and the emitter of Q1; cestune extract of lna_input drawn
+# from this sizing found 68.4 fF on b1 and 46.3 fF on e1
+WIRING_BASE_FF = 68.0
+WIRING_EMITTER_FF = 47.0
+
 # tank one is not sized yet; the bench loads Q2 with this resistance in its place
 TANK_STAND_IN_OHM = 300.0
 
@@ -129,8 +134,9 @@ def parameters(device, match, frequency_hz, request, corner="tt"):
         "cex": match.cex_pf * 1e-12 * passive.cap_scale,
         "ls": match.spiral.inductance_nh(match.d_um) * 1e-9,
         "rls": match.spiral.resistance_ohm(match.d_um, frequency_hz, passive.metal, passive.temperature_c),
-        "cls": match.spiral.end_capacitance_f(match.d_um),
+        "cls": match.spiral.end_capacitance_f(match.d_um) + WIRING_EMITTER_FF * 1e-15,
         "rfeed": RB_OHM,
+        "cbase": WIRING_BASE_FF * 1e-15,
         "cin": match.cin_pf * 1e-12 * passive.cap_scale,
         "cpad": PAD_FF * 1e-15,
         "lg": lg_h,
@@ -391,6 +397,7 @@ def size(request, table=None):
             "s11_db_high_edge": edge(request.high_ghz),
             "f0_ghz": round(resonance_ghz(typical, match, request), 4),
             "reference": "package side of Lg",
+            "wiring_ff": {"base": WIRING_BASE_FF, "emitter": WIRING_EMITTER_FF},
             "corners": {corner: predict(corner) for corner in CORNERS},
         },
     }
