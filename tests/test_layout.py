@@ -16,14 +16,14 @@ PORTS = ["rfin", "out", "ibias", "vcc", "gnd"]
 GRID = 0.005
 
 
-@pytest.fixture(scope="session")
-def built(tmp_path_factory):
+@pytest.fixture(scope="session", params=["sizing_input_example.json", "layout_sizing_variant.json"])
+def built(request, tmp_path_factory):
     build = tmp_path_factory.mktemp("layout")
     (build / "sizing").mkdir()
-    shutil.copy(CASES / "sizing_input_example.json", build / "sizing" / "sizing.json")
+    shutil.copy(CASES / request.param, build / "sizing" / "sizing.json")
     target = layout.run(build)
     library = gdstk.read_gds(target)
-    sizing = json.loads((CASES / "sizing_input_example.json").read_text())["input"]
+    sizing = json.loads((CASES / request.param).read_text())["input"]
     return target, library, sizing
 
 
