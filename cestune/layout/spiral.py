@@ -237,7 +237,11 @@ def minimum_diameter(w, s, turns):
 
 
 def draw_spiral(name, w, s, d, turns, shield=True):
-    """Draw a spiral cell. w, s and d (inner diameter across the flats) in um; the cell is in um."""
+    """Draw a spiral cell centred on its origin, with both leads leaving downwards.
+
+    w, s and d (inner diameter across the flats) are in um, and so is the cell. The shield's tie leaves the
+    marker on the left, near the lower end of the left side.
+    """
     w_nm = to_nm(w, "w")
     s_nm = to_nm(s, "s")
     d_nm = to_nm(d, "d", 2 * GRID)
