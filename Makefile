@@ -1,7 +1,7 @@
 PYTHON ?= python3
 BUILD ?= build
 CESTUNE = $(PYTHON) -m cestune --build $(BUILD)
-SOURCES = $(shell find cestune -name '*.py' -o -name '*.j2' -o -name '*.toml' -o -name '*.lib')
+SOURCES = $(shell find cestune -name '*.py' -o -name '*.j2' -o -name '*.toml' -o -name '*.lib' -o -name '*.csv')
 
 .PHONY: all install size netlist layout extract test signoff pending clean
 
