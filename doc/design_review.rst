@@ -1,0 +1,111 @@
+Design review
+=============
+
+The plan of the block was reviewed once before design work started. Each finding below is kept with the
+test or run that covers it in this repository. A finding whose test does not exist yet says so, and the
+missing test stands in ``signoff/pending`` as a ``todo:`` row.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 42 42
+
+   * - id
+     - severity
+     - finding and fix
+     - covered by
+   * - R1
+     - high
+     - The mirror ratio of stage one follows beta when only the base of Q1 is fed through a resistor.
+       Both bases are fed through rppd resistors in the ratio of their emitter areas (R for Q1, N times R
+       for the reference), and the DC equations of the sizing include the base currents.
+     - In lna_input: Rb and Rb_ref are sized in the ratio 1 to N, and
+       ``tests/test_sizing_kit.py::test_stage_current_from_the_matched_feed`` holds the stage-one current
+       within 5 percent of 3.0 mA in kit-model operating points at the four corners. Not built yet: the dc
+       bench (rows dac_nf_current and dac_gain_current) and the mirror test at slow_hot against the
+       whole mirror with its DAC.
+   * - R2
+     - high
+     - Re(Zin) follows the stage-one current and 1/T, and one fixed Lg leaves Bluetooth at slow_hot with
+       S11 of -5.9 dB. Cex becomes a switched bank set per profile, the stage-one current ratio stays
+       within 1.3, and the sizing predicts S11 at both band edges.
+     - In lna_input: the sizing predicts S11 at both band edges at the four corners, and the project rows
+       input_s11 and input_rezin of the input bench judge the extracted cell at every corner. Not built
+       yet: the Cex bank, the sp bench over the four profiles and the sizing test against an sp run of
+       the whole LNA.
+   * - R3
+     - high
+     - The kit's LVS deck counts spiral turns as separate TopMetal2 pieces. Spirals are drawn in the
+       kit's inductor2 topology, and the project's extraction reads turns, width, spacing, diameter and
+       shorts from the drawn shapes.
+     - Ls is drawn in the inductor2 topology by ``cestune/layout/spiral.py``, and the project's
+       extraction reads it back with ``cestune/extract/spiral_reader.py``. signoff lvs and pex of
+       lna_input cover it in CI. ``tests/test_spiral_reader.py`` flags TopMetal2 and TopMetal1 bridges
+       across turns. Not built yet: the shorted-turn [[fault]] on a clean and a faulted copy.
+   * - R4
+     - high
+     - Stage two at 0.5 mA cannot give 15 dB with an IIP3 of -10 dBm. Stage two runs at 1.5 mA or more
+       in every profile, and the gain split is chosen from S21, NF and IIP3 together.
+     - Not built yet: stage two, the ip3 bench and the sp bench do not exist.
+   * - R5
+     - medium
+     - Q1 was planned at a VCE of 0.3 V at slow_cold, below the model's range. Every npn13G2 keeps VCE
+       at 0.4 V or more, with Q2 at a low current density and the divider set for slow_cold.
+     - In lna_input: the divider is set for slow_cold, and
+       ``tests/test_sizing_kit.py::test_vce_window_at_every_corner`` holds VCE of Q1 and Q2 between 0.4
+       and 1.6 V in kit-model operating points at the four corners. Not built yet: the stress bench and
+       its rows vce_min_v and vce_max_v for all four npn13G2 devices.
+   * - R6
+     - medium
+     - Two planted faults could not fail the named item. The emitter fault is planted drawn and sized,
+       and the TopMetal2 spacing cut goes on a wide strap outside the inductor marker.
+     - Not built yet: no [[fault]] entry exists.
+   * - R7
+     - medium
+     - The off DAC switches carry about 1.5 V at code 0 or without iref. An sg13_lv_nmos cascode with its
+       gate on vbias is placed at each DAC output.
+     - Not built yet: the DACs and the stress bench do not exist.
+   * - R8
+     - medium
+     - The two-tone transients alone would take about 51 minutes of CI. The tones are placed 40 to 50 MHz
+       apart, stress is read from the same transient and CI prints the time of each stage.
+     - ``.ci/run`` prints the time of each stage. The two-tone bench is not built yet, so its share of the
+       CI time is not measured.
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 46 48
+
+   * - case
+     - finding
+     - state
+   * - 1
+     - The spiral's series resistance had no temperature term and no corner, so tank loss at 125 C was
+       underestimated by up to 38 percent.
+     - Fixed. The series resistors of the inductor2 model carry the temperature coefficient of their metal
+       and take the maximum sheet resistance of the process specification in the slow corners and the
+       minimum in the fast ones, through the kit's resistor corner. ``tests/test_spiral_spice.py``
+       compares the resistance at 125 C and at the slow and fast corners with the Python model.
+   * - 2
+     - The ip3 bench would take the typical-corner tank codes from the decoder while the sp bench
+       calibrates, which flatters IIP3 at the corners. The ip3, noise, stability and stress benches must
+       run with the codes that the sp search found for the same corner and profile.
+     - Not built yet: those benches do not exist. The rule stands in the pending row
+       ``todo:review5:ip3_codes``.
+   * - 3
+     - Calibrated tank codes had no path through the profile decoder. The decoder must hold a stored,
+       calibrated tank code per profile with the table as its reset value, and the sp bench must load its
+       search result through that path.
+     - Not built yet: the decoder does not exist. The rule stands in the pending row
+       ``todo:review5:calibrated_codes``.
+   * - 4
+     - The sg13_lv_nmos cascode of each DAC sees about 1.5 V drain to bulk at code 0, and gate to drain
+       when vcc rises before vbias. Each PMOS diode node needs a permanent rppd bleed to gnd, and the
+       stress bench must include bulk terminals and the state of vcc without vbias.
+     - Not built yet: the DACs and the stress bench do not exist. The rule stands in the pending row
+       ``todo:review5:cascode_bleed``.
