@@ -1,4 +1,4 @@
-"""Schematic of lna_input, written from the sizing into build/netlist."""
+"""Schematics of lna_input and of the whole lna, written from the sizing into build/netlist."""
 
 import json
 import math
@@ -23,7 +23,7 @@ class SizingError(ValueError):
     pass
 
 
-def load_sizing(path):
+def load_document(path):
     path = pathlib.Path(path)
     try:
         document = json.loads(path.read_text())
@@ -33,7 +33,11 @@ def load_sizing(path):
         raise SizingError(f"{path}: not JSON ({error})") from error
     if not isinstance(document, dict) or not isinstance(document.get("input"), dict):
         raise SizingError(f"{path}: no object under the key 'input'")
-    return document["input"]
+    return document
+
+
+def load_sizing(path):
+    return load_document(path)["input"]
 
 
 def _number(sizing, key, field, low=0.0):
@@ -78,13 +82,16 @@ def devices(sizing):
     return context
 
 
-def render(sizing, source="build/sizing/sizing.json"):
-    environment = jinja2.Environment(
-        loader=jinja2.FileSystemLoader(TEMPLATES),
+def environment(extra=()):
+    return jinja2.Environment(
+        loader=jinja2.FileSystemLoader([*extra, TEMPLATES]),
         undefined=jinja2.StrictUndefined,
         keep_trailing_newline=True,
     )
-    template = environment.get_template("lna_input.spice.j2")
+
+
+def render(sizing, source="build/sizing/sizing.json"):
+    template = environment().get_template("lna_input.spice.j2")
     return template.render(
         source=source,
         emitter=EMITTER,
@@ -96,8 +103,14 @@ def render(sizing, source="build/sizing/sizing.json"):
 def run(build):
     build = pathlib.Path(build)
     sizing_path = build / "sizing" / "sizing.json"
-    text = render(load_sizing(sizing_path), source=sizing_path.as_posix())
+    document = load_document(sizing_path)
     target = build / "netlist" / "lna_input.spice"
     target.parent.mkdir(parents=True, exist_ok=True)
-    target.write_text(text)
+    target.write_text(render(document["input"], source=sizing_path.as_posix()))
+
+    from cestune.netlist import lna
+    text, absent = lna.render(document, source=sizing_path.as_posix())
+    (target.parent / "lna.spice").write_text(text)
+    if absent:
+        print(f"cestune netlist: lna.spice has no {', '.join(absent)} yet", flush=True)
     return target
