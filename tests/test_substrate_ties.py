@@ -1,8 +1,13 @@
+import pathlib
+import shutil
+
 import gdstk
 import pytest
 
-from cestune import layers
+from cestune import layers, layout
 from cestune.layout import substrate_ties
+
+CASES = pathlib.Path(__file__).parent / "cases"
 
 NSD_BLOCK = substrate_ties.NSD_BLOCK
 
@@ -144,6 +149,21 @@ def test_layout_without_n_active_raises():
     tie(cell)
     with pytest.raises(substrate_ties.CheckError):
         problems(cell)
+
+
+# the generator's own layout
+
+
+@pytest.fixture(scope="module", params=["sizing_input_example.json", "layout_sizing_variant.json"])
+def generated(request, tmp_path_factory):
+    build = tmp_path_factory.mktemp("layout")
+    (build / "sizing").mkdir()
+    shutil.copy(CASES / request.param, build / "sizing" / "sizing.json")
+    return layout.run(build)
+
+
+def test_generated_layout_passes(generated):
+    assert substrate_ties.check(generated) == []
 
 
 # command line

@@ -1,8 +1,13 @@
+import pathlib
+import shutil
+
 import gdstk
 import pytest
 
-from cestune import layers
+from cestune import layers, layout
 from cestune.layout import wide_lines
+
+CASES = pathlib.Path(__file__).parent / "cases"
 
 NARROW = 0.2
 
@@ -121,6 +126,21 @@ def test_problems_of_different_layers_are_all_reported(tmp_path, first_is_metal1
     topmetal2 = pair(layers.TOPMETAL2, 5.1, 3.0, 51.0, neighbour=2.0, y=10.0)
     shapes = metal1 + topmetal2 if first_is_metal1 else topmetal2 + metal1
     assert [p.layer for p in found(tmp_path, shapes)] == ["TopMetal2", "Metal1"]
+
+
+# the generator's own layout
+
+
+@pytest.fixture(scope="module", params=["sizing_input_example.json", "layout_sizing_variant.json"])
+def generated(request, tmp_path_factory):
+    build = tmp_path_factory.mktemp("layout")
+    (build / "sizing").mkdir()
+    shutil.copy(CASES / request.param, build / "sizing" / "sizing.json")
+    return layout.run(build)
+
+
+def test_generated_layout_passes(generated):
+    assert wide_lines.check(generated) == []
 
 
 # command line
