@@ -1,5 +1,6 @@
 """Reading and checking the design request."""
 
+import math
 import pathlib
 import tomllib
 from dataclasses import dataclass
@@ -8,14 +9,35 @@ DEFAULT = pathlib.Path(__file__).resolve().parent.parent / "request.toml"
 
 FIELDS = {
     "band": ["low_ghz", "high_ghz"],
+    "tuning": ["low_ghz", "high_ghz"],
     "ports": ["source_ohm", "load_ohm"],
-    "supply": ["vcc_v", "vcc_tolerance", "vbias_v", "rf_rail_budget_ma"],
+    "supply": ["vcc_v", "vcc_tolerance", "vbias_v", "vbias_tolerance", "iref_ua", "rf_rail_budget_ma"],
     "stage_one": ["current_ma"],
 }
+PROFILE_FIELDS = ["low_ghz", "high_ghz"]
+
+# the profile decoder selects one of four code sets
+MOST_PROFILES = 4
 
 
 class RequestError(ValueError):
     pass
+
+
+@dataclass(frozen=True)
+class Profile:
+    index: int
+    name: str
+    low_ghz: float
+    high_ghz: float
+
+    @property
+    def band_ghz(self):
+        return [self.low_ghz, self.high_ghz]
+
+    @property
+    def centre_ghz(self):
+        return round((self.low_ghz + self.high_ghz) / 2, 6)
 
 
 @dataclass(frozen=True)
@@ -30,6 +52,10 @@ class Request:
     rf_rail_budget_ma: float
     stage_current_ma: float
     path: str
+    tuning_ghz: tuple = ()
+    vbias_tolerance: float = 0.1
+    iref_ua: float = 10.0
+    profiles: tuple = ()
 
     @property
     def centre_ghz(self):
@@ -43,6 +69,86 @@ class Request:
     def vcc_max_v(self):
         return self.vcc_v * (1 + self.vcc_tolerance)
 
+    @property
+    def vbias_min_v(self):
+        return self.vbias_v * (1 - self.vbias_tolerance)
+
+    @property
+    def vbias_max_v(self):
+        return self.vbias_v * (1 + self.vbias_tolerance)
+
+    def echo(self):
+        """The request as plain data, for the "request" key of sizing.json."""
+        return {
+            "path": self.path,
+            "band_ghz": [self.low_ghz, self.high_ghz],
+            "tuning_ghz": list(self.tuning_ghz),
+            "source_ohm": self.source_ohm,
+            "load_ohm": self.load_ohm,
+            "vcc_v": self.vcc_v,
+            "vcc_tolerance": self.vcc_tolerance,
+            "vbias_v": self.vbias_v,
+            "vbias_tolerance": self.vbias_tolerance,
+            "iref_ua": self.iref_ua,
+            "rf_rail_budget_ma": self.rf_rail_budget_ma,
+            "stage_one_ma": self.stage_current_ma,
+            "profiles": [{"name": profile.name, "band_ghz": profile.band_ghz} for profile in self.profiles],
+        }
+
+
+def _number(path, where, section, name):
+    value = section[name]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise RequestError(f"design request {path}: {where}.{name} must be a number, not {value!r}")
+    if not value > 0:
+        raise RequestError(f"design request {path}: {where}.{name} must be positive, not {value}")
+    return float(value)
+
+
+def _table(path, data, table):
+    section = data.get(table)
+    if not isinstance(section, dict):
+        raise RequestError(f"design request {path} has no [{table}] table")
+    missing = [f"{table}.{name}" for name in FIELDS[table] if name not in section]
+    if missing:
+        raise RequestError(f"design request {path} lacks {', '.join(missing)}")
+    return {f"{table}.{name}": _number(path, table, section, name) for name in FIELDS[table]}
+
+
+def _band(path, where, low, high):
+    if low >= high:
+        raise RequestError(f"design request {path}: {where}.low_ghz ({low}) must lie below {where}.high_ghz ({high})")
+
+
+def _profiles(path, data, low_ghz, high_ghz):
+    entries = data.get("profile")
+    if not isinstance(entries, list) or not entries:
+        raise RequestError(f"design request {path} has no [[profile]] table")
+    if len(entries) > MOST_PROFILES:
+        raise RequestError(f"design request {path}: {len(entries)} profiles, but the decoder holds {MOST_PROFILES}")
+
+    profiles = []
+    for index, entry in enumerate(entries):
+        where = f"profile[{index}]"
+        if not isinstance(entry, dict):
+            raise RequestError(f"design request {path}: {where} is not a table")
+        name = entry.get("name")
+        if not isinstance(name, str) or not name.isidentifier():
+            raise RequestError(f"design request {path}: {where}.name must be a plain word, not {name!r}")
+        if name in (profile.name for profile in profiles):
+            raise RequestError(f"design request {path}: {where}.name {name!r} is given twice")
+        where = f"profile.{name}"
+        missing = [f"{where}.{field}" for field in PROFILE_FIELDS if field not in entry]
+        if missing:
+            raise RequestError(f"design request {path} lacks {', '.join(missing)}")
+        low, high = (_number(path, where, entry, field) for field in PROFILE_FIELDS)
+        _band(path, where, low, high)
+        if low < low_ghz or high > high_ghz:
+            raise RequestError(f"design request {path}: {where} band {low} to {high} GHz lies outside the tuning "
+                               f"range {low_ghz} to {high_ghz} GHz")
+        profiles.append(Profile(index, name, low, high))
+    return tuple(profiles)
+
 
 def read(path=None):
     path = pathlib.Path(DEFAULT if path is None else path)
@@ -55,27 +161,17 @@ def read(path=None):
         raise RequestError(f"design request {path} is not valid TOML: {error}") from None
 
     values = {}
-    for table, names in FIELDS.items():
-        section = data.get(table)
-        if not isinstance(section, dict):
-            raise RequestError(f"design request {path} has no [{table}] table")
-        for name in names:
-            if name not in section:
-                raise RequestError(f"design request {path} lacks {table}.{name}")
-            value = section[name]
-            if isinstance(value, bool) or not isinstance(value, (int, float)):
-                raise RequestError(f"design request {path}: {table}.{name} must be a number, not {value!r}")
-            if not value > 0:
-                raise RequestError(f"design request {path}: {table}.{name} must be positive, not {value}")
-            values[f"{table}.{name}"] = float(value)
+    for table in ("band", "ports", "supply", "stage_one", "tuning"):
+        values.update(_table(path, data, table))
+        if table in ("band", "tuning"):
+            _band(path, table, values[f"{table}.low_ghz"], values[f"{table}.high_ghz"])
 
-    if values["band.low_ghz"] >= values["band.high_ghz"]:
-        raise RequestError(f"design request {path}: band.low_ghz ({values['band.low_ghz']}) must lie below "
-                           f"band.high_ghz ({values['band.high_ghz']})")
-    if values["supply.vcc_tolerance"] >= 0.5:
-        raise RequestError(f"design request {path}: supply.vcc_tolerance must be a fraction below 0.5")
+    for name in ("vcc_tolerance", "vbias_tolerance"):
+        if values[f"supply.{name}"] >= 0.5:
+            raise RequestError(f"design request {path}: supply.{name} must be a fraction below 0.5")
     if values["stage_one.current_ma"] >= values["supply.rf_rail_budget_ma"]:
         raise RequestError(f"design request {path}: stage_one.current_ma exceeds supply.rf_rail_budget_ma")
+    profiles = _profiles(path, data, values["tuning.low_ghz"], values["tuning.high_ghz"])
 
     return Request(
         low_ghz=values["band.low_ghz"],
@@ -85,7 +181,40 @@ def read(path=None):
         vcc_v=values["supply.vcc_v"],
         vcc_tolerance=values["supply.vcc_tolerance"],
         vbias_v=values["supply.vbias_v"],
+        vbias_tolerance=values["supply.vbias_tolerance"],
+        iref_ua=values["supply.iref_ua"],
         rf_rail_budget_ma=values["supply.rf_rail_budget_ma"],
+        tuning_ghz=(values["tuning.low_ghz"], values["tuning.high_ghz"]),
         stage_current_ma=values["stage_one.current_ma"],
+        profiles=profiles,
         path=str(path),
     )
+
+
+def check_budget(request, rail_ma_by_profile):
+    """Raise a RequestError naming supply.rf_rail_budget_ma if any profile draws more than the budget.
+
+    rail_ma_by_profile maps each profile's name (or its index) to its RF-rail current in mA. Every profile of
+    the request must be given. Returns the greatest current and the profile that draws it.
+    """
+    budget = request.rf_rail_budget_ma
+    if not isinstance(rail_ma_by_profile, dict):
+        rail_ma_by_profile = dict(enumerate(rail_ma_by_profile))
+    drawn = []
+    for profile in request.profiles:
+        keys = [key for key in (profile.name, profile.index) if key in rail_ma_by_profile]
+        if not keys:
+            raise RequestError(f"no RF-rail current given for profile {profile.name}, so "
+                               f"supply.rf_rail_budget_ma cannot be checked")
+        value = rail_ma_by_profile[keys[0]]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+            raise RequestError(f"RF-rail current of profile {profile.name} is {value!r}, so "
+                               f"supply.rf_rail_budget_ma cannot be checked")
+        drawn.append((float(value), profile.name))
+    if not drawn:
+        raise RequestError("the request holds no profile, so supply.rf_rail_budget_ma cannot be checked")
+    greatest = max(drawn)
+    if greatest[0] > budget:
+        raise RequestError(f"design request {request.path}: profile {greatest[1]} draws {greatest[0]:.3f} mA on "
+                           f"the RF rail, above supply.rf_rail_budget_ma ({budget:g} mA)")
+    return greatest
