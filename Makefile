@@ -3,7 +3,7 @@ BUILD ?= build
 CESTUNE = $(PYTHON) -m cestune --build $(BUILD)
 SOURCES = $(shell find cestune -name '*.py' -o -name '*.j2' -o -name '*.toml' -o -name '*.lib' -o -name '*.csv')
 
-.PHONY: all install size netlist layout extract test signoff pending clean
+.PHONY: all install size netlist layout extract checks test signoff pending clean
 
 all: $(BUILD)/extracted/lna_input.spice
 
@@ -29,6 +29,11 @@ size: $(BUILD)/sizing/sizing.json
 netlist: $(BUILD)/netlist/lna_input.spice
 layout: $(BUILD)/gds/lna_input.gds
 extract: $(BUILD)/extracted/lna_input.spice
+
+checks: $(BUILD)/gds/lna_input.gds
+	$(PYTHON) -m cestune.layout.checks $(BUILD)/gds/lna_input.gds
+	$(PYTHON) -m cestune.layout.wide_lines $(BUILD)/gds/lna_input.gds
+	$(PYTHON) -m cestune.layout.substrate_ties $(BUILD)/gds/lna_input.gds
 
 test: $(BUILD)/.installed
 	$(PYTHON) -m pytest -q
