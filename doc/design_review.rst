@@ -43,7 +43,8 @@ Findings of the first review
      - Ls is drawn in the inductor2 topology by ``cestune/layout/spiral.py``, and the project's
        extraction reads it back with ``cestune/extract/spiral_reader.py``. signoff lvs and pex of
        lna_input cover it in CI. ``tests/test_spiral_reader.py`` flags TopMetal2 and TopMetal1 bridges
-       across turns. Not built yet: the shorted-turn [[fault]] on a clean and a faulted copy.
+       across turns. The [[fault]] entry ls_turn_short bridges two turns of Ls in the layout generator,
+       and signoff's lvs of the faulted copy reads one turn.
    * - R4
      - high
      - Stage two at 0.5 mA cannot give 15 dB with an IIP3 of -10 dBm. Stage two runs at 1.5 mA or more
@@ -61,7 +62,10 @@ Findings of the first review
      - medium
      - Two planted faults could not fail the named item. The emitter fault is planted drawn and sized,
        and the TopMetal2 spacing cut goes on a wide strap outside the inductor marker.
-     - Not built yet: no [[fault]] entry exists.
+     - The [[fault]] entry emitter_drawn halves the drawn emitter and is caught by lvs. The entries
+       tm2_spacing and tm2_spacing_own place a wide TopMetal2 strap 3 um from a gnd strap outside the
+       inductor marker and are caught by drc and by the own wide-line check. Not built yet: the sized
+       emitter fault (half the Q1 unit instances, caught by the s11 row).
    * - R7
      - medium
      - The off DAC switches carry about 1.5 V at code 0 or without iref. An sg13_lv_nmos cascode with its
