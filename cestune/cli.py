@@ -9,6 +9,7 @@ import time
 STEPS = {
     "size": "cestune.sizing",
     "netlist": "cestune.netlist",
+    "refine": "cestune.refine",
     "layout": "cestune.layout",
     "extract": "cestune.extract",
 }
@@ -25,7 +26,7 @@ def step(name, build, request=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="cestune", description="size, netlist, draw and extract the LNA")
+    parser = argparse.ArgumentParser(prog="cestune", description="size, netlist, refine, draw and extract the LNA")
     parser.add_argument("step", choices=[*STEPS, "all"], help="the step to run, or all of them in order")
     parser.add_argument("--build", type=pathlib.Path, default=pathlib.Path("build"), help="build folder (default build)")
     parser.add_argument("--request", type=pathlib.Path, default=None, help="design request (default: the package's own)")
