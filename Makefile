@@ -5,7 +5,7 @@ SOURCES = $(shell find cestune -name '*.py' -o -name '*.j2' -o -name '*.toml' -o
 
 .PHONY: all install size netlist layout extract checks test signoff pending clean
 
-all: $(BUILD)/extracted/lna_input.spice
+all: $(BUILD)/extracted/lna_input.spice $(BUILD)/views/profile_table.csv
 
 $(BUILD)/.installed: pyproject.toml
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
@@ -16,8 +16,14 @@ install: $(BUILD)/.installed
 $(BUILD)/sizing/sizing.json: $(BUILD)/.installed $(SOURCES)
 	$(CESTUNE) size
 
-$(BUILD)/netlist/lna_input.spice: $(BUILD)/sizing/sizing.json
+$(BUILD)/netlist/lna_input.spice $(BUILD)/netlist/lna.spice &: $(BUILD)/sizing/sizing.json
 	$(CESTUNE) netlist
+
+$(BUILD)/sizing/refined.json: $(BUILD)/netlist/lna.spice benches/tool.sp
+	$(CESTUNE) refine
+
+$(BUILD)/views/profile_table.csv: $(BUILD)/sizing/refined.json
+	$(PYTHON) -m cestune.views.profile_table $(BUILD)
 
 $(BUILD)/gds/lna_input.gds: $(BUILD)/sizing/sizing.json
 	$(CESTUNE) layout
@@ -26,7 +32,9 @@ $(BUILD)/extracted/lna_input.spice: $(BUILD)/gds/lna_input.gds $(BUILD)/netlist/
 	$(CESTUNE) extract
 
 size: $(BUILD)/sizing/sizing.json
-netlist: $(BUILD)/netlist/lna_input.spice
+netlist: $(BUILD)/netlist/lna_input.spice $(BUILD)/netlist/lna.spice
+refine: $(BUILD)/sizing/refined.json
+views: $(BUILD)/views/profile_table.csv
 layout: $(BUILD)/gds/lna_input.gds
 extract: $(BUILD)/extracted/lna_input.spice
 

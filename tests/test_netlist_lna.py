@@ -58,7 +58,7 @@ def test_every_block_present(document):
     assert calls == {
         "stage_one": ["rfin", "t1", "b2", "ibias1", "vcc", "gnd", "cex_code[1]", "cex_code[0]"],
         "tank_one": ["t1", "vcc", "gnd"] + [f"tank1_code[{bit}]" for bit in (4, 3, 2, 1, 0)],
-        "stage_two": ["t1", "t2", "b2", "ibias2", "vcc", "gnd"],
+        "stage_two": ["t1", "t2", "b4", "ibias2", "vcc", "gnd"],
         "tank_two": ["t2", "vcc", "gnd"] + [f"tank2_code[{bit}]" for bit in (4, 3, 2, 1, 0)],
         "output_match": ["t2", "rfout", "gnd"],
         "bias": ["iref", "vbias", "vcc", "gnd"] + [f"nf_code[{bit}]" for bit in (3, 2, 1, 0)]
@@ -111,12 +111,12 @@ def edited(document, old, new):
     ("XRe e3 gnd gnd rppd w=2u l=2u b=0 ps=0.18u", "Re e3 gnd 20", "ideal element"),
     ("XCtop t2 tap cap_cmim w=10u l=10u", "Ctop t2 tap 1p", "ideal element"),
     ("XL vcc t gnd inductor2 w=8u s=2.1u d=150.0u nr_r=2", "L1 vcc t 2n", "ideal element"),
-    ("XStageTwo t1 t2 b2 ibias2 vcc gnd stage_two", "XStageTwo t1 t2 b2 ibias2 vcc gnd stage_two m=2", "m="),
-    ("XStageTwo t1 t2 b2 ibias2 vcc gnd stage_two", "XStageTwo t1 t2 b2 ibias2 vcc stage_two", "nodes"),
-    ("XStageTwo t1 t2 b2 ibias2 vcc gnd stage_two", "XStageTwo t1 t2 b2 ibias2 vcc gnd stage_three", "neither"),
-    ("XStageTwo t1 t2 b2 ibias2 vcc gnd stage_two", "Vprobe t1 0 0", "ideal element"),
-    ("XStageTwo t1 t2 b2 ibias2 vcc gnd stage_two", "Iprobe t1 0 1m", "ideal element"),
-    ("XStageTwo t1 t2 b2 ibias2 vcc gnd stage_two", "Eprobe t1 0 t2 0 1", "ideal element"),
+    ("XStageTwo t1 t2 b4 ibias2 vcc gnd stage_two", "XStageTwo t1 t2 b4 ibias2 vcc gnd stage_two m=2", "m="),
+    ("XStageTwo t1 t2 b4 ibias2 vcc gnd stage_two", "XStageTwo t1 t2 b4 ibias2 vcc stage_two", "nodes"),
+    ("XStageTwo t1 t2 b4 ibias2 vcc gnd stage_two", "XStageTwo t1 t2 b4 ibias2 vcc gnd stage_three", "neither"),
+    ("XStageTwo t1 t2 b4 ibias2 vcc gnd stage_two", "Vprobe t1 0 0", "ideal element"),
+    ("XStageTwo t1 t2 b4 ibias2 vcc gnd stage_two", "Iprobe t1 0 1m", "ideal element"),
+    ("XStageTwo t1 t2 b4 ibias2 vcc gnd stage_two", "Eprobe t1 0 t2 0 1", "ideal element"),
     ("rfin rfout vcc vbias gnd iref", "rfout rfin vcc vbias gnd iref", "ports"),
     (".ends lna", "", "no .ends"),
 ])

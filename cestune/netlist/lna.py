@@ -121,7 +121,7 @@ def check(text):
 
 def block_context(document, block, source):
     return {**document, "sizing": document, "name": block.name, "block": document[block.name], "source": source,
-            "micron": netlist.micron}
+            "micron": netlist.micron, "emitter": netlist.EMITTER, "inductor_terminals": netlist.INDUCTOR_TERMINALS}
 
 
 def render_block(environment, document, block, source):

@@ -31,10 +31,14 @@ def profiles_of(document):
     return profiles
 
 
-def first_state(document, profiles):
+def first_state(document, profiles, lg_nh=None):
+    """The sizing's codes, with Lg from the bench parameters where given, else from the sizing."""
     sizing = document["input"]
     try:
-        lg_nh = float(document.get("lg_nh", sizing["lg_nh"]))
+        if lg_nh is None:
+            bank = document.get("cex_bank")
+            lg_nh = bank["lg_nh"] if isinstance(bank, dict) and "lg_nh" in bank else sizing["lg_nh"]
+        lg_nh = float(lg_nh)
         ls_nh = float(sizing["ls"]["l_nh"])
     except (KeyError, TypeError, ValueError) as error:
         raise SizingError(f"the sizing gives no Lg or Ls: {error!r}") from None
@@ -103,9 +107,9 @@ def report(document):
     return "\n".join(lines)
 
 
-def refine(document, simulate, iterations=ITERATIONS, targets=loop.Targets()):
+def refine(document, simulate, iterations=ITERATIONS, targets=loop.Targets(), lg_nh=None):
     profiles = profiles_of(document)
-    start = first_state(document, profiles)
+    start = first_state(document, profiles, lg_nh)
     outcome = loop.refine(start, profiles, simulate, targets, iterations)
     return summary(outcome, profiles, start, targets)
 
@@ -125,7 +129,9 @@ def run(build):
     vdd, vbias = supplies(document)
     shutil.rmtree(build / "refine", ignore_errors=True)
     simulate = simulation.Simulator(build, [profile.name for profile in profiles], vdd, vbias)
-    result = refine(document, simulate)
+    if "lg" not in simulate.parameters:
+        raise SizingError(f"{build / 'sizing' / 'profiles.inc'} gives no lg")
+    result = refine(document, simulate, lg_nh=simulation.nanohenry(simulate.parameters["lg"]))
     target = build / "sizing" / "refined.json"
     target.write_text(json.dumps(result, indent=2) + "\n")
     print(report(result), flush=True)

@@ -73,6 +73,17 @@ def read_parameters(text):
     return found
 
 
+def nanohenry(value):
+    """An inductance as the include writes it (6.65n or 6.65e-9) in nH."""
+    text = str(value).strip().lower()
+    try:
+        if text.endswith("n"):
+            return float(text[:-1])
+        return float(text) * 1e9
+    except ValueError:
+        raise SimulationError(f"the inductance {value!r} cannot be read") from None
+
+
 def write_parameters(parameters, title):
     lines = [f"* {title}"]
     lines += [f".param {name}={value}" for name, value in parameters.items()]

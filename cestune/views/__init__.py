@@ -1,0 +1,1 @@
+"""Views of the block written from the build: the profile table."""
