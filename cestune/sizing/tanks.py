@@ -1,0 +1,476 @@
+"""The two LC tanks: a project spiral from vcc to the cascode collector with a five-bit varactor bank.
+
+Bit i is 2^i times the least bit's number of equal sg13_lv_pmos devices in parallel. The gates of a bit are coupled to the tank node
+through one cap_cmim and biased through one rppd from a divider node on vcc, at about 0.2 V. The tied
+source, drain and n-well of a bit sit on its code line. With the bit at 0 the gate stands 0.2 V above the
+well (depletion, the low plateau), and with the bit at vbias it stands about 1 V below it (inversion, the
+high plateau). A higher code therefore tunes the tank lower.
+
+The divider keeps the oxide at about 1 V in the high state. The full vbias (1.32 V at fast_hot) across the
+oxide would leave no room for the RF swing under the 1.32 V limit of the sg13_lv devices.
+"""
+
+import functools
+import math
+
+import numpy as np
+from scipy.optimize import brentq
+
+from cestune import spiral as spiral_model
+from cestune.layout import spiral as spiral_layout
+from cestune.sizing import passives, varactor
+
+BITS = 5
+CODES = 2 ** BITS
+CORNERS = ("tt", "slow_cold", "slow_hot", "fast_hot")
+
+# MIM scale of cap_carea, spiral metal corner and temperature, as the input stage takes them
+CORNER_PASSIVES = {
+    "tt": (1.0, "typical", 27.0),
+    "slow_cold": (1.1, "maximum", -40.0),
+    "slow_hot": (1.1, "maximum", 125.0),
+    "fast_hot": (0.9, "minimum", 125.0),
+}
+CORNER_SUPPLY = {"tt": 0, "slow_cold": -1, "slow_hot": -1, "fast_hot": 1}
+
+VARACTOR_LENGTHS_UM = (0.3, 0.5)
+# devices of the least bit; more devices cost transient time, so the fewest that tune the range are taken
+LSB_DEVICES = (1, 2, 3, 4)
+COUPLING_RATIO = 10.0
+COUPLING_LARGEST_PF = 7.5
+BIAS_OHM = 50e3
+BIAS_WIDTH_UM = 0.5
+DIVIDER_NODE_V = 0.2
+DIVIDER_OHM = 100e3
+DIVIDER_WIDTH_UM = 0.5
+CMIM_SERIES_OHM = 0.055
+TERMINAL_LIMIT_V = 1.32
+
+# the tuning range at tt is widened by this fraction at both ends, and every corner must reach the profile
+# centres by half a step
+RANGE_MARGIN = 0.02
+
+SPIRAL_WIDTHS_UM = (10.0, 8.0, 6.0, 5.0, 4.0)
+SPIRAL_TURNS = (2, 3, 4, 5)
+# TopMetal2 lines wider than 5 um keep 5 um to their neighbours over runs above 50 um, inside the marker too
+WIDE_LINE_UM = 5.0
+WIDE_SPACE_UM = 5.0
+NARROW_SPACE_UM = 2.1
+WIDE_RUN_UM = 50.0
+MARKER_MARGIN_UM = spiral_layout.MARKER_MARGIN / 1000
+MARKER_LIMIT_UM = spiral_layout.MAXIMUM_NOFILL_SIDE / 1000
+SPIRAL_GRID_UM = 0.01
+
+
+class TankError(ValueError):
+    pass
+
+
+@functools.cache
+def _table():
+    return varactor.read_table()
+
+
+def supplies(request, corner):
+    """vcc and vbias at the corner: low at the slow corners, high at fast_hot."""
+    sign = CORNER_SUPPLY[corner]
+    vcc = request.vcc_v * (1 + sign * request.vcc_tolerance)
+    vbias = request.vbias_v * (1 + sign * request.vbias_tolerance)
+    return vcc, vbias
+
+
+def tuning_range(request):
+    band = request.tuning_ghz or (request.low_ghz, request.high_ghz)
+    return float(band[0]), float(band[1])
+
+
+def profile_centres(request):
+    profiles = request.profiles
+    if profiles:
+        return [(profile.name, profile.centre_ghz) for profile in profiles]
+    return [("band", request.centre_ghz)]
+
+
+def narrowest_band_ghz(request):
+    profiles = request.profiles
+    if profiles:
+        return min(profile.high_ghz - profile.low_ghz for profile in profiles)
+    return request.high_ghz - request.low_ghz
+
+
+# spiral
+
+def spiral_space(w_um):
+    return WIDE_SPACE_UM if w_um > WIDE_LINE_UM else NARROW_SPACE_UM
+
+
+def outer_diameter_um(w_um, s_um, d_um, turns):
+    return d_um + 2 * turns * w_um + 2 * (turns - 1) * s_um
+
+
+def spiral_for(inductance_nh, frequency_hz):
+    """The spiral of the given inductance with the highest Q at frequency_hz that the generator can draw."""
+    best = None
+    for w_um in SPIRAL_WIDTHS_UM:
+        s_um = spiral_space(w_um)
+        for turns in SPIRAL_TURNS:
+            smallest = spiral_layout.minimum_diameter(w_um, s_um, turns)
+            largest = MARKER_LIMIT_UM - 2 * MARKER_MARGIN_UM - outer_diameter_um(w_um, s_um, 0.0, turns)
+            if largest <= smallest:
+                continue
+
+            def error(d_um):
+                geometry = spiral_model.from_micrometres(w_um, s_um, d_um, turns)
+                return spiral_model.inductance(geometry) * 1e9 - inductance_nh
+
+            if error(smallest) > 0 or error(largest) < 0:
+                continue
+            d_um = round(round(brentq(error, smallest, largest) / SPIRAL_GRID_UM) * SPIRAL_GRID_UM, 2)
+            d_um = max(d_um, smallest)
+            geometry = spiral_model.from_micrometres(w_um, s_um, d_um, turns)
+            quality = (2 * math.pi * frequency_hz * spiral_model.inductance(geometry)
+                       / spiral_model.resistance(geometry, frequency_hz))
+            if best is None or quality > best[0]:
+                best = (quality, w_um, s_um, d_um, turns)
+    if best is None:
+        raise TankError(f"no drawable spiral gives {inductance_nh:.3f} nH")
+    _, w_um, s_um, d_um, turns = best
+    return spiral_entry(w_um, s_um, d_um, turns, frequency_hz)
+
+
+def spiral_entry(w_um, s_um, d_um, turns, frequency_hz):
+    geometry = spiral_model.from_micrometres(w_um, s_um, d_um, turns)
+    outer = outer_diameter_um(w_um, s_um, d_um, turns)
+    return {
+        "w_um": w_um, "s_um": s_um, "d_um": d_um, "turns": turns,
+        "l_nh": round(spiral_model.inductance(geometry) * 1e9, 4),
+        "r_dc_ohm": round(spiral_model.resistance(geometry), 4),
+        "r_centre_ohm": round(spiral_model.resistance(geometry, frequency_hz), 4),
+        "c_end_ff": round(spiral_model.oxide_capacitance(geometry) / 2 * 1e15, 3),
+        "outer_um": round(outer, 3),
+        "marker_um": round(outer + 2 * MARKER_MARGIN_UM, 3),
+        "side_um": round(outer * (math.sqrt(2) - 1), 3),
+    }
+
+
+def _geometry(spiral):
+    return spiral_model.from_micrometres(spiral["w_um"], spiral["s_um"], spiral["d_um"], spiral["turns"])
+
+
+# bank
+
+def check_code(code):
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < CODES:
+        raise TankError(f"tank code {code!r} is not a whole number from 0 to {CODES - 1}")
+    return int(code)
+
+
+def bias_node_v(tank, vcc):
+    top, bottom = tank["divider"]["top"]["ohm"], tank["divider"]["bottom"]["ohm"]
+    return vcc * bottom / (top + bottom)
+
+
+def plateau_vgb(tank, request, corner):
+    """vgb of a unit with its bit at 0 and at vbias."""
+    vcc, vbias = supplies(request, corner)
+    node = bias_node_v(tank, vcc)
+    return node, node - vbias
+
+
+def unit_curve(tank, corner):
+    unit = tank["unit"]
+    return varactor.curve(_table(), corner, unit["l_um"], unit["finger_um"], unit["ng"])
+
+
+def unit_admittance(c_ff, quality, frequency_hz):
+    """A series RC fitted at the table's frequency: C stays, the loss grows with the square of f."""
+    omega = 2 * math.pi * frequency_hz
+    omega_table = 2 * math.pi * varactor.FREQUENCY_HZ
+    c_f = c_ff * 1e-15
+    series_ohm = 1 / (omega_table * c_f * quality)
+    return 1 / (series_ohm + 1 / (1j * omega * c_f))
+
+
+def network_admittance(tank, request, code, frequency_hz, corner="tt", with_spiral=True):
+    """Admittance into the tank node against AC ground, from a nodal solve of the bank and its bias."""
+    code = check_code(code)
+    cap_scale, metal, temperature = CORNER_PASSIVES[corner]
+    omega = 2 * math.pi * frequency_hz
+    curve = unit_curve(tank, corner)
+    low_vgb, high_vgb = plateau_vgb(tank, request, corner)
+    states = {False: curve.at(low_vgb), True: curve.at(high_vgb)}
+
+    size = 2 + BITS
+    matrix = np.zeros((size, size), dtype=complex)
+    bias = 1 + BITS
+
+    def connect(a, b, admittance):
+        matrix[a, a] += admittance
+        if b is not None:
+            matrix[b, b] += admittance
+            matrix[a, b] -= admittance
+            matrix[b, a] -= admittance
+
+    for bit, entry in enumerate(tank["bits"]):
+        gate = 1 + bit
+        pieces = entry["coupling"]["count"]
+        coupling = entry["coupling"]["c_pf"] * 1e-12 * cap_scale
+        connect(0, gate, pieces / (CMIM_SERIES_OHM + 1 / (1j * omega * coupling)))
+        c_ff, quality = states[bool(code >> bit & 1)]
+        connect(gate, None, entry["devices"] * unit_admittance(c_ff, quality, frequency_hz))
+        connect(gate, bias, 1 / entry["bias"]["ohm"])
+    divider = tank["divider"]
+    connect(bias, None, 1 / divider["top"]["ohm"] + 1 / divider["bottom"]["ohm"])
+
+    if with_spiral:
+        geometry = _geometry(tank["spiral"])
+        series = (spiral_model.resistance(geometry, frequency_hz, metal, temperature)
+                  + 1j * omega * spiral_model.inductance(geometry))
+        connect(0, None, 1 / series + 1j * omega * spiral_model.oxide_capacitance(geometry) / 2)
+        connect(0, None, 1j * omega * tank["fixed_pf"] * 1e-12)
+        if tank.get("load_ohm"):
+            connect(0, None, 1 / tank["load_ohm"])
+        if tank.get("shunt"):
+            connect(0, None, 1 / tank["shunt"]["ohm"])
+
+    excitation = np.zeros(size, dtype=complex)
+    excitation[0] = 1.0
+    return 1 / np.linalg.solve(matrix, excitation)[0]
+
+
+def bank_capacitance_pf(tank, request, code, frequency_hz, corner="tt"):
+    admittance = network_admittance(tank, request, code, frequency_hz, corner, with_spiral=False)
+    return admittance.imag / (2 * math.pi * frequency_hz) * 1e12
+
+
+def resonance_hz(tank, request, code, corner="tt", low_hz=0.8e9, high_hz=5e9):
+    def susceptance(frequency_hz):
+        return network_admittance(tank, request, code, frequency_hz, corner).imag
+
+    if susceptance(low_hz) * susceptance(high_hz) > 0:
+        raise TankError(f"{tank['name']} code {code} has no resonance between {low_hz / 1e9:g} and "
+                        f"{high_hz / 1e9:g} GHz at {corner}")
+    return brentq(susceptance, low_hz, high_hz, xtol=1e3)
+
+
+# public interface
+
+class _Supply:
+    """The supply figures that the tank's bias needs, kept in the tank entry."""
+
+    def __init__(self, entry):
+        self.vcc_v = entry["vcc_v"]
+        self.vcc_tolerance = entry["vcc_tolerance"]
+        self.vbias_v = entry["vbias_v"]
+        self.vbias_tolerance = entry["vbias_tolerance"]
+
+
+def _supply(tank):
+    try:
+        return _Supply(tank["supply"])
+    except (KeyError, TypeError) as error:
+        raise TankError(f"tank entry has no supply figures ({error})") from None
+
+
+def tank_impedance(tank, code, f_ghz, corner="tt"):
+    """Complex impedance of the tank node to AC ground, with its fixed capacitance and load."""
+    return complex(1 / network_admittance(tank, _supply(tank), code, f_ghz * 1e9, corner))
+
+
+def tank_code(tank, f_ghz):
+    """The code whose resonance at tt lies nearest f_ghz; raises beyond half a step outside the range."""
+    resonances = tank.get("f0_ghz_per_code")
+    if not isinstance(resonances, list) or len(resonances) != CODES:
+        raise TankError("tank entry has no list of 32 resonances (f0_ghz_per_code)")
+    if isinstance(f_ghz, bool) or not isinstance(f_ghz, (int, float)) or not math.isfinite(f_ghz):
+        raise TankError(f"frequency {f_ghz!r} is not a number of GHz")
+    distances = [abs(f0 - f_ghz) for f0 in resonances]
+    code = int(np.argmin(distances))
+    neighbours = [resonances[k] for k in (code - 1, code + 1) if 0 <= k < CODES]
+    half_step = max(abs(resonances[code] - f0) for f0 in neighbours) / 2
+    if distances[code] > half_step:
+        raise TankError(f"{f_ghz} GHz lies outside the tuning range of {tank.get('name', 'the tank')} "
+                        f"({min(resonances):.4f} to {max(resonances):.4f} GHz)")
+    return code
+
+
+def terminal_voltage_v(tank, request, corner):
+    """Largest DC voltage across a unit's oxide at the corner, in either state."""
+    return max(abs(v) for v in plateau_vgb(tank, request, corner))
+
+
+def coupling_caps(c_pf):
+    """Equal cap_cmim devices in parallel, as few as the kit's largest device allows, of c_pf or more."""
+    count = math.ceil(c_pf / COUPLING_LARGEST_PF)
+    piece = passives.cmim(c_pf / count)
+    while piece["c_pf"] * count < c_pf:
+        piece = passives.cmim(piece["c_pf"] + 0.002)
+    return dict(piece, count=count)
+
+
+def _bits(unit):
+    bits = []
+    for bit in range(BITS):
+        devices = unit["lsb_devices"] * 2 ** bit
+        bits.append({"bit": bit, "devices": devices,
+                     "coupling": coupling_caps(COUPLING_RATIO * devices * unit["c_on_max_ff"] * 1e-3),
+                     "bias": passives.rppd(BIAS_OHM, BIAS_WIDTH_UM)})
+    return bits
+
+
+def _divider(request):
+    bottom = DIVIDER_OHM * DIVIDER_NODE_V / request.vcc_v
+    return {"top": passives.rppd(DIVIDER_OHM - bottom, DIVIDER_WIDTH_UM),
+            "bottom": passives.rppd(bottom, DIVIDER_WIDTH_UM)}
+
+
+def _largest_on_ff(l_um, finger_um, ng, vgb_values):
+    return max(varactor.curve(_table(), corner, l_um, finger_um, ng).at(vgb)[0]
+               for corner in CORNERS for vgb in vgb_values)
+
+
+def _trial(name, unit, fixed_pf, load_ohm, supply, divider):
+    return {"name": name, "unit": unit, "spiral": {"c_end_ff": 0.0}, "fixed_pf": fixed_pf, "load_ohm": load_ohm,
+            "supply": supply, "divider": divider, "bits": _bits(unit), "shunt": None}
+
+
+def _ranges(tank, request):
+    result = {}
+    for corner in CORNERS:
+        high = resonance_hz(tank, request, 0, corner) / 1e9
+        low = resonance_hz(tank, request, CODES - 1, corner) / 1e9
+        result[corner] = [round(low, 4), round(high, 4)]
+    return result
+
+
+def _covers(tank, request):
+    low_ghz, high_ghz = tuning_range(request)
+    centres = [centre for _, centre in profile_centres(request)]
+    ranges = _ranges(tank, request)
+    step = (ranges["tt"][1] - ranges["tt"][0]) / (CODES - 1)
+    tt_low, tt_high = ranges["tt"]
+    if tt_low > low_ghz * (1 - RANGE_MARGIN) or tt_high < high_ghz * (1 + RANGE_MARGIN):
+        return False, ranges
+    for corner, (low, high) in ranges.items():
+        if low > min(centres) - step / 2 or high < max(centres) + step / 2:
+            return False, ranges
+    largest = max(resonance_hz(tank, request, code) - resonance_hz(tank, request, code + 1)
+                  for code in (0, 1)) / 1e9
+    if largest > narrowest_band_ghz(request) / 2:
+        return False, ranges
+    return True, ranges
+
+
+def _centred_inductance(tank, request):
+    """Spiral inductance that puts the geometric middle of codes 0 and 31 on that of the tuning range."""
+    low_ghz, high_ghz = tuning_range(request)
+    middle = math.sqrt(low_ghz * high_ghz) * 1e9
+    omega = 2 * math.pi * middle
+    capacitance = []
+    for code in (0, CODES - 1):
+        c_pf = bank_capacitance_pf(tank, request, code, middle) + tank["fixed_pf"]
+        capacitance.append(c_pf * 1e-12 + tank["spiral"]["c_end_ff"] * 1e-15)
+    return 1 / (omega ** 2 * math.sqrt(capacitance[0] * capacitance[1])) * 1e9
+
+
+def design_tank(name, fixed_pf, load_ohm, request, target_ohm=None):
+    """Spiral, varactor bank and bias of one tank.
+
+    fixed_pf is the capacitance at the tank node from outside the tank at tt, and load_ohm the parallel
+    resistance there (None for none). With target_ohm, a shunt rppd from the tank node to vcc brings the
+    tank resistance at the middle profile centre down to it.
+    """
+    if not isinstance(fixed_pf, (int, float)) or not math.isfinite(fixed_pf) or fixed_pf < 0:
+        raise TankError(f"fixed capacitance {fixed_pf!r} pF is not a number of zero or more")
+    if load_ohm is not None and not (isinstance(load_ohm, (int, float)) and load_ohm > 0):
+        raise TankError(f"load resistance {load_ohm!r} ohm is not positive")
+    low_ghz, high_ghz = tuning_range(request)
+    middle_hz = math.sqrt(low_ghz * high_ghz) * 1e9
+    divider = _divider(request)
+    high = [bias_node_v({"divider": divider}, supplies(request, corner)[0]) - supplies(request, corner)[1]
+            for corner in CORNERS]
+    supply = {"vcc_v": request.vcc_v, "vcc_tolerance": request.vcc_tolerance, "vbias_v": request.vbias_v,
+              "vbias_tolerance": request.vbias_tolerance}
+
+    best = None
+    candidates = sorted({key[1:] for key in _table() if key[0] == "tt" and key[1] in VARACTOR_LENGTHS_UM})
+    for lsb_devices in LSB_DEVICES:
+        for l_um, finger_um, ng in candidates:
+            unit = {"l_um": l_um, "finger_um": finger_um, "ng": ng, "w_um": round(finger_um * ng, 4),
+                    "rf_mode": varactor.RF_MODE, "lsb_devices": lsb_devices,
+                    "c_on_max_ff": round(_largest_on_ff(l_um, finger_um, ng, high), 4)}
+            try:
+                trial = _trial(name, unit, float(fixed_pf), load_ohm, supply, divider)
+                for _ in range(3):
+                    inductance = _centred_inductance(trial, request)
+                    trial["spiral"] = spiral_for(inductance, middle_hz)
+                covered, _ = _covers(trial, request)
+            except (TankError, ValueError):
+                continue
+            if not covered:
+                continue
+            resistance = 1 / network_admittance(trial, request, CODES // 2, middle_hz).real
+            if best is None or resistance > best[0]:
+                best = (resistance, trial)
+        if best is not None:
+            break
+    if best is None:
+        raise TankError(f"no varactor unit and spiral tune {name} over {low_ghz} to {high_ghz} GHz at every corner")
+    tank = best[1]
+
+    if target_ohm is not None:
+        tank["shunt"] = _shunt(tank, request, target_ohm)
+
+    return finish(tank, request)
+
+
+def _shunt(tank, request, target_ohm):
+    centres = sorted(centre for _, centre in profile_centres(request))
+    centre = centres[len(centres) // 2]
+    code = _nearest_code(tank, request, centre)
+    own = 1 / network_admittance(tank, request, code, centre * 1e9).real
+    if own <= target_ohm:
+        return None
+    return passives.rppd(1 / (1 / target_ohm - 1 / own), passives.RPPD_MINIMUM_WIDTH_UM * 2)
+
+
+def _nearest_code(tank, request, f_ghz):
+    resonances = [resonance_hz(tank, request, code) / 1e9 for code in range(CODES)]
+    return int(np.argmin([abs(f0 - f_ghz) for f0 in resonances]))
+
+
+def finish(tank, request):
+    """Fill in the figures of a designed tank: C and resonance per code, ranges, profiles, stress."""
+    low_ghz, high_ghz = tuning_range(request)
+    middle_hz = math.sqrt(low_ghz * high_ghz) * 1e9
+    resonances = [round(resonance_hz(tank, request, code) / 1e9, 5) for code in range(CODES)]
+    tank["f0_ghz_per_code"] = resonances
+    tank["c_per_code_pf"] = [round(bank_capacitance_pf(tank, request, code, middle_hz), 5) for code in range(CODES)]
+    tank["range_ghz"] = _ranges(tank, request)
+    steps = np.abs(np.diff(resonances)) * 1e3
+    tank["step_mhz"] = {"mean": round(float(np.mean(steps)), 2), "largest": round(float(np.max(steps)), 2)}
+
+    curve = unit_curve(tank, "tt")
+    low_vgb, high_vgb = plateau_vgb(tank, request, "tt")
+    tank["plateaus"] = {
+        "vgb_code0_v": round(low_vgb, 4), "vgb_code1_v": round(high_vgb, 4),
+        "c_unit_code0_ff": round(curve.at(low_vgb)[0], 4), "q_unit_code0": round(curve.at(low_vgb)[1], 2),
+        "c_unit_code1_ff": round(curve.at(high_vgb)[0], 4), "q_unit_code1": round(curve.at(high_vgb)[1], 2),
+    }
+    tank["bias_node_v"] = round(bias_node_v(tank, request.vcc_v), 4)
+    tank["terminal_max_v"] = {corner: round(terminal_voltage_v(tank, request, corner), 4) for corner in CORNERS}
+    tank["swing_room_v"] = round(TERMINAL_LIMIT_V - max(tank["terminal_max_v"].values()), 4)
+
+    inductance = tank["spiral"]["l_nh"] * 1e-9
+    tank["profiles"] = []
+    for name, centre in profile_centres(request):
+        code = tank_code(tank, centre)
+        f0 = resonances[code]
+        resistance = 1 / network_admittance(tank, request, code, f0 * 1e9).real
+        tank["profiles"].append({
+            "name": name, "centre_ghz": centre, "code": code, "f0_ghz": f0,
+            "rp_ohm": round(resistance, 2),
+            "loaded_q": round(resistance / (2 * math.pi * f0 * 1e9 * inductance), 3),
+        })
+    tank["code_per_profile"] = {entry["name"]: entry["code"] for entry in tank["profiles"]}
+    return tank
