@@ -120,10 +120,14 @@ class Match:
     lg_nh: float
 
 
-def parameters(device, match, frequency_hz, request, corner="tt"):
-    """SI values for the impedance equations; Lg keeps the loss of its Q at the band centre, as in the bench."""
+def parameters(device, match, frequency_hz, request, corner="tt", extra_ff=(0.0, 0.0)):
+    """SI values for the impedance equations; Lg keeps the loss of its Q at the band centre, as in the bench.
+
+    extra_ff adds capacitance from the base and from the emitter of Q1 to ground (the Cex bank's switches).
+    """
     lg_h = match.lg_nh * 1e-9
     passive = PASSIVES[corner]
+    extra_base, extra_emitter = extra_ff
     return {
         "gm": device.gm_s,
         "gpi": device.gpi_s,
@@ -134,9 +138,9 @@ def parameters(device, match, frequency_hz, request, corner="tt"):
         "cex": match.cex_pf * 1e-12 * passive.cap_scale,
         "ls": match.spiral.inductance_nh(match.d_um) * 1e-9,
         "rls": match.spiral.resistance_ohm(match.d_um, frequency_hz, passive.metal, passive.temperature_c),
-        "cls": match.spiral.end_capacitance_f(match.d_um) + WIRING_EMITTER_FF * 1e-15,
+        "cls": match.spiral.end_capacitance_f(match.d_um) + (WIRING_EMITTER_FF + extra_emitter) * 1e-15,
         "rfeed": RB_OHM,
-        "cbase": WIRING_BASE_FF * 1e-15,
+        "cbase": (WIRING_BASE_FF + extra_base) * 1e-15,
         "cin": match.cin_pf * 1e-12 * passive.cap_scale,
         "cpad": PAD_FF * 1e-15,
         "lg": lg_h,
@@ -144,8 +148,8 @@ def parameters(device, match, frequency_hz, request, corner="tt"):
     }
 
 
-def package_impedance(device, match, frequency_hz, request, corner="tt"):
-    values = parameters(device, match, frequency_hz, request, corner)
+def package_impedance(device, match, frequency_hz, request, corner="tt", extra_ff=(0.0, 0.0)):
+    values = parameters(device, match, frequency_hz, request, corner, extra_ff)
     return complex(equations.evaluate("package", frequency_hz, values))
 
 
@@ -175,17 +179,18 @@ def resonate(device, match, request):
     return Match(match.spiral, match.d_um, match.cex_pf, match.cin_pf, brentq(reactance, 0.01, 100.0))
 
 
-def band_reflection(device, match, request, corner="tt", points=BAND_POINTS):
+def band_reflection(device, match, request, corner="tt", points=BAND_POINTS, extra_ff=(0.0, 0.0)):
     frequencies = np.linspace(request.low_ghz, request.high_ghz, points) * 1e9
-    values = [equations.reflection_db(package_impedance(device, match, f, request, corner), request.source_ohm)
+    values = [equations.reflection_db(package_impedance(device, match, f, request, corner, extra_ff),
+                                      request.source_ohm)
               for f in frequencies]
     return frequencies, np.array(values)
 
 
-def resonance_ghz(device, match, request, corner="tt"):
+def resonance_ghz(device, match, request, corner="tt", extra_ff=(0.0, 0.0)):
     """Series resonance at the package side of Lg: the zero of the reactance within 20 percent of the band."""
     def reactance(frequency_hz):
-        return package_impedance(device, match, frequency_hz, request, corner).imag
+        return package_impedance(device, match, frequency_hz, request, corner, extra_ff).imag
 
     low, high = 0.8 * request.low_ghz * 1e9, 1.2 * request.high_ghz * 1e9
     if reactance(low) * reactance(high) > 0:

@@ -96,3 +96,55 @@ def main(argv=None):
 
 if __name__ == "__main__":
     sys.exit(main())
+
+
+# stage two
+
+STAGE_TWO_RESISTORS = ("degeneration", "degeneration_ref", "rb", "rb_ref", "divider_top", "divider_bottom")
+
+
+def stage_two_deck(stage, current_ma, reference_ua, corner, tolerance=0.1):
+    setting = CORNERS[corner]
+    vcc = {"nominal": 1.0, "low": 1 - tolerance, "high": 1 + tolerance}[setting["supply"]] * stage["vcc_v"]
+    lines = [
+        f"stage two operating point at {corner}, {current_ma} mA",
+        f".lib cornerHBT.lib {setting['hbt']}",
+        f".lib cornerRES.lib {setting['res']}",
+        f".temp {setting['temp']}",
+        f"vsupply vcc 0 {vcc}",
+        "vout vcc t2 0",
+        f"iref 0 ibias2 {reference_ua}u",
+    ]
+    for name, nodes in (("q3", "c3 b3 e3 0"), ("q4", "t2 b2 c3 0"), ("qref2", "ibias2 bref2 eref2 0")):
+        for k in range(stage[name]["instances"]):
+            lines.append(f"xq_{name}_{k} {nodes} npn13G2 Nx={stage[name]['nx']}")
+    nodes = {"degeneration": "e3 0", "degeneration_ref": "eref2 0", "rb": "ibias2 b3", "rb_ref": "ibias2 bref2",
+             "divider_top": "vcc b2", "divider_bottom": "b2 0"}
+    for name in STAGE_TWO_RESISTORS:
+        lines.append(f"xr_{name} {nodes[name]} 0 rppd w={stage[name]['w_um']}u l={stage[name]['l_um']}u "
+                     f"b=0 ps=0.18u")
+    lines += [".control", "op",
+              "let vce_q3_v = v(c3) - v(e3)",
+              "let vce_q4_v = v(t2) - v(c3)",
+              "let vce_qref2_v = v(ibias2) - v(eref2)",
+              "let ic_q4_ma = i(vout) * 1e3",
+              "print vce_q3_v vce_q4_v vce_qref2_v ic_q4_ma",
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def stage_two_points(stage, current_ma, reference_ua, folder, corners=tuple(CORNERS)):
+    """Operating points of stage two with its reference current forced into ibias2."""
+    folder = pathlib.Path(folder)
+    characterise.prepare(folder)
+    result = {}
+    for corner in corners:
+        name = f"stage_two_{corner}_{current_ma:g}ma".replace(".", "p")
+        found = characterise.values(characterise.run_deck(folder, name,
+                                                          stage_two_deck(stage, current_ma, reference_ua, corner)))
+        names = ["vce_q3_v", "vce_q4_v", "vce_qref2_v", "ic_q4_ma"]
+        missing = [figure for figure in names if figure not in found]
+        if missing:
+            raise RuntimeError(f"{corner}: ngspice printed no {', '.join(missing)}")
+        result[corner] = {figure: found[figure] for figure in names}
+    return result

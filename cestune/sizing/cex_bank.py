@@ -1,0 +1,273 @@
+"""The switched base-emitter capacitor of stage one in lna: a fixed cap_cmim and a 2-bit bank of switched units.
+
+Bit k switches 2**k equal units, each a cap_cmim from b1 to its own lower plate and an sg13_lv_nmos from that
+plate to e1. The plate is held at 0 V by an rppd to gnd, so that an off switch sees no more than the code
+level on its gate. Run ``python3 -m cestune.sizing.cex_bank [run folder]`` to measure the switch figures below
+with the kit's models.
+"""
+
+import dataclasses
+import math
+import pathlib
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.optimize import brentq
+
+from cestune.sizing import characterise, equations, hbt, input_stage, passives
+
+BITS = 2
+UNITS = 2 ** BITS - 1
+
+SWITCH_W_UM = 40.0
+SWITCH_L_UM = 0.13
+SWITCH_FINGERS = 8
+# python3 -m cestune.sizing.cex_bank at mos_tt, 27 C, gate at 1.2 V when on and 0 V when off, 2.165 GHz:
+# on resistance 15.5 ohm, the shorted drain and source 87.7 fF to gnd when on; when off, the drain with the
+# plate's bias rppd 28.0 fF and the source 27.9 fF to gnd
+SWITCH_ON_OHM = 15.5
+SWITCH_ON_FF = 87.7
+SWITCH_OFF_DRAIN_FF = 28.0
+SWITCH_OFF_SOURCE_FF = 27.9
+
+BIAS_OHM = 20000.0
+CODES = tuple(range(2 ** BITS))
+
+LG_RANGE_NH = (4.0, 12.0)
+LG_STEP_NH = 0.1
+SMALLEST_UNIT_PF = 0.02
+
+
+@dataclass(frozen=True)
+class Bank:
+    fixed: dict
+    unit: dict
+    bias: dict
+    lg_nh: float
+
+    def units_on(self, code):
+        if isinstance(code, bool) or not isinstance(code, int) or code not in CODES:
+            raise ValueError(f"cex_code {code!r} is not a whole number from 0 to {CODES[-1]}")
+        return code
+
+    def loads(self, code):
+        """Capacitances in pF: b1 to e1, b1 to gnd and e1 to gnd at one code."""
+        on = self.units_on(code)
+        unit = self.unit["c_pf"]
+        drain = SWITCH_OFF_DRAIN_FF * 1e-3
+        between = self.fixed["c_pf"] + on * unit
+        base = (UNITS - on) * unit * drain / (unit + drain)
+        emitter = on * SWITCH_ON_FF * 1e-3 + (UNITS - on) * SWITCH_OFF_SOURCE_FF * 1e-3
+        return between, base, emitter
+
+    def capacitance_pf(self, code):
+        """What b1 sees with e1 and gnd both at AC ground, the fixed part included."""
+        between, base, _ = self.loads(code)
+        return between + base
+
+    def switched_pf(self, code):
+        """The same without the fixed part, as an .ac run of the cex_bank subcircuit alone measures it."""
+        return self.capacitance_pf(code) - self.fixed["c_pf"]
+
+
+def band_request(request, profile):
+    return dataclasses.replace(request, low_ghz=profile.low_ghz, high_ghz=profile.high_ghz)
+
+
+def match_of(first, cex_pf, lg_nh):
+    spiral = input_stage.Spiral(first["ls"]["w_um"], first["ls"]["s_um"], first["ls"]["turns"])
+    return input_stage.Match(spiral, first["ls"]["d_um"], cex_pf, first["cin"]["c_pf"], lg_nh)
+
+
+class Devices:
+    """Operating points of Q1 at the four corners for each stage-one current, computed once."""
+
+    def __init__(self, table):
+        self.table = table
+        self.cache = {}
+
+    def __call__(self, current_ma):
+        key = round(current_ma, 6)
+        if key not in self.cache:
+            self.cache[key] = {corner: hbt.operating(input_stage.Q1, current_ma, corner, self.table)
+                               for corner in input_stage.CORNERS}
+        return self.cache[key]
+
+
+def needed_cex_pf(device, first, lg_nh, request, extra_ff=(0.0, 0.0)):
+    """Cex between b1 and e1 that puts the input resonance at the band centre at tt, or None."""
+    centre = request.centre_ghz * 1e9
+
+    def reactance(cex_pf):
+        impedance = input_stage.package_impedance(device, match_of(first, cex_pf, lg_nh), centre, request,
+                                                  extra_ff=extra_ff)
+        return impedance.imag
+
+    low, high = 0.05, 3.0
+    if reactance(low) * reactance(high) > 0:
+        return None
+    return brentq(reactance, low, high, xtol=1e-5)
+
+
+def worst_edge_reflection(devices, first, bank, code, request, points=16):
+    """Worst S11 in dB over the band and the four corners, with the corner where it occurs."""
+    between, base, emitter = bank.loads(code)
+    match = match_of(first, between, bank.lg_nh)
+    worst = None
+    for corner, device in devices.items():
+        frequencies, values = input_stage.band_reflection(device, match, request, corner, points,
+                                                          extra_ff=(base * 1e3, emitter * 1e3))
+        value, frequency = equations.worst_of_band(frequencies, values)
+        if worst is None or value > worst[0]:
+            worst = (value, corner, frequency)
+    return worst
+
+
+def build(fixed_pf, unit_pf, lg_nh):
+    unit = passives.cmim(max(unit_pf, SMALLEST_UNIT_PF))
+    return Bank(fixed=passives.cmim(fixed_pf), unit=unit,
+                bias=passives.rppd(BIAS_OHM, input_stage.RPPD_FEED_WIDTH_UM), lg_nh=round(lg_nh, 4))
+
+
+def span(devices_by_profile, first, lg_nh, requests):
+    """Fixed part and unit so that code 0 centres the highest band and code 3 the lowest, with their loads."""
+    needed = []
+    for index, request in enumerate(requests):
+        device = devices_by_profile[index]["tt"]
+        # the loads of the switches depend on the code, so the resonance is solved at both ends of the bank
+        all_off = needed_cex_pf(device, first, lg_nh, request,
+                                extra_ff=(0.0, UNITS * SWITCH_OFF_SOURCE_FF))
+        if all_off is None:
+            return None
+        needed.append(all_off)
+    lowest, highest = min(needed), max(needed)
+    unit_pf = (highest - lowest) / UNITS
+    fixed_pf = lowest
+    if fixed_pf <= 0.05:
+        return None
+    return fixed_pf, unit_pf
+
+
+def choose_codes(devices_by_profile, first, bank, requests):
+    """Each profile's code from its worst S11 over the band edges and the corners, and that worst value."""
+    chosen = []
+    for index, request in enumerate(requests):
+        options = []
+        for code in CODES:
+            worst = worst_edge_reflection(devices_by_profile[index], first, bank, code, request)
+            options.append((worst[0], code, worst))
+        best = min(options)
+        chosen.append({"code": best[1], "worst_s11_db": best[2][0], "worst_corner": best[2][1],
+                       "worst_ghz": best[2][2] / 1e9})
+    return chosen
+
+
+def design(request, first, profiles, stage_one_ma, table=None):
+    """Fixed Cex, bank unit and one off-chip Lg for all profiles, with each profile's code.
+
+    first is the "input" sizing (Ls, Cin), profiles the request's profiles and stage_one_ma their stage-one
+    currents. Lg is taken from a grid so that the worst S11 over every profile, band edge and corner is
+    least.
+    """
+    table = hbt.read_table() if table is None else table
+    if len(stage_one_ma) != len(profiles) or not profiles:
+        raise input_stage.SizingError("the Cex bank needs one stage-one current for every profile")
+    operating = Devices(table)
+    devices_by_profile = [operating(current) for current in stage_one_ma]
+    requests = [band_request(request, profile) for profile in profiles]
+
+    best = None
+    for lg_nh in np.arange(LG_RANGE_NH[0], LG_RANGE_NH[1] + 1e-9, LG_STEP_NH):
+        spanned = span(devices_by_profile, first, float(lg_nh), requests)
+        if spanned is None:
+            continue
+        bank = build(*spanned, float(lg_nh))
+        codes = choose_codes(devices_by_profile, first, bank, requests)
+        score = max(choice["worst_s11_db"] for choice in codes)
+        if best is None or score < best[0]:
+            best = (score, bank, codes)
+    if best is None:
+        raise input_stage.SizingError("no off-chip Lg in range gives an input resonance in every profile's band")
+    return best[1], best[2]
+
+
+def summary(bank):
+    """The "cex_bank" key of sizing.json."""
+    return {
+        "bits": BITS,
+        "fixed": bank.fixed,
+        "unit": bank.unit,
+        "units_per_bit": [2 ** bit for bit in range(BITS)],
+        "switch": {"w_um": SWITCH_W_UM, "l_um": SWITCH_L_UM, "ng": SWITCH_FINGERS, "on_ohm": SWITCH_ON_OHM,
+                   "on_ff": SWITCH_ON_FF, "off_drain_ff": SWITCH_OFF_DRAIN_FF,
+                   "off_source_ff": SWITCH_OFF_SOURCE_FF},
+        "bias": bank.bias,
+        "lg_nh": bank.lg_nh,
+        "c_pf_per_code": [round(bank.capacitance_pf(code), 5) for code in CODES],
+        "switched_pf_per_code": [round(bank.switched_pf(code), 5) for code in CODES],
+        "cex_pf_per_code": [round(bank.loads(code)[0], 5) for code in CODES],
+        "base_pf_per_code": [round(bank.loads(code)[1], 5) for code in CODES],
+        "emitter_pf_per_code": [round(bank.loads(code)[2], 5) for code in CODES],
+    }
+
+
+# measurement of the switch and of a rendered bank with the kit's models
+
+def switch_deck():
+    size = f"w={SWITCH_W_UM:g}u l={SWITCH_L_UM:g}u ng={SWITCH_FINGERS}"
+    bias = passives.rppd(BIAS_OHM, input_stage.RPPD_FEED_WIDTH_UM)
+    frequency = hbt.FREQUENCY_HZ
+    lines = [
+        "sg13_lv_nmos switch of the Cex bank",
+        ".lib cornerMOSlv.lib mos_tt",
+        ".lib cornerRES.lib res_typ",
+        "von gon 0 1.2",
+        "vdon don 0 dc 0 ac 1",
+        f"xon don gon 0 0 sg13_lv_nmos {size}",
+        "vshort short 0 dc 0 ac 1",
+        f"xshort short gon short 0 sg13_lv_nmos {size}",
+        "voff goff 0 0",
+        "vdoff doff 0 dc 0 ac 1",
+        "vsoff soff 0 0",
+        f"xdrain doff goff soff 0 sg13_lv_nmos {size}",
+        f"xbias doff 0 0 rppd w={bias['w_um']}u l={bias['l_um']}u b=0 ps=0.18u",
+        "vdside dside 0 0",
+        "vsside sside 0 dc 0 ac 1",
+        f"xsource dside goff sside 0 sg13_lv_nmos {size}",
+        ".control",
+        "op",
+        f"ac lin 1 {frequency} {frequency}",
+        "let on_ohm = real(-1 / i(vdon))",
+        f"let on_ff = -imag(i(vshort)) / (2 * pi * {frequency}) * 1e15",
+        f"let off_drain_ff = -imag(i(vdoff)) / (2 * pi * {frequency}) * 1e15",
+        f"let off_source_ff = -imag(i(vsside)) / (2 * pi * {frequency}) * 1e15",
+        "print on_ohm on_ff off_drain_ff off_source_ff",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def measure_switch(folder):
+    folder = pathlib.Path(folder)
+    characterise.prepare(folder)
+    found = characterise.values(characterise.run_deck(folder, "switch", switch_deck()))
+    names = ("on_ohm", "on_ff", "off_drain_ff", "off_source_ff")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise RuntimeError(f"ngspice printed no {', '.join(missing)}")
+    return {name: found[name] for name in names}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    folder = pathlib.Path(argv[0] if argv else "build/scratch_stages/switch")
+    for name, value in measure_switch(folder).items():
+        print(f"{name} = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

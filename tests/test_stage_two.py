@@ -1,0 +1,128 @@
+import dataclasses
+
+import jinja2
+import pytest
+
+from cestune.netlist import TEMPLATES
+from cestune.sizing import hbt, input_stage, kit_check, request, stage_two
+
+
+@pytest.fixture(scope="module")
+def sized():
+    demand = request.read(None)
+    table = hbt.read_table()
+    design = stage_two.design(demand, table=table)
+    summary = stage_two.summary(demand, design, table)
+    return demand, table, design, dict(summary, vcc_v=demand.vcc_v)
+
+
+@pytest.fixture(scope="module")
+def points(sized, tmp_path_factory):
+    _, table, design, summary = sized
+    folder = tmp_path_factory.mktemp("stage_two")
+    result = {}
+    for current in (design.smallest_ma, design.largest_ma):
+        reference = stage_two.reference_current(current, table) * 1e3
+        result[current] = kit_check.stage_two_points(summary, current, reference, folder)
+    return result
+
+
+def test_stage_current_from_the_matched_feed(points):
+    for current, corners in points.items():
+        for corner, figures in corners.items():
+            assert figures["ic_q4_ma"] == pytest.approx(current, rel=0.05), corner
+        assert corners["tt"]["ic_q4_ma"] == pytest.approx(current, rel=0.01)
+
+
+def test_vce_window_at_every_corner(points):
+    for corners in points.values():
+        for corner, figures in corners.items():
+            for name in ("vce_q3_v", "vce_q4_v", "vce_qref2_v"):
+                assert 0.4 <= figures[name] <= 1.6, f"{name} at {corner}"
+
+
+def test_sizing_vce_agrees_with_the_kit(sized, points):
+    _, _, _, summary = sized
+    for current, corners in points.items():
+        for corner, figures in corners.items():
+            for name in ("vce_q3_v", "vce_q4_v"):
+                assert summary["vce"][f"{current:g}_ma"][corner][name] == pytest.approx(figures[name], abs=0.01)
+
+
+def test_slow_cold_holds_q3_at_the_floor_at_the_largest_current(sized):
+    _, _, design, summary = sized
+    vce = summary["vce"][f"{design.largest_ma:g}_ma"]["slow_cold"]["vce_q3_v"]
+    assert vce == pytest.approx(input_stage.VCE_MIN_V + input_stage.VCE_MARGIN_V, abs=0.005)
+
+
+def test_matched_feed_and_emitter_resistors(sized):
+    _, _, design, summary = sized
+    ratio = summary["mirror_ratio"]
+    assert ratio == summary["q3"]["instances"] * summary["q3"]["nx"]
+    assert summary["rb_ref"]["ohm"] == pytest.approx(ratio * summary["rb"]["ohm"], rel=0.005)
+    assert summary["degeneration_ref"]["ohm"] == pytest.approx(ratio * summary["degeneration"]["ohm"], rel=0.01)
+
+
+def test_degeneration_sets_the_loop_gain_at_the_largest_current(sized):
+    _, table, design, _ = sized
+    assert stage_two.loop_gain(design, design.largest_ma, "tt", table) == pytest.approx(1.0, rel=0.02)
+
+
+def test_reference_current_by_hand(sized):
+    _, table, _, _ = sized
+    # 2 mA over 16 emitters, plus the base currents of Qref2 (1/16 of the current) and of Q3
+    q3 = hbt.operating(stage_two.Q3, 2.0, "tt", table)
+    qref = hbt.operating(stage_two.QREF2, 0.125, "tt", table)
+    assert stage_two.reference_current(2.0, table) == pytest.approx(0.125 + (q3.ib_ua + qref.ib_ua) * 1e-3)
+    assert q3.ib_ua == pytest.approx(16 * qref.ib_ua, rel=0.01)
+
+
+def test_current_below_the_floor_raises(sized):
+    demand, table, _, _ = sized
+    with pytest.raises(input_stage.SizingError, match="1.5 mA or more"):
+        stage_two.design(demand, smallest_ma=1.49, table=table)
+
+
+def test_current_at_the_floor_passes(sized):
+    demand, table, _, _ = sized
+    assert stage_two.design(demand, smallest_ma=1.5, table=table).smallest_ma == 1.5
+
+
+def test_inverted_current_range_raises(sized):
+    demand, table, _, _ = sized
+    with pytest.raises(input_stage.SizingError, match="not a range"):
+        stage_two.design(demand, smallest_ma=3.0, largest_ma=2.0, table=table)
+
+
+def test_supply_too_low_for_the_cascode_raises(sized):
+    demand, table, _, _ = sized
+    low = dataclasses.replace(demand, vcc_v=1.1)
+    with pytest.raises(input_stage.SizingError, match="VCE of Q3"):
+        stage_two.design(low, table=table)
+
+
+def test_current_outside_the_table_raises(sized):
+    demand, table, _, _ = sized
+    with pytest.raises(ValueError, match="outside the table"):
+        stage_two.design(demand, largest_ma=40.0, table=table)
+
+
+def test_kit_check_with_a_missing_size_raises(sized, tmp_path):
+    _, _, _, summary = sized
+    damaged = {key: value for key, value in summary.items() if key != "degeneration"}
+    with pytest.raises(KeyError, match="degeneration"):
+        kit_check.stage_two_points(damaged, 2.0, 125.0, tmp_path, corners=("tt",))
+
+
+def test_rendered_stage_two(sized):
+    _, _, _, summary = sized
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined)
+    text = environment.get_template("stage_two.spice.j2").render(stage_two=summary, source="test",
+                                                                 emitter={"le": "0.9u", "we": "0.07u"})
+    lines = text.splitlines()
+    assert ".subckt stage_two t1 t2 b2 ibias2 vcc gnd" in lines
+    assert sum(line.startswith("XQ3_") for line in lines) == summary["q3"]["instances"]
+    assert sum(line.startswith("XQ4_") for line in lines) == summary["q4"]["instances"]
+    assert sum(line.startswith("XQref2_") for line in lines) == summary["qref2"]["instances"]
+    assert " m=" not in text
+    assert all(line.split()[1:4] == ["t2", "b2", "c3"] for line in lines if line.startswith("XQ4_"))
