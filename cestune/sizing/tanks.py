@@ -11,14 +11,19 @@ oxide would leave no room for the RF swing under the 1.32 V limit of the sg13_lv
 """
 
 import functools
+import json
 import math
+import pathlib
+import sys
 
 import numpy as np
 from scipy.optimize import brentq
 
+from cestune import netlist
 from cestune import spiral as spiral_model
 from cestune.layout import spiral as spiral_layout
-from cestune.sizing import passives, varactor
+from cestune.sizing import characterise, passives, varactor
+from cestune.sizing import request as request_reader
 
 BITS = 5
 CODES = 2 ** BITS
@@ -474,3 +479,79 @@ def finish(tank, request):
         })
     tank["code_per_profile"] = {entry["name"]: entry["code"] for entry in tank["profiles"]}
     return tank
+
+
+# check against the kit models
+
+SPICE_LIBRARIES = {
+    "tt": ("mos_tt", "res_typ", "cap_typ"),
+    "slow_cold": ("mos_ss", "res_wcs", "cap_wcs"),
+    "slow_hot": ("mos_ss", "res_wcs", "cap_wcs"),
+    "fast_hot": ("mos_ff", "res_bcs", "cap_bcs"),
+}
+INDUCTOR_LIBRARY = pathlib.Path(__file__).resolve().parents[1] / "spice" / "inductor2.lib"
+
+
+def render(tank, name=None, source="cestune.sizing.tanks"):
+    """The tank's subcircuit from the netlist template."""
+    name = name or tank["name"]
+    template = netlist.environment(()).get_template("tank.spice.j2")
+    return template.render(name=name, block=tank, source=source, micron=netlist.micron)
+
+
+def spice_deck(tank, request, code, corner="tt", subcircuit=None):
+    """An .ac deck that prints the resonance of the rendered tank, with its fixed C and load to vcc."""
+    code = check_code(code)
+    mos, res, cap = SPICE_LIBRARIES[corner]
+    vcc, vbias = supplies(request, corner)
+    temperature = CORNER_PASSIVES[corner][2]
+    lines = [f"{tank['name']} resonance at code {code}, {corner}",
+             f".lib cornerMOSlv.lib {mos}", f".lib cornerRES.lib {res}", f".lib cornerCAP.lib {cap}",
+             f".include {INDUCTOR_LIBRARY}", f".temp {temperature:g}",
+             subcircuit if subcircuit is not None else render(tank),
+             f"vcc vcc 0 {vcc:.6g}"]
+    for bit in range(BITS):
+        lines.append(f"vcode{bit} code{bit} 0 {vbias if code >> bit & 1 else 0:.6g}")
+    lines.append(f"cfixed t vcc {tank['fixed_pf']:.6g}p")
+    if tank.get("load_ohm"):
+        lines.append(f"rload t vcc {tank['load_ohm']:.6g}")
+    lines += ["idrive 0 t dc 0 ac 1",
+              "xtank t vcc 0 " + " ".join(f"code{bit}" for bit in reversed(range(BITS))) + f" {tank['name']}",
+              ".control", "set num_threads=1", "ac lin 1201 0.8g 5g", "let reactance = imag(v(t))",
+              "meas ac f0 when reactance=0 cross=1", "let f0_ghz = f0 / 1e9", "print f0_ghz", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def spice_resonance_ghz(tank, request, code, folder, corner="tt"):
+    folder = pathlib.Path(folder)
+    characterise.prepare(folder)
+    name = f"{tank['name']}_code{code}_{corner}"
+    found = characterise.values(characterise.run_deck(folder, name, spice_deck(tank, request, code, corner)))
+    if "f0_ghz" not in found:
+        raise TankError(f"ngspice printed no resonance for {name}")
+    return found["f0_ghz"]
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    build = pathlib.Path(argv[0] if argv else "build")
+    document = json.loads((build / "sizing" / "sizing.json").read_text())
+    demand = request_reader.read(document.get("request", {}).get("path") if isinstance(document.get("request"), dict)
+                                 else None)
+    folder = build / "scratch_tanks" / "check"
+    for name in ("tank_one", "tank_two"):
+        if name not in document:
+            print(f"{name}: not in the sizing")
+            continue
+        tank = document[name]
+        for corner in CORNERS:
+            for code in (0, CODES - 1):
+                model = resonance_hz(tank, demand, code, corner) / 1e9
+                spice = spice_resonance_ghz(tank, demand, code, folder, corner)
+                print(f"{name} {corner} code {code}: model {model:.4f} GHz, ngspice {spice:.4f} GHz, "
+                      f"{100 * (model / spice - 1):+.2f} percent")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
