@@ -244,3 +244,23 @@ def test_run_with_a_garbled_sizing_raises(tmp_path):
     (tmp_path / "sizing" / "sizing.json").write_text("{\"input\": ")
     with pytest.raises(refine.SizingError):
         refine.run(tmp_path)
+
+
+def test_a_tank_table_scaled_by_the_measured_peak_picks_the_code():
+    table = [2.6e9 - 20e6 * code for code in range(32)]
+    state = start()
+    # code 10 is predicted at 2.4 GHz and measured 4 percent lower, so 1.92 GHz needs 2.0 GHz predicted
+    results = [dict(GOOD, tank1_peak_hz=2.4e9 * 0.96, tank2_peak_hz=2.4e9 * 1.04), dict(GOOD)]
+    following = loop.correct(state, results, PROFILES, loop.Targets(), [], {"tank1": table, "tank2": table})
+    assert following.codes[0]["tank1_code"] == 30
+    assert following.codes[0]["tank2_code"] == 31
+
+
+def test_the_sizing_tank_tables_are_read():
+    sizing = document()
+    sizing["tank_one"] = {"f0_ghz_per_code": [2.6 - 0.02 * code for code in range(32)]}
+    tables = refine.tank_tables(sizing)
+    assert list(tables) == ["tank1"] and tables["tank1"][1] == pytest.approx(2.58e9)
+    sizing["tank_one"]["f0_ghz_per_code"][3] = "x"
+    with pytest.raises(refine.SizingError):
+        refine.tank_tables(sizing)

@@ -45,6 +45,20 @@ def first_state(document, profiles, lg_nh=None):
     return loop.State(lg_nh, [dict(profile.codes) for profile in profiles], ls_nh)
 
 
+def tank_tables(document):
+    """Each tank's predicted resonance in Hz for every code, where the sizing gives one."""
+    tables = {}
+    for tank, key in (("tank1", "tank_one"), ("tank2", "tank_two")):
+        entry = document.get(key)
+        values = entry.get("f0_ghz_per_code") if isinstance(entry, dict) else None
+        if isinstance(values, list) and len(values) == len(loop.TANK_CODES):
+            try:
+                tables[tank] = [float(value) * 1e9 for value in values]
+            except (TypeError, ValueError):
+                raise SizingError(f"{key}.f0_ghz_per_code holds a value that is not a number") from None
+    return tables
+
+
 def supplies(document):
     request = document.get("request")
     if isinstance(request, dict):
@@ -110,7 +124,7 @@ def report(document):
 def refine(document, simulate, iterations=ITERATIONS, targets=loop.Targets(), lg_nh=None):
     profiles = profiles_of(document)
     start = first_state(document, profiles, lg_nh)
-    outcome = loop.refine(start, profiles, simulate, targets, iterations)
+    outcome = loop.refine(start, profiles, simulate, targets, iterations, tank_tables(document))
     return summary(outcome, profiles, start, targets)
 
 

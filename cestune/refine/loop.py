@@ -108,13 +108,22 @@ def tank_slope(history, index, tank):
     return TANK_STEP_HZ
 
 
-def correct_tank(state, history, index, profile, results, tank):
+def correct_tank(state, history, index, profile, results, tank, table=None):
+    """Move the tank's code so that its peak lands on the centre.
+
+    With the sizing's resonance per code, the table is scaled by the measured peak over the predicted one and the
+    nearest code is taken; without it, the code steps by the slope of the runs so far.
+    """
     peak = number(results, f"{tank}_peak_hz")
     if peak is None:
         return
     code = state.codes[index][f"{tank}_code"]
-    step = round((profile.centre_hz - peak) / tank_slope(history, index, tank))
-    state.codes[index][f"{tank}_code"] = clamp(code + step, TANK_CODES)
+    if table and len(table) == len(TANK_CODES) and table[code] > 0:
+        ratio = peak / table[code]
+        chosen = min(TANK_CODES, key=lambda k: (abs(table[k] * ratio - profile.centre_hz), k))
+    else:
+        chosen = code + round((profile.centre_hz - peak) / tank_slope(history, index, tank))
+    state.codes[index][f"{tank}_code"] = clamp(chosen, TANK_CODES)
 
 
 def worst_edge(results):
@@ -144,13 +153,17 @@ def tried_worse(history, index, code, now):
     return False
 
 
-def correct(state, results, profiles, targets, history):
-    """The next state: each profile's tanks on its centre, its Cex towards the better edge, one Lg for all."""
+def correct(state, results, profiles, targets, history, tables=None):
+    """The next state: each profile's tanks on its centre, its Cex towards the better edge, one Lg for all.
+
+    tables may give each tank's predicted resonance in Hz for every code (keys tank1 and tank2).
+    """
+    tables = tables or {}
     following = state.copy()
     blocked = []
     for index, (profile, result) in enumerate(zip(profiles, results)):
         for tank in ("tank1", "tank2"):
-            correct_tank(following, history, index, profile, result, tank)
+            correct_tank(following, history, index, profile, result, tank, tables.get(tank))
         wish = cex_wish(result, targets)
         if wish == 0:
             continue
@@ -180,7 +193,7 @@ def correct(state, results, profiles, targets, history):
     return following
 
 
-def refine(state, profiles, simulate, targets=Targets(), iterations=3):
+def refine(state, profiles, simulate, targets=Targets(), iterations=3, tables=None):
     """Simulate and correct at most iterations times; simulate(state) returns one dict of results a profile.
 
     The outcome holds the last simulated state and its results, so that what it reports was run.
@@ -199,5 +212,5 @@ def refine(state, profiles, simulate, targets=Targets(), iterations=3):
         unmet = [miss for profile, result in zip(profiles, results) for miss in misses(profile, result, targets)]
         if not unmet or count == iterations:
             break
-        current = correct(current, results, profiles, targets, history)
+        current = correct(current, results, profiles, targets, history, tables)
     return Outcome(current, results, count, unmet, history)
