@@ -54,6 +54,9 @@ TERMINAL_LIMIT_V = 1.32
 # the tuning range at tt is widened by this fraction at both ends, and every corner must reach the profile
 # centres by half a step
 RANGE_MARGIN = 0.02
+# the largest step (at code 0) against the narrowest profile band, so that the nearest code puts the peak
+# within 30 percent of the band from its centre
+STEP_SHARE = 0.6
 
 SPIRAL_WIDTHS_UM = (10.0, 8.0, 6.0, 5.0, 4.0)
 SPIRAL_TURNS = (2, 3, 4, 5)
@@ -113,13 +116,18 @@ def outer_diameter_um(w_um, s_um, d_um, turns):
     return d_um + 2 * turns * w_um + 2 * (turns - 1) * s_um
 
 
+@functools.cache
+def minimum_diameter_um(w_um, s_um, turns):
+    return spiral_layout.minimum_diameter(w_um, s_um, turns)
+
+
 def spiral_for(inductance_nh, frequency_hz):
     """The spiral of the given inductance with the highest Q at frequency_hz that the generator can draw."""
     best = None
     for w_um in SPIRAL_WIDTHS_UM:
         s_um = spiral_space(w_um)
         for turns in SPIRAL_TURNS:
-            smallest = spiral_layout.minimum_diameter(w_um, s_um, turns)
+            smallest = minimum_diameter_um(w_um, s_um, turns)
             largest = MARKER_LIMIT_UM - 2 * MARKER_MARGIN_UM - outer_diameter_um(w_um, s_um, 0.0, turns)
             if largest <= smallest:
                 continue
@@ -237,6 +245,9 @@ def network_admittance(tank, request, code, frequency_hz, corner="tt", with_spir
             connect(0, None, 1 / tank["load_ohm"])
         if tank.get("shunt"):
             connect(0, None, 1 / tank["shunt"]["ohm"])
+        if tank.get("output_match"):
+            from cestune.sizing import output_match
+            connect(0, None, output_match.tap_admittance(tank["output_match"], frequency_hz, cap_scale))
 
     excitation = np.zeros(size, dtype=complex)
     excitation[0] = 1.0
@@ -334,9 +345,10 @@ def _largest_on_ff(l_um, finger_um, ng, vgb_values):
                for corner in CORNERS for vgb in vgb_values)
 
 
-def _trial(name, unit, fixed_pf, load_ohm, supply, divider):
+def _trial(name, unit, fixed_pf, load_ohm, supply, divider, output_match):
     return {"name": name, "unit": unit, "spiral": {"c_end_ff": 0.0}, "fixed_pf": fixed_pf, "load_ohm": load_ohm,
-            "supply": supply, "divider": divider, "bits": _bits(unit), "shunt": None}
+            "supply": supply, "divider": divider, "bits": _bits(unit), "shunt": None,
+            "output_match": dict(output_match) if output_match else None}
 
 
 def _ranges(tank, request):
@@ -361,7 +373,7 @@ def _covers(tank, request):
             return False, ranges
     largest = max(resonance_hz(tank, request, code) - resonance_hz(tank, request, code + 1)
                   for code in (0, 1)) / 1e9
-    if largest > narrowest_band_ghz(request) / 2:
+    if largest > STEP_SHARE * narrowest_band_ghz(request):
         return False, ranges
     return True, ranges
 
@@ -372,18 +384,24 @@ def _centred_inductance(tank, request):
     middle = math.sqrt(low_ghz * high_ghz) * 1e9
     omega = 2 * math.pi * middle
     capacitance = []
+    external_pf = tank["fixed_pf"]
+    if tank.get("output_match"):
+        from cestune.sizing import output_match
+        external_pf += output_match.tap_admittance(tank["output_match"], middle).imag / omega * 1e12
     for code in (0, CODES - 1):
-        c_pf = bank_capacitance_pf(tank, request, code, middle) + tank["fixed_pf"]
+        c_pf = bank_capacitance_pf(tank, request, code, middle) + external_pf
         capacitance.append(c_pf * 1e-12 + tank["spiral"]["c_end_ff"] * 1e-15)
     return 1 / (omega ** 2 * math.sqrt(capacitance[0] * capacitance[1])) * 1e9
 
 
-def design_tank(name, fixed_pf, load_ohm, request, target_ohm=None):
+def design_tank(name, fixed_pf, load_ohm, request, target_ohm=None, output_match=None, unit=None):
     """Spiral, varactor bank and bias of one tank.
 
     fixed_pf is the capacitance at the tank node from outside the tank at tt, and load_ohm the parallel
     resistance there (None for none). With target_ohm, a shunt rppd from the tank node to vcc brings the
-    tank resistance at the middle profile centre down to it.
+    tank resistance at the middle profile centre down to it. output_match holds the capacitances of the
+    output match of tank two (the "values" of output_match.design_output_match), which then loads the tank.
+    unit (l_um, finger_um, ng, lsb_devices) restricts the search to one varactor unit.
     """
     if not isinstance(fixed_pf, (int, float)) or not math.isfinite(fixed_pf) or fixed_pf < 0:
         raise TankError(f"fixed capacitance {fixed_pf!r} pF is not a number of zero or more")
@@ -401,11 +419,13 @@ def design_tank(name, fixed_pf, load_ohm, request, target_ohm=None):
     candidates = sorted({key[1:] for key in _table() if key[0] == "tt" and key[1] in VARACTOR_LENGTHS_UM})
     for lsb_devices in LSB_DEVICES:
         for l_um, finger_um, ng in candidates:
-            unit = {"l_um": l_um, "finger_um": finger_um, "ng": ng, "w_um": round(finger_um * ng, 4),
-                    "rf_mode": varactor.RF_MODE, "lsb_devices": lsb_devices,
-                    "c_on_max_ff": round(_largest_on_ff(l_um, finger_um, ng, high), 4)}
+            if unit is not None and (l_um, finger_um, ng, lsb_devices) != tuple(unit):
+                continue
+            entry = {"l_um": l_um, "finger_um": finger_um, "ng": ng, "w_um": round(finger_um * ng, 4),
+                     "rf_mode": varactor.RF_MODE, "lsb_devices": lsb_devices,
+                     "c_on_max_ff": round(_largest_on_ff(l_um, finger_um, ng, high), 4)}
             try:
-                trial = _trial(name, unit, float(fixed_pf), load_ohm, supply, divider)
+                trial = _trial(name, entry, float(fixed_pf), load_ohm, supply, divider, output_match)
                 for _ in range(3):
                     inductance = _centred_inductance(trial, request)
                     trial["spiral"] = spiral_for(inductance, middle_hz)

@@ -1,0 +1,204 @@
+"""The output match of tank two: a capacitive tap from t2 and a series cap_cmim from the tap into rfout.
+
+The tap node has no DC path through the three capacitors, so a large rppd bleeds it to gnd.
+"""
+
+import math
+
+import numpy as np
+from scipy.optimize import minimize
+
+from cestune.sizing import passives, tanks
+
+BLEED_OHM = 20e3
+BLEED_WIDTH_UM = 0.5
+SMALLEST_PF = 0.05
+LARGEST_PF = 7.5
+# the series cap starts as a near short; the optimiser may make it smaller
+SERIES_START_PF = 4.0
+BOTTOM_START_PF = 0.3
+# each pass designs tank two with the last match in place and the match again for it
+PASSES = 8
+CONVERGED = 0.02
+CODE_WINDOW = 3
+
+
+class MatchError(ValueError):
+    pass
+
+
+def _check(values):
+    for name in ("c_top_pf", "c_bottom_pf", "c_series_pf", "bleed_ohm", "load_ohm"):
+        value = values.get(name) if isinstance(values, dict) else None
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise MatchError(f"output match {name} = {value!r} is not a positive number")
+
+
+def tap_admittance(values, frequency_hz, cap_scale=1.0):
+    """Admittance into t2 of the tap with the load on rfout."""
+    _check(values)
+    omega = 2 * math.pi * frequency_hz
+
+    def capacitor(c_pf):
+        return 1j * omega * c_pf * 1e-12 * cap_scale
+
+    series = 1 / (values["load_ohm"] + 1 / capacitor(values["c_series_pf"]))
+    tap = series + capacitor(values["c_bottom_pf"]) + 1 / values["bleed_ohm"]
+    return 1 / (1 / tap + 1 / capacitor(values["c_top_pf"]))
+
+
+def transfer(values, frequency_hz, cap_scale=1.0):
+    """Voltage at rfout over the voltage at t2."""
+    _check(values)
+    omega = 2 * math.pi * frequency_hz
+
+    def capacitor(c_pf):
+        return 1j * omega * c_pf * 1e-12 * cap_scale
+
+    series = 1 / (values["load_ohm"] + 1 / capacitor(values["c_series_pf"]))
+    tap = series + capacitor(values["c_bottom_pf"]) + 1 / values["bleed_ohm"]
+    top = capacitor(values["c_top_pf"])
+    tap_over_t2 = top / (top + tap)
+    return tap_over_t2 * values["load_ohm"] * series
+
+
+def output_impedance(tank, values, code, frequency_hz, corner="tt"):
+    """Impedance into rfout, with tank two at the code and the load taken away."""
+    _check(values)
+    cap_scale = tanks.CORNER_PASSIVES[corner][0]
+    omega = 2 * math.pi * frequency_hz
+    own = dict(tank, output_match=None)
+    tank_admittance = tanks.network_admittance(own, tanks._supply(tank), code, frequency_hz, corner)
+
+    def capacitor(c_pf):
+        return 1j * omega * c_pf * 1e-12 * cap_scale
+
+    behind_top = 1 / (1 / tank_admittance + 1 / capacitor(values["c_top_pf"]))
+    tap = behind_top + capacitor(values["c_bottom_pf"]) + 1 / values["bleed_ohm"]
+    return 1 / tap + 1 / capacitor(values["c_series_pf"])
+
+
+def reflection_db(impedance, load_ohm):
+    return 20 * math.log10(abs((impedance - load_ohm) / (impedance + load_ohm)))
+
+
+def best_code(tank, values, frequency_hz, corner="tt"):
+    """The code that tunes the loaded tank nearest the frequency, and the reflection at rfout there.
+
+    The code is the one with the least susceptance at t2 with the match in place, searched a few codes
+    either side of the tank's own code for the frequency, as the calibration's S21 peak would pick it.
+    """
+    start = tanks.tank_code(tank, frequency_hz / 1e9)
+    codes = range(max(0, start - CODE_WINDOW), min(tanks.CODES, start + CODE_WINDOW + 1))
+    loaded = dict(tank, output_match=values)
+    supply = tanks._supply(tank)
+    code = min(codes, key=lambda k: abs(tanks.network_admittance(loaded, supply, k, frequency_hz, corner).imag))
+    impedance = output_impedance(tank, values, code, frequency_hz, corner)
+    return code, reflection_db(impedance, values["load_ohm"])
+
+
+def worst_reflection_db(tank, values, centres):
+    return max(best_code(tank, values, centre * 1e9)[1] for _, centre in centres)
+
+
+def starting_values(tank, request, centre_ghz):
+    """A series C1 alone that lifts the load to the tank's own resistance at the centre."""
+    own = dict(tank, output_match=None)
+    code = tanks._nearest_code(own, tanks._supply(tank), centre_ghz)
+    resistance = 1 / tanks.network_admittance(own, tanks._supply(tank), code, centre_ghz * 1e9).real
+    quality = math.sqrt(max(resistance / request.load_ohm - 1, 0.25))
+    c_top = 1 / (2 * math.pi * centre_ghz * 1e9 * request.load_ohm * quality) * 1e12
+    return {"c_top_pf": c_top, "c_bottom_pf": BOTTOM_START_PF, "c_series_pf": SERIES_START_PF,
+            "bleed_ohm": BLEED_OHM, "load_ohm": request.load_ohm}
+
+
+def _bounded(vector, request):
+    c_top, c_bottom, c_series = np.clip(np.exp(np.clip(vector, -10, 10)), SMALLEST_PF, LARGEST_PF)
+    return {"c_top_pf": float(c_top), "c_bottom_pf": float(c_bottom), "c_series_pf": float(c_series),
+            "bleed_ohm": BLEED_OHM, "load_ohm": request.load_ohm}
+
+
+def _drawn(values):
+    """The three caps and the bleed as drawn, with the values that the drawn sizes give."""
+    devices = {name: passives.cmim(values[f"{name}_pf"]) for name in ("c_top", "c_bottom", "c_series")}
+    bleed = passives.rppd(values["bleed_ohm"], BLEED_WIDTH_UM)
+    drawn = {f"{name}_pf": device["c_pf"] for name, device in devices.items()}
+    drawn.update(bleed_ohm=bleed["ohm"], load_ohm=values["load_ohm"])
+    return devices, bleed, drawn
+
+
+def evaluate(tank_two, values, request):
+    """The match entry of drawn caps near the given values, with its figures at every profile centre."""
+    devices, bleed, drawn = _drawn(values)
+    profiles = []
+    for name, centre in tanks.profile_centres(request):
+        code, s22 = best_code(tank_two, drawn, centre * 1e9)
+        admittance = tap_admittance(drawn, centre * 1e9)
+        profiles.append({
+            "name": name, "centre_ghz": centre, "tank_code": code, "s22_db": round(s22, 3),
+            "r_t2_ohm": round(1 / admittance.real, 2),
+            "c_t2_pf": round(admittance.imag / (2 * math.pi * centre * 1e9) * 1e12, 4),
+            "gain_t2_to_rfout_db": round(20 * math.log10(abs(transfer(drawn, centre * 1e9))), 3),
+        })
+    return {
+        "c_top": devices["c_top"], "c_bottom": devices["c_bottom"], "c_series": devices["c_series"],
+        "bleed": bleed, "values": drawn, "profiles": profiles,
+        "s22_worst_db": round(max(entry["s22_db"] for entry in profiles), 3),
+    }
+
+
+def design_output_match(tank_two, request, start=None):
+    """One set of caps that matches the load at every profile centre as well as it can, for this tank.
+
+    The worst reflection over the profile centres is minimised from the series-cap estimate and, when
+    given, from start as well, and the better of the two is kept.
+    """
+    centres = tanks.profile_centres(request)
+    middle = sorted(centre for _, centre in centres)[len(centres) // 2]
+    starts = [starting_values(tank_two, request, middle)] + ([start] if start else [])
+    best = None
+    for values in starts:
+        vector = np.log([values["c_top_pf"], values["c_bottom_pf"], values["c_series_pf"]])
+        result = minimize(lambda x: worst_reflection_db(tank_two, _bounded(x, request), centres), vector,
+                          method="Nelder-Mead", options={"maxfev": 400, "xatol": 1e-3, "fatol": 1e-3})
+        if best is None or result.fun < best.fun:
+            best = result
+    return evaluate(tank_two, _bounded(best.x, request), request)
+
+
+def unit_key(tank):
+    unit = tank["unit"]
+    return unit["l_um"], unit["finger_um"], unit["ng"], unit["lsb_devices"]
+
+
+def design_tank_two(fixed_pf, load_ohm, request):
+    """Tank two and its output match together.
+
+    Each pass designs the tank with the match in place and then the match for that tank. The match moves
+    half way (in log scale) each pass, because the tank's resistance falls as the match adds capacitance,
+    and a full step overshoots. From the third pass the varactor unit is kept.
+    """
+    centres = tanks.profile_centres(request)
+    middle = sorted(centre for _, centre in centres)[len(centres) // 2]
+    tank = tanks.design_tank("tank_two", fixed_pf, load_ohm, request)
+    values = starting_values(tank, request, middle)
+    unit = None
+    for number in range(PASSES):
+        try:
+            tank = tanks.design_tank("tank_two", fixed_pf, load_ohm, request, output_match=values, unit=unit)
+        except tanks.TankError:
+            tank = tanks.design_tank("tank_two", fixed_pf, load_ohm, request, output_match=values)
+        if number >= 1:
+            unit = unit_key(tank)
+        found = design_output_match(tank, request, start=values)["values"]
+        change = max(abs(math.log(found[key] / values[key])) for key in ("c_top_pf", "c_bottom_pf", "c_series_pf"))
+        values = dict(values, **{key: math.sqrt(values[key] * found[key])
+                                 for key in ("c_top_pf", "c_bottom_pf", "c_series_pf")})
+        if change < CONVERGED:
+            break
+    values = _drawn(values)[2]
+    try:
+        tank = tanks.design_tank("tank_two", fixed_pf, load_ohm, request, output_match=values, unit=unit)
+    except tanks.TankError:
+        tank = tanks.design_tank("tank_two", fixed_pf, load_ohm, request, output_match=values)
+    return tank, evaluate(tank, values, request)
