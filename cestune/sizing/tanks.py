@@ -140,6 +140,10 @@ def spiral_for(inductance_nh, frequency_hz):
                 continue
             d_um = round(round(brentq(error, smallest, largest) / SPIRAL_GRID_UM) * SPIRAL_GRID_UM, 2)
             d_um = max(d_um, smallest)
+            try:
+                check_spiral({"w_um": w_um, "s_um": s_um, "d_um": d_um, "turns": turns})
+            except TankError:
+                continue
             geometry = spiral_model.from_micrometres(w_um, s_um, d_um, turns)
             quality = (2 * math.pi * frequency_hz * spiral_model.inductance(geometry)
                        / spiral_model.resistance(geometry, frequency_hz))
@@ -315,6 +319,35 @@ def terminal_voltage_v(tank, request, corner):
     return max(abs(v) for v in plateau_vgb(tank, request, corner))
 
 
+def check_terminals(values, limit=TERMINAL_LIMIT_V):
+    """Raise if any corner's oxide voltage exceeds the limit; returns the greatest and its corner."""
+    if not isinstance(values, dict) or not values:
+        raise TankError("no oxide voltages to check")
+    for corner, value in values.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise TankError(f"oxide voltage at {corner} is not a number: {value!r}")
+    value, corner = max((value, corner) for corner, value in values.items())
+    if value > limit:
+        raise TankError(f"the varactor oxide sees {value:.3f} V at {corner}, above {limit} V")
+    return value, corner
+
+
+def check_spiral(spiral):
+    """Raise unless the generator can draw the spiral and the wide-line rule holds inside its marker."""
+    w_um, s_um, d_um, turns = spiral["w_um"], spiral["s_um"], spiral["d_um"], spiral["turns"]
+    if not 2.0 <= w_um <= 30.0:
+        raise TankError(f"spiral w {w_um} um lies outside 2 to 30 um")
+    if d_um < minimum_diameter_um(w_um, s_um, turns):
+        raise TankError(f"spiral d {d_um} um is below the generator's least diameter for w {w_um} um, s {s_um} um")
+    outer = outer_diameter_um(w_um, s_um, d_um, turns)
+    if outer + 2 * MARKER_MARGIN_UM > MARKER_LIMIT_UM:
+        raise TankError(f"spiral marker of {outer + 2 * MARKER_MARGIN_UM:.2f} um exceeds {MARKER_LIMIT_UM:g} um")
+    if w_um > WIDE_LINE_UM and outer * (math.sqrt(2) - 1) > WIDE_RUN_UM and s_um < WIDE_SPACE_UM:
+        raise TankError(f"spiral lines of {w_um} um with sides over {WIDE_RUN_UM:g} um need {WIDE_SPACE_UM:g} um "
+                        f"of space, not {s_um} um")
+    return spiral
+
+
 def coupling_caps(c_pf):
     """Equal cap_cmim devices in parallel, as few as the kit's largest device allows, of c_pf or more."""
     count = math.ceil(c_pf / COUPLING_LARGEST_PF)
@@ -484,6 +517,7 @@ def finish(tank, request):
     }
     tank["bias_node_v"] = round(bias_node_v(tank, request.vcc_v), 4)
     tank["terminal_max_v"] = {corner: round(terminal_voltage_v(tank, request, corner), 4) for corner in CORNERS}
+    check_terminals(tank["terminal_max_v"])
     tank["swing_room_v"] = round(TERMINAL_LIMIT_V - max(tank["terminal_max_v"].values()), 4)
 
     inductance = tank["spiral"]["l_nh"] * 1e-9
@@ -535,10 +569,17 @@ def spice_deck(tank, request, code, corner="tt", subcircuit=None):
     lines.append(f"cfixed t vcc {tank['fixed_pf']:.6g}p")
     if tank.get("load_ohm"):
         lines.append(f"rload t vcc {tank['load_ohm']:.6g}")
+    if tank.get("output_match"):
+        from cestune.sizing import output_match
+        devices, bleed, values = output_match._drawn(tank["output_match"])
+        for name, nodes in (("c_top", "t tap"), ("c_bottom", "tap 0"), ("c_series", "tap out")):
+            lines.append(f"x{name} {nodes} cap_cmim w={devices[name]['w_um']}u l={devices[name]['l_um']}u")
+        lines += [f"xbleed tap 0 0 rppd w={bleed['w_um']}u l={bleed['l_um']}u b=0 ps=0.18u",
+                  f"rmatchload out 0 {values['load_ohm']:.6g}"]
     lines += ["idrive 0 t dc 0 ac 1",
               "xtank t vcc 0 " + " ".join(f"code{bit}" for bit in reversed(range(BITS))) + f" {tank['name']}",
               ".control", "set num_threads=1", "ac lin 1201 0.8g 5g", "let reactance = imag(v(t))",
-              "meas ac f0 when reactance=0 cross=1", "let f0_ghz = f0 / 1e9", "print f0_ghz", ".endc", ".end", ""]
+              "meas ac f0 when reactance=0 fall=1", "let f0_ghz = f0 / 1e9", "print f0_ghz", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
