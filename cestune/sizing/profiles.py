@@ -1,0 +1,388 @@
+"""Small-signal model of the whole lna, its S21, NF and IIP3 estimates, and the gain split of every profile.
+
+The model is a nodal solve of the hybrid-pi npn13G2 devices of the cached table, the input network of the
+input-stage equations, the two tanks of the tank sizing and the output match. Noise is the thermal noise of
+every lossy element at the corner temperature, the shot noise of every base and collector current and the
+source resistor at 290 K. The load resistor's noise is left out, as a two-port noise figure counts only the
+noise that the amplifier adds.
+"""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from cestune.sizing import cex_bank, equations, hbt, input_stage, stage_two, tanks
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+REFERENCE_K = 290.0
+
+S21_MIN_DB = 15.0
+NF_MAX_DB = 3.0
+IIP3_MIN_DBM = -10.0
+# held back at tt so that the other corners, where the tanks are calibrated again, keep the rows
+MARGINS = {"s21_db": 1.5, "nf_db": 0.5, "iip3_dbm": 1.5}
+
+STAGE_ONE_RATIO = 1.3
+STAGE_ONE_STEPS = 3
+STAGE_TWO_STEP_MA = 0.5
+BAND_POINTS = 7
+PEAK_SPAN_GHZ = (1.5, 3.0)
+PEAK_POINTS = 301
+
+
+class ProfileError(ValueError):
+    pass
+
+
+def thermal_voltage(temperature_c):
+    return BOLTZMANN * (temperature_c + 273.15) / CHARGE
+
+
+class Network:
+    """Nodal admittance matrix at one frequency, with the noise sources that go with its elements."""
+
+    def __init__(self, frequency_hz, temperature_c):
+        self.frequency_hz = frequency_hz
+        self.omega = 2 * math.pi * frequency_hz
+        self.kelvin = temperature_c + 273.15
+        self.names = {}
+        self.stamps = []
+        self.noise = []
+
+    def node(self, name):
+        if name == "gnd":
+            return None
+        return self.names.setdefault(name, len(self.names))
+
+    def add(self, a, b, admittance, kelvin=None):
+        """A two-terminal element; its thermal noise is 4kT Re(Y), at the circuit's temperature unless given."""
+        self.stamps.append(("y", self.node(a), self.node(b), complex(admittance)))
+        if admittance.real > 0 and kelvin != 0:
+            temperature = self.kelvin if kelvin is None else kelvin
+            self.noise.append((a, b, 4 * BOLTZMANN * temperature * admittance.real))
+
+    def capacitor(self, a, b, c_f):
+        self.add(a, b, 1j * self.omega * c_f)
+
+    def transconductance(self, out, into, positive, negative, gm):
+        self.stamps.append(("g", self.node(out), self.node(into), self.node(positive), self.node(negative), gm))
+
+    def shot(self, a, b, current_a):
+        self.noise.append((a, b, 2 * CHARGE * abs(current_a)))
+
+    def solve(self):
+        size = len(self.names)
+        matrix = np.zeros((size, size), dtype=complex)
+        for stamp in self.stamps:
+            if stamp[0] == "y":
+                _, a, b, y = stamp
+                for i, j, sign in ((a, a, 1), (b, b, 1), (a, b, -1), (b, a, -1)):
+                    if i is not None and j is not None:
+                        matrix[i, j] += sign * y
+            else:
+                _, out, into, positive, negative, gm = stamp
+                for row, row_sign in ((out, 1), (into, -1)):
+                    for column, column_sign in ((positive, 1), (negative, -1)):
+                        if row is not None and column is not None:
+                            matrix[row, column] += row_sign * column_sign * gm
+        return Solution(self, np.linalg.inv(matrix))
+
+
+@dataclass
+class Solution:
+    network: Network
+    impedance: np.ndarray
+
+    def z(self, observed, injected):
+        """Voltage at node observed for a unit current injected into node injected."""
+        i, j = self.network.node(observed), self.network.node(injected)
+        if i is None or j is None:
+            return 0.0
+        return self.impedance[i, j]
+
+    def between(self, observed, a, b):
+        """Voltage at observed for a unit current from node b into node a."""
+        return self.z(observed, a) - self.z(observed, b)
+
+
+def add_hbt(network, name, collector, base, emitter, device, current_ma):
+    """Hybrid-pi npn13G2 group with rb, re, Cmu to the external base and its shot noise."""
+    inner_base, inner_emitter = f"{name}_bi", f"{name}_ei"
+    network.add(base, inner_base, 1 / device.rb_ohm)
+    network.add(inner_base, inner_emitter, device.gpi_s + 1j * network.omega * device.cpi_f, kelvin=0)
+    network.add(inner_emitter, emitter, 1 / device.re_ohm)
+    network.capacitor(base, collector, device.cmu_f)
+    network.transconductance(collector, inner_emitter, inner_base, inner_emitter, device.gm_s)
+    network.shot(inner_base, inner_emitter, device.ib_ua * 1e-6)
+    network.shot(collector, inner_emitter, current_ma * 1e-3)
+    return inner_base, inner_emitter
+
+
+@dataclass
+class Design:
+    """Everything that the model of one profile needs, apart from the currents and codes."""
+
+    request: object
+    first: dict
+    stage: stage_two.Design
+    bank: cex_bank.Bank
+    tank_one: dict
+    tank_two: dict
+    match: dict
+    table: dict
+
+
+@dataclass(frozen=True)
+class Setting:
+    stage_one_ma: float
+    stage_two_ma: float
+    cex_code: int
+    tank1_code: int
+    tank2_code: int
+
+
+def bare(tank):
+    """The tank alone: the fixed capacitance, load and output match that the tank sizing assumed are in the model."""
+    return None if tank is None else dict(tank, fixed_pf=0.0, load_ohm=None, output_match=None)
+
+
+class Model:
+    """The lna of one design at one corner, for one profile's band."""
+
+    def __init__(self, design, profile, corner="tt"):
+        self.design = design
+        self.profile = profile
+        self.corner = corner
+        self.band = cex_bank.band_request(design.request, profile)
+        self.passive = input_stage.PASSIVES[corner]
+        self.tanks = {"t1": bare(design.tank_one), "t2": bare(design.tank_two)}
+        self.devices = {}
+
+    def device(self, group, current_ma):
+        key = (group, round(current_ma, 6))
+        if key not in self.devices:
+            self.devices[key] = hbt.operating(group, current_ma, self.corner, self.design.table)
+        return self.devices[key]
+
+    def network(self, setting, frequency_hz):
+        design, first = self.design, self.design.first
+        network = Network(frequency_hz, self.passive.temperature_c)
+        scale = self.passive.cap_scale
+        source = design.request.source_ohm
+
+        # source, package and input network
+        q1 = self.device(input_stage.Q1, setting.stage_one_ma)
+        between, base, emitter = design.bank.loads(setting.cex_code)
+        match = cex_bank.match_of(first, design.bank.fixed["c_pf"], design.bank.lg_nh)
+        values = input_stage.parameters(q1, match, frequency_hz, self.band, self.corner,
+                                        extra_ff=(base * 1e3, emitter * 1e3))
+        network.add("package", "gnd", 1 / source, kelvin=REFERENCE_K)
+        network.add("package", "rfin", 1 / (values["rlg"] + 1j * network.omega * values["lg"]))
+        network.capacitor("rfin", "gnd", values["cpad"])
+        network.capacitor("rfin", "b1", values["cin"])
+        network.add("b1", "gnd", 1 / values["rfeed"])
+        network.capacitor("b1", "gnd", values["cbase"])
+        network.capacitor("b1", "e1", values["cex"])
+        unit = design.bank.unit["c_pf"] * 1e-12 * scale
+        for _ in range(setting.cex_code):
+            network.add("b1", "e1", 1 / (cex_bank.SWITCH_ON_OHM + 1 / (1j * network.omega * unit)))
+        network.capacitor("e1", "gnd", values["cls"])
+        network.add("e1", "gnd", 1 / (values["rls"] + 1j * network.omega * values["ls"]))
+
+        # stage one
+        add_hbt(network, "q1", "c1", "b1", "e1", q1, setting.stage_one_ma)
+        q2 = self.device(input_stage.Q2, setting.stage_one_ma)
+        add_hbt(network, "q2", "t1", "gnd", "c1", q2, setting.stage_one_ma)
+        if self.tanks["t1"] is not None:
+            network.add("t1", "gnd", 1 / tanks.tank_impedance(self.tanks["t1"], setting.tank1_code,
+                                                              frequency_hz / 1e9, self.corner))
+
+        # stage two
+        stage = design.stage
+        network.capacitor("t1", "b3", stage.cc["c_pf"] * 1e-12 * scale)
+        network.add("b3", "gnd", 1 / stage.rb["ohm"])
+        q3 = self.device(stage_two.Q3, setting.stage_two_ma)
+        add_hbt(network, "q3", "c3", "b3", "e3", q3, setting.stage_two_ma)
+        network.add("e3", "gnd", 1 / stage.degeneration["ohm"])
+        q4 = self.device(stage_two.Q4, setting.stage_two_ma)
+        add_hbt(network, "q4", "t2", "gnd", "c3", q4, setting.stage_two_ma)
+        if self.tanks["t2"] is not None:
+            network.add("t2", "gnd", 1 / tanks.tank_impedance(self.tanks["t2"], setting.tank2_code,
+                                                              frequency_hz / 1e9, self.corner))
+
+        # output match and load
+        if design.match is not None:
+            caps = design.match["values"]
+            network.capacitor("t2", "tap", caps["c_top_pf"] * 1e-12 * scale)
+            network.capacitor("tap", "gnd", caps["c_bottom_pf"] * 1e-12 * scale)
+            network.add("tap", "gnd", 1 / caps["bleed_ohm"])
+            network.capacitor("tap", "rfout", caps["c_series_pf"] * 1e-12 * scale)
+            network.add("rfout", "gnd", 1 / design.request.load_ohm, kelvin=0)
+        return network
+
+    def transconductance(self, setting, frequency_hz):
+        """Current of stage one into an AC short at t1 over the source voltage, in siemens."""
+        network = self.network(setting, frequency_hz)
+        network.add("t1", "gnd", 1e3, kelvin=0)
+        solution = network.solve()
+        return abs(solution.z("t1", "package") / self.design.request.source_ohm) * 1e3
+
+    def figures(self, setting, frequency_hz):
+        """S21 in dB, NF in dB and the IIP3 of each device in dBm at one frequency."""
+        network = self.network(setting, frequency_hz)
+        solution = network.solve()
+        source = self.design.request.source_ohm
+        load = self.design.request.load_ohm
+        gain = solution.z("rfout", "package") / source
+        s21 = 2 * gain * math.sqrt(source / load)
+
+        total = 0.0
+        for a, b, density in network.noise:
+            total += density * abs(solution.between("rfout", a, b)) ** 2
+        from_source = 4 * BOLTZMANN * REFERENCE_K / source * abs(solution.z("rfout", "package")) ** 2
+        nf = 10 * math.log10(total / from_source)
+
+        vt = thermal_voltage(self.passive.temperature_c)
+        intercepts = {}
+        for name, current in (("q1", setting.stage_one_ma), ("q3", setting.stage_two_ma)):
+            group = input_stage.Q1 if name == "q1" else stage_two.Q3
+            gm = self.device(group, current).gm_s
+            base, emitter = f"{name}_bi", f"{name}_ei"
+            collector = {"q1": "c1", "q3": "c3"}[name]
+            control = (solution.z(base, "package") - solution.z(emitter, "package")) / source
+            inner = ((solution.z(base, emitter) - solution.z(base, collector))
+                     - (solution.z(emitter, emitter) - solution.z(emitter, collector)))
+            suppression = abs(1 + gm * inner)
+            amplitude = math.sqrt(8) * vt / math.sqrt(suppression) / abs(control)
+            intercepts[name] = 10 * math.log10(amplitude ** 2 / (8 * source) / 1e-3)
+        return {"s21_db": 20 * math.log10(abs(s21)), "nf_db": nf, "iip3_dbm": cascade_iip3(intercepts.values()),
+                "iip3_stage_dbm": intercepts}
+
+    def band_figures(self, setting, points=BAND_POINTS):
+        """Least S21 and greatest NF over the band, and the IIP3 at the centre."""
+        frequencies = np.linspace(self.profile.low_ghz, self.profile.high_ghz, points) * 1e9
+        results = [self.figures(setting, frequency) for frequency in frequencies]
+        centre = self.figures(setting, self.profile.centre_ghz * 1e9)
+        return {"s21_db": min(result["s21_db"] for result in results),
+                "nf_db": max(result["nf_db"] for result in results),
+                "iip3_dbm": centre["iip3_dbm"],
+                "iip3_stage_dbm": centre["iip3_stage_dbm"],
+                "s21_centre_db": centre["s21_db"]}
+
+    def peak_ghz(self, setting, span=PEAK_SPAN_GHZ, points=PEAK_POINTS):
+        """Frequency of the S21 peak, from a sweep and a parabola through the three points at its top."""
+        frequencies = np.linspace(span[0], span[1], points) * 1e9
+        gains = np.array([self.figures(setting, frequency)["s21_db"] for frequency in frequencies])
+        index = int(np.argmax(gains))
+        if index in (0, points - 1):
+            raise ProfileError(f"the S21 peak of {self.profile.name} lies at the edge of {span[0]} to {span[1]} GHz")
+        left, middle, right = gains[index - 1:index + 2]
+        step = frequencies[1] - frequencies[0]
+        offset = 0.5 * (left - right) / (left - 2 * middle + right)
+        return float(frequencies[index] + offset * step) / 1e9
+
+
+def cascade_iip3(intercepts_dbm):
+    """Input-referred IIP3 of devices whose intercepts are each referred to the same input."""
+    values = list(intercepts_dbm)
+    if not values:
+        raise ProfileError("no intercept to combine")
+    for value in values:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ProfileError(f"intercept {value!r} dBm is not a number")
+    return -10 * math.log10(sum(10 ** (-value / 10) for value in values))
+
+
+def margins(figures):
+    """How far each estimate lies inside its limit, less the corner margin, in dB."""
+    return {
+        "s21_db": figures["s21_db"] - S21_MIN_DB - MARGINS["s21_db"],
+        "nf_db": NF_MAX_DB - MARGINS["nf_db"] - figures["nf_db"],
+        "iip3_dbm": figures["iip3_dbm"] - IIP3_MIN_DBM - MARGINS["iip3_dbm"],
+    }
+
+
+def choose_split(candidates):
+    """The gain split from (stage_one_ma, stage_two_ma, figures) candidates.
+
+    Among the candidates whose S21, NF and IIP3 all keep their margins, the one with the least current in the
+    two stages is taken, and of equal currents the one with the greatest least margin. If none keeps them, the
+    one with the greatest least margin is taken. Returns the candidate and whether it keeps every margin.
+    """
+    candidates = list(candidates)
+    if not candidates:
+        raise ProfileError("no gain split to choose from")
+    scored = []
+    for stage_one_ma, stage_two_ma, figures in candidates:
+        for value in (stage_one_ma, stage_two_ma, *(figures.get(key) for key in MARGINS)):
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise ProfileError(f"gain split candidate {stage_one_ma}, {stage_two_ma} holds {value!r}")
+        least = min(margins(figures).values())
+        scored.append((least >= 0, stage_one_ma + stage_two_ma, least, (stage_one_ma, stage_two_ma, figures)))
+    feasible = [entry for entry in scored if entry[0]]
+    if feasible:
+        best = min(feasible, key=lambda entry: (round(entry[1], 9), -entry[2]))
+        return best[3], True
+    best = max(scored, key=lambda entry: entry[2])
+    return best[3], False
+
+
+def stage_one_options(largest_ma, ratio=STAGE_ONE_RATIO, steps=STAGE_ONE_STEPS):
+    return [round(value, 4) for value in np.linspace(largest_ma / ratio, largest_ma, steps)]
+
+
+def stage_two_options(stage):
+    count = int(round((stage.largest_ma - stage.smallest_ma) / STAGE_TWO_STEP_MA)) + 1
+    return [round(stage.smallest_ma + k * STAGE_TWO_STEP_MA, 4) for k in range(count)]
+
+
+def split(design, profile, cex_code, tank1_code, tank2_code):
+    """The gain split of one profile, with every candidate's estimates at tt."""
+    model = Model(design, profile)
+    candidates = []
+    for first in stage_one_options(design.request.stage_current_ma):
+        for second in stage_two_options(design.stage):
+            figures = model.band_figures(Setting(first, second, cex_code, tank1_code, tank2_code))
+            candidates.append((first, second, figures))
+    return choose_split(candidates)
+
+
+def predict(design, profile, setting):
+    """The predicted figures of a profile at tt: Re(Zin) and S11 from the input equations, the rest from the model."""
+    model = Model(design, profile)
+    band = model.band
+    q1 = hbt.operating(input_stage.Q1, setting.stage_one_ma, "tt", design.table)
+    between, base, emitter = design.bank.loads(setting.cex_code)
+    match = cex_bank.match_of(design.first, between, design.bank.lg_nh)
+    extra = (base * 1e3, emitter * 1e3)
+
+    def reflection(frequency_ghz):
+        impedance = input_stage.package_impedance(q1, match, frequency_ghz * 1e9, band, "tt", extra)
+        return round(float(equations.reflection_db(impedance, design.request.source_ohm)), 3)
+
+    centre = input_stage.package_impedance(q1, match, profile.centre_ghz * 1e9, band, "tt", extra)
+    figures = model.band_figures(setting)
+    return {
+        "rezin_ohm": round(centre.real, 3),
+        "f0_ghz": round(model.peak_ghz(setting), 4),
+        "s21_db": round(figures["s21_db"], 3),
+        "nf_db": round(figures["nf_db"], 3),
+        "iip3_dbm": round(figures["iip3_dbm"], 3),
+        "s11_db_low_edge": reflection(profile.low_ghz),
+        "s11_db_high_edge": reflection(profile.high_ghz),
+        "s21_centre_db": round(figures["s21_centre_db"], 3),
+        "iip3_stage_one_dbm": round(figures["iip3_stage_dbm"]["q1"], 3),
+        "iip3_stage_two_dbm": round(figures["iip3_stage_dbm"]["q3"], 3),
+    }
+
+
+def external_load(design, node, setting, frequency_hz):
+    """Capacitance (pF) and parallel resistance (ohm) that the rest of the lna puts on a tank node at tt."""
+    stripped = Design(design.request, design.first, design.stage, design.bank, None, None, None, design.table)
+    model = Model(stripped, design.request.profiles[0])
+    solution = model.network(setting, frequency_hz).solve()
+    admittance = 1 / solution.z(node, node)
+    resistance = 1 / admittance.real if admittance.real > 0 else math.inf
+    return admittance.imag / (2 * math.pi * frequency_hz) * 1e12, resistance
