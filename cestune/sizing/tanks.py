@@ -432,7 +432,7 @@ def design_tank(name, fixed_pf, load_ohm, request, target_ohm=None, output_match
 
     fixed_pf is the capacitance at the tank node from outside the tank at tt, and load_ohm the parallel
     resistance there (None for none). With target_ohm, a shunt rppd from the tank node to vcc brings the
-    tank resistance at the middle profile centre down to it. output_match holds the capacitances of the
+    tank resistance at the profile centre nearest the middle of the tuning range down to it. output_match holds the capacitances of the
     output match of tank two (the "values" of output_match.design_output_match), which then loads the tank.
     unit (l_um, finger_um, ng, lsb_devices) restricts the search to one varactor unit.
     """
@@ -482,9 +482,15 @@ def design_tank(name, fixed_pf, load_ohm, request, target_ohm=None, output_match
     return finish(tank, request)
 
 
+def middle_centre_ghz(request):
+    """The profile centre nearest the geometric middle of the tuning range."""
+    low_ghz, high_ghz = tuning_range(request)
+    middle = math.sqrt(low_ghz * high_ghz)
+    return min((abs(centre - middle), centre) for _, centre in profile_centres(request))[1]
+
+
 def _shunt(tank, request, target_ohm):
-    centres = sorted(centre for _, centre in profile_centres(request))
-    centre = centres[len(centres) // 2]
+    centre = middle_centre_ghz(request)
     code = _nearest_code(tank, request, centre)
     own = 1 / network_admittance(tank, request, code, centre * 1e9).real
     if own <= target_ohm:
@@ -528,8 +534,8 @@ def finish(tank, request):
         resistance = 1 / network_admittance(tank, request, code, f0 * 1e9).real
         tank["profiles"].append({
             "name": name, "centre_ghz": centre, "code": code, "f0_ghz": f0,
-            "rp_ohm": round(resistance, 2),
-            "loaded_q": round(resistance / (2 * math.pi * f0 * 1e9 * inductance), 3),
+            "rp_ohm": round(float(resistance), 2),
+            "loaded_q": round(float(resistance / (2 * math.pi * f0 * 1e9 * inductance)), 3),
         })
     tank["code_per_profile"] = {entry["name"]: entry["code"] for entry in tank["profiles"]}
     return tank

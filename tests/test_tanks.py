@@ -1,0 +1,236 @@
+import math
+import shutil
+
+import pytest
+
+from cestune.sizing import request, tanks, varactor
+
+FIXED_PF = 0.35
+LOAD_OHM = 2000.0
+
+
+@pytest.fixture(scope="module")
+def demand():
+    return request.read(None)
+
+
+@pytest.fixture(scope="module")
+def tank(demand):
+    return tanks.design_tank("tank_one", FIXED_PF, LOAD_OHM, demand)
+
+
+def synthetic(resonances):
+    return {"name": "tank_test", "f0_ghz_per_code": resonances}
+
+
+LINEAR = [round(2.5 - 0.02 * k, 6) for k in range(32)]
+
+
+# bank
+
+def test_bit_weights_add_up(tank, demand):
+    frequency = 2.165e9
+    base = tanks.bank_capacitance_pf(tank, demand, 0, frequency)
+    steps = [tanks.bank_capacitance_pf(tank, demand, 1 << bit, frequency) - base for bit in range(tanks.BITS)]
+    full = tanks.bank_capacitance_pf(tank, demand, tanks.CODES - 1, frequency) - base
+    assert sum(steps) == pytest.approx(full, rel=0.005)
+    for bit in range(1, tanks.BITS):
+        assert steps[bit] / steps[0] == pytest.approx(2 ** bit, rel=0.02)
+
+
+def test_higher_codes_tune_lower(tank):
+    resonances = tank["f0_ghz_per_code"]
+    assert all(a > b for a, b in zip(resonances, resonances[1:]))
+
+
+def test_impedance_is_real_at_the_resonance(tank):
+    profile = tank["profiles"][0]
+    impedance = tanks.tank_impedance(tank, profile["code"], profile["f0_ghz"])
+    assert abs(impedance.imag) < 0.01 * impedance.real
+    assert impedance.real == pytest.approx(profile["rp_ohm"], rel=0.005)
+
+
+def test_resonance_agrees_with_ngspice(tank, demand, tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on the PATH")
+    code = 11
+    predicted = tanks.resonance_hz(tank, demand, code) / 1e9
+    simulated = tanks.spice_resonance_ghz(tank, demand, code, tmp_path)
+    assert predicted == pytest.approx(simulated, rel=0.03)
+
+
+def test_a_reversed_bit_order_would_fail_the_ngspice_comparison(tank, demand):
+    # 11 is 01011, so a reversed bus reads 11010 (26)
+    assert abs(tanks.resonance_hz(tank, demand, 26) / tanks.resonance_hz(tank, demand, 11) - 1) > 0.06
+
+
+# design
+
+def test_range_covers_the_tuning_band_with_margin_at_tt(tank, demand):
+    low, high = tanks.tuning_range(demand)
+    tt_low, tt_high = tank["range_ghz"]["tt"]
+    assert tt_low <= low * (1 - tanks.RANGE_MARGIN)
+    assert tt_high >= high * (1 + tanks.RANGE_MARGIN)
+
+
+def test_every_corner_reaches_every_profile_centre(tank, demand):
+    centres = [profile.centre_ghz for profile in demand.profiles]
+    for low, high in tank["range_ghz"].values():
+        assert low < min(centres) and high > max(centres)
+
+
+def test_profile_codes_land_within_half_a_step(tank):
+    for profile in tank["profiles"]:
+        assert abs(profile["f0_ghz"] - profile["centre_ghz"]) <= tank["step_mhz"]["largest"] / 2e3
+
+
+def test_oxide_stays_below_the_limit_at_every_corner(tank):
+    value, _ = tanks.check_terminals(tank["terminal_max_v"])
+    assert value <= tanks.TERMINAL_LIMIT_V
+    assert tank["plateaus"]["vgb_code0_v"] == pytest.approx(tanks.DIVIDER_NODE_V, abs=0.005)
+
+
+def test_spiral_is_drawable(tank):
+    assert tanks.check_spiral(tank["spiral"]) is tank["spiral"]
+
+
+def test_coupling_caps_are_ten_times_the_varactors(tank):
+    for bit in tank["bits"]:
+        total = bit["coupling"]["c_pf"] * bit["coupling"]["count"]
+        assert total >= tanks.COUPLING_RATIO * bit["devices"] * tank["unit"]["c_on_max_ff"] * 1e-3
+        assert bit["coupling"]["c_pf"] <= tanks.COUPLING_LARGEST_PF + 0.01
+
+
+def test_shunt_sets_the_tank_resistance(demand):
+    target = 150.0
+    tank = tanks.design_tank("tank_one", FIXED_PF, LOAD_OHM, demand, target_ohm=target)
+    middle = tank["profiles"][1]
+    assert tank["shunt"] is not None
+    assert middle["rp_ohm"] == pytest.approx(target, rel=0.03)
+
+
+def test_shunt_is_left_out_when_the_tank_is_already_below_the_target(demand):
+    tank = tanks.design_tank("tank_one", FIXED_PF, LOAD_OHM, demand, target_ohm=1e6)
+    assert tank["shunt"] is None
+
+
+@pytest.mark.parametrize("fixed, load", [(-0.1, None), (math.nan, None), ("0.3", None), (0.3, 0.0), (0.3, -5.0)])
+def test_garbled_design_input_raises(demand, fixed, load):
+    with pytest.raises(tanks.TankError):
+        tanks.design_tank("tank_one", fixed, load, demand)
+
+
+def test_a_tank_that_cannot_tune_the_band_raises(demand):
+    with pytest.raises(tanks.TankError, match="no varactor unit and spiral"):
+        tanks.design_tank("tank_one", 20.0, None, demand)
+
+
+def test_missing_varactor_table_raises(demand, tmp_path, monkeypatch):
+    monkeypatch.setattr(varactor, "TABLE", tmp_path / "varactor.csv")
+    monkeypatch.setattr(varactor.read_table, "__defaults__", (tmp_path / "varactor.csv",))
+    tanks._table.cache_clear()
+    try:
+        with pytest.raises(FileNotFoundError):
+            tanks.design_tank("tank_one", FIXED_PF, None, demand)
+    finally:
+        monkeypatch.undo()
+        tanks._table.cache_clear()
+
+
+# tank_code
+
+@pytest.mark.parametrize("frequency, code", [(2.2915, 10), (2.2885, 11), (2.5, 0), (1.88, 31)])
+def test_tank_code_picks_the_nearest(frequency, code):
+    assert tanks.tank_code(synthetic(LINEAR), frequency) == code
+
+
+@pytest.mark.parametrize("frequency", [2.5101, 1.8699])
+def test_tank_code_refuses_just_past_half_a_step_outside(frequency):
+    with pytest.raises(tanks.TankError, match="outside the tuning range"):
+        tanks.tank_code(synthetic(LINEAR), frequency)
+
+
+@pytest.mark.parametrize("frequency, code", [(2.5099, 0), (1.8701, 31)])
+def test_tank_code_accepts_just_inside_half_a_step(frequency, code):
+    assert tanks.tank_code(synthetic(LINEAR), frequency) == code
+
+
+@pytest.mark.parametrize("entry, frequency", [({}, 2.0), (synthetic(LINEAR[:31]), 2.0), (synthetic(LINEAR), math.nan),
+                                              (synthetic(LINEAR), "2.0"), (synthetic(LINEAR), True)])
+def test_tank_code_garbled_input_raises(entry, frequency):
+    with pytest.raises(tanks.TankError):
+        tanks.tank_code(entry, frequency)
+
+
+@pytest.mark.parametrize("code", [-1, 32, 1.0, True, "3", None])
+def test_code_outside_the_bank_raises(tank, code):
+    with pytest.raises(tanks.TankError, match="not a whole number from 0 to 31"):
+        tanks.tank_impedance(tank, code, 2.0)
+
+
+@pytest.mark.parametrize("code", [0, 31])
+def test_end_codes_are_accepted(code):
+    assert tanks.check_code(code) == code
+
+
+# checks
+
+def test_oxide_voltage_just_below_the_limit_passes():
+    assert tanks.check_terminals({"tt": 1.319, "fast_hot": 1.0}) == (1.319, "tt")
+
+
+@pytest.mark.parametrize("values", [{"tt": 1.321, "fast_hot": 1.0}, {"tt": 1.0, "fast_hot": 1.321}])
+def test_oxide_voltage_just_above_the_limit_fails(values):
+    with pytest.raises(tanks.TankError, match="1.321 V"):
+        tanks.check_terminals(values)
+
+
+def test_oxide_check_names_the_worst_of_two():
+    with pytest.raises(tanks.TankError, match="1.400 V at fast_hot"):
+        tanks.check_terminals({"tt": 1.35, "fast_hot": 1.4})
+    with pytest.raises(tanks.TankError, match="1.400 V at tt"):
+        tanks.check_terminals({"tt": 1.4, "fast_hot": 1.35})
+
+
+@pytest.mark.parametrize("values", [{}, None, {"tt": math.nan}, {"tt": "1.0"}, {"tt": True}])
+def test_oxide_check_garbled_input_raises(values):
+    with pytest.raises(tanks.TankError):
+        tanks.check_terminals(values)
+
+
+def spiral(w, s, d, turns=3):
+    return {"w_um": w, "s_um": s, "d_um": d, "turns": turns}
+
+
+@pytest.mark.parametrize("entry", [spiral(30.0, 5.0, 180.0, 2), spiral(5.0, 2.1, 150.0), spiral(10.0, 5.0, 150.0),
+                                   spiral(8.0, 2.1, 60.0, 2)])
+def test_drawable_spirals_pass(entry):
+    assert tanks.check_spiral(entry) is entry
+
+
+@pytest.mark.parametrize("entry, message", [
+    (spiral(30.01, 5.0, 150.0, 2), "outside 2 to 30"),
+    (spiral(1.99, 2.1, 150.0), "outside 2 to 30"),
+    (spiral(5.01, 4.99, 150.0), "need 5 um of space"),
+    (spiral(10.0, 5.0, 10.0), "least diameter"),
+])
+def test_undrawable_spirals_fail(entry, message):
+    with pytest.raises(tanks.TankError, match=message):
+        tanks.check_spiral(entry)
+
+
+def test_marker_just_below_and_above_the_limit():
+    # outer diameter d + 2 turns w + 2 (turns - 1) s, and the marker 10 um beyond it on each side
+    limit_d = tanks.MARKER_LIMIT_UM - 2 * tanks.MARKER_MARGIN_UM - (2 * 3 * 10.0 + 2 * 2 * 5.0)
+    assert tanks.check_spiral(spiral(10.0, 5.0, limit_d - 0.01))
+    with pytest.raises(tanks.TankError, match="marker"):
+        tanks.check_spiral(spiral(10.0, 5.0, limit_d + 0.01))
+
+
+def test_wide_line_rule_applies_only_above_its_run():
+    # w 8 um with 2 turns at s 2.1 um: a side of 50 um needs an outer diameter of 50 / tan(22.5 deg)
+    outer = 50.0 / (math.sqrt(2) - 1)
+    d_short = outer - 2 * 2 * 8.0 - 2 * 2.1 - 0.05
+    assert tanks.check_spiral(spiral(8.0, 2.1, d_short, 2))
+    with pytest.raises(tanks.TankError, match="need 5 um"):
+        tanks.check_spiral(spiral(8.0, 2.1, d_short + 0.1, 2))
