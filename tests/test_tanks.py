@@ -45,9 +45,16 @@ def test_higher_codes_tune_lower(tank):
 
 def test_impedance_is_real_at_the_resonance(tank):
     profile = tank["profiles"][0]
-    impedance = tanks.tank_impedance(tank, profile["code"], profile["f0_ghz"])
+    impedance = tanks.loaded_impedance(tank, profile["code"], profile["f0_ghz"])
     assert abs(impedance.imag) < 0.01 * impedance.real
     assert impedance.real == pytest.approx(profile["rp_ohm"], rel=0.005)
+
+
+def test_own_impedance_leaves_out_the_fixed_capacitance_and_the_load(tank):
+    frequency = 2.1
+    own = 1 / tanks.tank_impedance(tank, 7, frequency)
+    external = 1j * 2 * math.pi * frequency * 1e9 * FIXED_PF * 1e-12 + 1 / LOAD_OHM
+    assert own + external == pytest.approx(1 / tanks.loaded_impedance(tank, 7, frequency), rel=1e-9)
 
 
 def test_resonance_agrees_with_ngspice(tank, demand, tmp_path):

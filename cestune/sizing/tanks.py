@@ -208,8 +208,12 @@ def unit_admittance(c_ff, quality, frequency_hz):
     return 1 / (series_ohm + 1 / (1j * omega * c_f))
 
 
-def network_admittance(tank, request, code, frequency_hz, corner="tt", with_spiral=True):
-    """Admittance into the tank node against AC ground, from a nodal solve of the bank and its bias."""
+def network_admittance(tank, request, code, frequency_hz, corner="tt", with_spiral=True, external=True):
+    """Admittance into the tank node against AC ground, from a nodal solve of the bank and its bias.
+
+    with_spiral adds the spiral and the shunt, and external the fixed capacitance, the load and the output
+    match that the tank was designed with.
+    """
     code = check_code(code)
     cap_scale, metal, temperature = CORNER_PASSIVES[corner]
     omega = 2 * math.pi * frequency_hz
@@ -244,11 +248,12 @@ def network_admittance(tank, request, code, frequency_hz, corner="tt", with_spir
         series = (spiral_model.resistance(geometry, frequency_hz, metal, temperature)
                   + 1j * omega * spiral_model.inductance(geometry))
         connect(0, None, 1 / series + 1j * omega * spiral_model.oxide_capacitance(geometry) / 2)
+        if tank.get("shunt"):
+            connect(0, None, 1 / tank["shunt"]["ohm"])
+    if external:
         connect(0, None, 1j * omega * tank["fixed_pf"] * 1e-12)
         if tank.get("load_ohm"):
             connect(0, None, 1 / tank["load_ohm"])
-        if tank.get("shunt"):
-            connect(0, None, 1 / tank["shunt"]["ohm"])
         if tank.get("output_match"):
             from cestune.sizing import output_match
             connect(0, None, output_match.tap_admittance(tank["output_match"], frequency_hz, cap_scale))
@@ -259,7 +264,7 @@ def network_admittance(tank, request, code, frequency_hz, corner="tt", with_spir
 
 
 def bank_capacitance_pf(tank, request, code, frequency_hz, corner="tt"):
-    admittance = network_admittance(tank, request, code, frequency_hz, corner, with_spiral=False)
+    admittance = network_admittance(tank, request, code, frequency_hz, corner, with_spiral=False, external=False)
     return admittance.imag / (2 * math.pi * frequency_hz) * 1e12
 
 
@@ -293,7 +298,16 @@ def _supply(tank):
 
 
 def tank_impedance(tank, code, f_ghz, corner="tt"):
-    """Complex impedance of the tank node to AC ground, with its fixed capacitance and load."""
+    """Complex impedance of the tank's own subcircuit from its node to AC ground.
+
+    The fixed capacitance, the load and the output match that the tank was designed with are left out,
+    because the amplifier's model adds them as devices of their own.
+    """
+    return complex(1 / network_admittance(tank, _supply(tank), code, f_ghz * 1e9, corner, external=False))
+
+
+def loaded_impedance(tank, code, f_ghz, corner="tt"):
+    """Impedance of the tank node with the fixed capacitance, the load and the output match in place."""
     return complex(1 / network_admittance(tank, _supply(tank), code, f_ghz * 1e9, corner))
 
 
