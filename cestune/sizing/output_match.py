@@ -21,6 +21,7 @@ BOTTOM_START_PF = 0.3
 PASSES = 8
 CONVERGED = 0.02
 CODE_WINDOW = 3
+REFLECTION_FLOOR = 1e-6
 
 
 class MatchError(ValueError):
@@ -79,7 +80,8 @@ def output_impedance(tank, values, code, frequency_hz, corner="tt"):
 
 
 def reflection_db(impedance, load_ohm):
-    return 20 * math.log10(abs((impedance - load_ohm) / (impedance + load_ohm)))
+    magnitude = abs((impedance - load_ohm) / (impedance + load_ohm))
+    return 20 * math.log10(max(magnitude, REFLECTION_FLOOR))
 
 
 def best_code(tank, values, frequency_hz, corner="tt"):
