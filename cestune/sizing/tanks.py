@@ -57,6 +57,8 @@ RANGE_MARGIN = 0.02
 # the largest step (at code 0) against the narrowest profile band, so that the nearest code puts the peak
 # within 30 percent of the band from its centre
 STEP_SHARE = 0.6
+# own resistance over the target that a tank with a shunt keeps, so that the shunt sets the figure
+TARGET_HEADROOM = 1.25
 
 SPIRAL_WIDTHS_UM = (10.0, 8.0, 6.0, 5.0, 4.0)
 SPIRAL_TURNS = (2, 3, 4, 5)
@@ -482,8 +484,13 @@ def design_tank(name, fixed_pf, load_ohm, request, target_ohm=None, output_match
             if not covered:
                 continue
             resistance = 1 / network_admittance(trial, request, CODES // 2, middle_hz).real
-            if best is None or resistance > best[0]:
-                best = (resistance, trial)
+            # with a target, a smaller spiral that still clears it by the headroom is worth more than Q
+            if target_ohm is not None and resistance >= TARGET_HEADROOM * target_ohm:
+                score = (1, -trial["spiral"]["marker_um"])
+            else:
+                score = (0, resistance)
+            if best is None or score > best[0]:
+                best = (score, trial)
         if best is not None:
             break
     if best is None:
