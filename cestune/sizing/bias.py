@@ -1,11 +1,11 @@
-"""Bias chain of both stages: the iref input, the two 4-bit current DACs, their cascodes, the PMOS turn-around
-mirrors with their bleeds, and the npn13G2 mirrors that they feed.
+"""Bias chain of both stages: the iref input, the two 4-bit current DACs, the PMOS turn-around mirrors with
+their bleeds, and the npn13G2 mirrors that they feed.
 
 Every ratio in the chain is a whole number of equal kit devices (m on the kit device), so the code law holds
-exactly as far as the devices match. Each DAC bit is a unit sink in series with an sg13_lv_nmos switch whose gate
-is the code bit. The unit gates stay on the shared mirror line, so switching a bit never loads or kicks that line,
-and an off bit leaves its unit's drain at gnd with the switch holding the DAC node, which the cascode keeps below
-vbias.
+as far as the devices match. Each DAC bit is a unit sink, a series sg13_lv_nmos switch whose gate is the code bit,
+and its own cascode with the gate on vbias. A series switch was chosen over a gate switch because the unit gates
+then stay on the shared mirror line, which no bit loads or kicks when it changes. A cascode for each bit carries
+the unit current density whatever the code, so the drain of every unit sits at the same voltage.
 """
 
 import math
@@ -19,18 +19,18 @@ BITS = 4
 CODES = 2 ** BITS
 
 # one finger of each device, as the netlist instantiates it (m takes the count)
-MIRROR_NMOS = {"w_um": 2.0, "l_um": 2.0}
+MIRROR_NMOS = {"w_um": 2.0, "l_um": 16.0}
 SWITCH_NMOS = {"w_um": 2.0, "l_um": 0.13}
-CASCODE_NMOS = {"w_um": 4.0, "l_um": 0.5}
+CASCODE_NMOS = {"w_um": 0.5, "l_um": 2.0}
 MIRROR_PMOS = {"w_um": 2.0, "l_um": 2.0}
+INPUT_PMOS = {"w_um": 2.0, "l_um": 4.0}
 
-# iref is split over two PMOS fingers and copied 1:1 into the NMOS diode
-INPUT_FINGERS = 2
+# iref is split over five PMOS fingers and copied 1:1 into the NMOS diode
+INPUT_FINGERS = 5
 
 # the PMOS diode finger carries about this much at the highest profile; more would leave the output device too
 # little VSD at slow_cold, less would make the bleed a larger part of the current
-PMOS_FINGER_UA = 6.0
-CASCODE_FINGER_UA = 15.0
+PMOS_FINGER_UA = 8.0
 
 NMOS_DIODE_FINGERS = range(1, 9)
 UNIT_FINGERS = range(1, 5)
@@ -40,7 +40,7 @@ MOST_OUTPUT_FINGERS = 64
 # the node of each PMOS diode must stay below 1.32 V with no DAC current; the bleed is sized for this level at
 # the highest vcc and the fast_hot PMOS
 DIODE_NODE_LIMIT_V = 1.32
-DIODE_NODE_MARGIN_V = 0.05
+DIODE_NODE_MARGIN_V = 0.03
 BLEED_WIDTH_UM = 0.5
 
 # VSG of one MIRROR_PMOS finger against its current (uA, V), from ngspice op runs of the kit's models made with
@@ -222,8 +222,6 @@ def _stage_entry(iref_ua, diode_fingers, unit_fingers, ratio, dac_max_ua, vcc_ma
         "unit_fingers": unit_fingers,
         "unit_ua": iref_ua / diode_fingers * unit_fingers,
         "bits": [unit_fingers * 2 ** bit for bit in range(BITS)],
-        "cascode": {**CASCODE_NMOS, "m": max(1, math.ceil(unit_fingers * (CODES - 1) * iref_ua / diode_fingers
-                                                            / CASCODE_FINGER_UA))},
         "pmos_diode": {**MIRROR_PMOS, "m": pmos_fingers},
         "pmos_output": {**MIRROR_PMOS, "m": pmos_fingers * ratio},
         "turn_around_ratio": ratio,
@@ -245,8 +243,8 @@ def _candidates(iref_ua, diode_fingers, targets, mirror, beta, vcc_max_v):
             unit_ua = iref_ua / diode_fingers * unit_fingers
             lsb_ma = unit_ua * ratio * mirror["ratio"] * 1e-3
             top = max(targets)
-            # the highest profile must sit between code 8 and 15
-            if not 8 * lsb_ma <= top <= 15 * lsb_ma:
+            # the highest profile sits at code 12 or above, so that the bleed stays a small part of every profile
+            if not 12 * lsb_ma <= top <= 15 * lsb_ma:
                 continue
             dac_max_ua = top / lsb_ma * unit_ua
             pmos_fingers = max(1, round(dac_max_ua / PMOS_FINGER_UA))
@@ -313,12 +311,13 @@ def design_bias(request, stage_one_ma_by_profile, stage_two_ma_by_profile, mirro
         "iref_ua": iref_ua,
         "supply": supply,
         "input": {
-            "pmos_diode": {**MIRROR_PMOS, "m": INPUT_FINGERS},
-            "pmos_copy": {**MIRROR_PMOS, "m": INPUT_FINGERS},
+            "pmos_diode": {**INPUT_PMOS, "m": INPUT_FINGERS},
+            "pmos_copy": {**INPUT_PMOS, "m": INPUT_FINGERS},
             "nmos_diode": {**MIRROR_NMOS, "m": diode_fingers},
         },
         "unit_nmos": dict(MIRROR_NMOS),
         "switch_nmos": dict(SWITCH_NMOS),
+        "cascode_nmos": dict(CASCODE_NMOS),
         "stage_one": stages["one"],
         "stage_two": stages["two"],
         "diode_node_limit_v": DIODE_NODE_LIMIT_V,

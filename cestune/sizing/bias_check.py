@@ -178,21 +178,25 @@ def deck(bias, corner, stage_codes, mirrors=(), iref=True, subcircuit="bias.spic
             nodes.append(node)
     lines.append(f"xbias iref vbias vcc 0 {' '.join(nodes)} ibias1 ibias2 bias")
     for k, mirror in enumerate(mirrors, start=1):
+        feed = f"w={micron(mirror.feed['w_um'])} l={micron(mirror.feed['l_um'])} b=0 ps=0.18u"
+        feed_ref = f"w={micron(mirror.feed_ref['w_um'])} l={micron(mirror.feed_ref['l_um'])} b=0 ps=0.18u"
         lines += [
-            f"xqref{k} {mirror.ibias} bref{k} eref{k} 0 npn13G2 Nx=1",
-            f"xrbref{k} {mirror.ibias} bref{k} 0 rppd w={micron(mirror.feed_ref['w_um'])} "
-            f"l={micron(mirror.feed_ref['l_um'])} b=0 ps=0.18u",
-            f"xrb{k} {mirror.ibias} b{k} 0 rppd w={micron(mirror.feed['w_um'])} l={micron(mirror.feed['l_um'])} "
-            f"b=0 ps=0.18u",
+            f"vreference{k} {mirror.ibias} ref{k} 0",
+            f"xqref{k} ref{k} bref{k} eref{k} 0 npn13G2 Nx=1",
+            f"xrbref{k} ref{k} bref{k} 0 rppd {feed_ref}",
+            f"xrb{k} ref{k} b{k} 0 rppd {feed}",
             f"reref{k} eref{k} 0 {max(mirror.emitter_ref_ohm, 1e-3)}",
             f"re{k} e{k} 0 {max(mirror.emitter_ohm, 1e-3)}",
             f"vcollector{k} c{k} 0 {mirror.collector_v}",
         ]
         lines += [f"xq{k}_{i} c{k} b{k} e{k} 0 npn13G2 Nx={mirror.nx}" for i in range(mirror.instances)]
     lines += [".control", "op"]
-    lines += [f"let ic{k}_ma = -i(vcollector{k}) * 1e3" for k in range(1, len(mirrors) + 1)]
+    names = []
+    for k in range(1, len(mirrors) + 1):
+        lines += [f"let ic{k}_ma = -i(vcollector{k}) * 1e3", f"let iref{k}_ma = i(vreference{k}) * 1e3"]
+        names += [f"ic{k}_ma", f"iref{k}_ma"]
     lines += ["let irail_ma = -i(vsupply) * 1e3", "let ibiasrail_ma = -i(vbiasrail) * 1e3"]
-    lines += [f"print {' '.join(f'ic{k}_ma' for k in range(1, len(mirrors) + 1))} irail_ma ibiasrail_ma"]
+    lines += [f"print {' '.join(names)} irail_ma ibiasrail_ma"]
     return lines
 
 
