@@ -241,3 +241,10 @@ def test_wide_line_rule_applies_only_above_its_run():
     assert tanks.check_spiral(spiral(8.0, 2.1, d_short, 2))
     with pytest.raises(tanks.TankError, match="need 5 um"):
         tanks.check_spiral(spiral(8.0, 2.1, d_short + 0.1, 2))
+
+
+@pytest.mark.parametrize("supply", [None, {}, {"vcc_v": 1.5, "vcc_tolerance": 0.1, "vbias_v": "high",
+                                            "vbias_tolerance": 0.1}])
+def test_tank_without_its_supply_figures_raises(tank, supply):
+    with pytest.raises(tanks.TankError, match="supply figures"):
+        tanks.tank_impedance(dict(tank, supply=supply), 3, 2.0)

@@ -69,7 +69,7 @@ def output_impedance(tank, values, code, frequency_hz, corner="tt"):
     cap_scale = tanks.CORNER_PASSIVES[corner][0]
     omega = 2 * math.pi * frequency_hz
     own = dict(tank, output_match=None)
-    tank_admittance = tanks.network_admittance(own, tanks._supply(tank), code, frequency_hz, corner)
+    tank_admittance = tanks.network_admittance(own, tanks.supply_of(tank), code, frequency_hz, corner)
 
     def capacitor(c_pf):
         return 1j * omega * c_pf * 1e-12 * cap_scale
@@ -93,7 +93,7 @@ def best_code(tank, values, frequency_hz, corner="tt"):
     start = tanks.tank_code(tank, frequency_hz / 1e9)
     codes = range(max(0, start - CODE_WINDOW), min(tanks.CODES, start + CODE_WINDOW + 1))
     loaded = dict(tank, output_match=values)
-    supply = tanks._supply(tank)
+    supply = tanks.supply_of(tank)
     code = min(codes, key=lambda k: abs(tanks.network_admittance(loaded, supply, k, frequency_hz, corner).imag))
     impedance = output_impedance(tank, values, code, frequency_hz, corner)
     return code, reflection_db(impedance, values["load_ohm"])
@@ -106,8 +106,8 @@ def worst_reflection_db(tank, values, centres):
 def starting_values(tank, request, centre_ghz):
     """A series C1 alone that lifts the load to the tank's own resistance at the centre."""
     own = dict(tank, output_match=None)
-    code = tanks._nearest_code(own, tanks._supply(tank), centre_ghz)
-    resistance = 1 / tanks.network_admittance(own, tanks._supply(tank), code, centre_ghz * 1e9).real
+    code = tanks.nearest_code(own, tanks.supply_of(tank), centre_ghz)
+    resistance = 1 / tanks.network_admittance(own, tanks.supply_of(tank), code, centre_ghz * 1e9).real
     quality = math.sqrt(max(resistance / request.load_ohm - 1, 0.25))
     c_top = 1 / (2 * math.pi * centre_ghz * 1e9 * request.load_ohm * quality) * 1e12
     return {"c_top_pf": c_top, "c_bottom_pf": BOTTOM_START_PF, "c_series_pf": SERIES_START_PF,

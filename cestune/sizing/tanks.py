@@ -1,8 +1,8 @@
 """The two LC tanks: a project spiral from vcc to the cascode collector with a five-bit varactor bank.
 
-Bit i is 2^i times the least bit's number of equal sg13_lv_pmos devices in parallel. The gates of a bit are coupled to the tank node
-through one cap_cmim and biased through one rppd from a divider node on vcc, at about 0.2 V. The tied
-source, drain and n-well of a bit sit on its code line. With the bit at 0 the gate stands 0.2 V above the
+Bit i is 2^i times the least bit's number of equal sg13_lv_pmos devices in parallel. The gates of a bit
+are coupled to the tank node through cap_cmim and biased through one rppd from a divider node on vcc, at
+about 0.2 V. The tied source, drain and n-well of a bit sit on its code line. With the bit at 0 the gate stands 0.2 V above the
 well (depletion, the low plateau), and with the bit at vbias it stands about 1 V below it (inversion, the
 high plateau). A higher code therefore tunes the tank lower.
 
@@ -15,6 +15,7 @@ import json
 import math
 import pathlib
 import sys
+import types
 
 import numpy as np
 from scipy.optimize import brentq
@@ -300,20 +301,14 @@ def resonance_hz(tank, request, code, corner="tt", low_hz=0.8e9, high_hz=5e9):
 
 # public interface
 
-class _Supply:
-    """The supply figures that the tank's bias needs, kept in the tank entry."""
-
-    def __init__(self, entry):
-        self.vcc_v = entry["vcc_v"]
-        self.vcc_tolerance = entry["vcc_tolerance"]
-        self.vbias_v = entry["vbias_v"]
-        self.vbias_tolerance = entry["vbias_tolerance"]
+SUPPLY_FIELDS = ("vcc_v", "vcc_tolerance", "vbias_v", "vbias_tolerance")
 
 
-def _supply(tank):
+def supply_of(tank):
+    """The supply figures that the tank's bias needs, as the tank entry keeps them."""
     try:
-        return _Supply(tank["supply"])
-    except (KeyError, TypeError) as error:
+        return types.SimpleNamespace(**{name: float(tank["supply"][name]) for name in SUPPLY_FIELDS})
+    except (KeyError, TypeError, ValueError) as error:
         raise TankError(f"tank entry has no supply figures ({error})") from None
 
 
@@ -323,12 +318,12 @@ def tank_impedance(tank, code, f_ghz, corner="tt"):
     The fixed capacitance, the load and the output match that the tank was designed with are left out,
     because the amplifier's model adds them as devices of their own.
     """
-    return complex(1 / network_admittance(tank, _supply(tank), code, f_ghz * 1e9, corner, external=False))
+    return complex(1 / network_admittance(tank, supply_of(tank), code, f_ghz * 1e9, corner, external=False))
 
 
 def loaded_impedance(tank, code, f_ghz, corner="tt"):
     """Impedance of the tank node with the fixed capacitance, the load and the output match in place."""
-    return complex(1 / network_admittance(tank, _supply(tank), code, f_ghz * 1e9, corner))
+    return complex(1 / network_admittance(tank, supply_of(tank), code, f_ghz * 1e9, corner))
 
 
 def tank_code(tank, f_ghz):
@@ -466,9 +461,10 @@ def design_tank(name, fixed_pf, load_ohm, request, target_ohm=None, output_match
 
     fixed_pf is the capacitance at the tank node from outside the tank at tt, and load_ohm the parallel
     resistance there (None for none). With target_ohm, a shunt rppd from the tank node to vcc brings the
-    tank resistance at the profile centre nearest the middle of the tuning range down to it. output_match holds the capacitances of the
-    output match of tank two (the "values" of output_match.design_output_match), which then loads the tank.
-    unit (l_um, finger_um, ng, lsb_devices) restricts the search to one varactor unit.
+    tank resistance at the profile centre nearest the middle of the tuning range down to it. output_match
+    holds the capacitances of the output match of tank two (the "values" of
+    output_match.design_output_match), which then loads the tank. unit (l_um, finger_um, ng, lsb_devices)
+    restricts the search to one varactor unit.
     """
     if not isinstance(fixed_pf, (int, float)) or not math.isfinite(fixed_pf) or fixed_pf < 0:
         raise TankError(f"fixed capacitance {fixed_pf!r} pF is not a number of zero or more")
@@ -530,14 +526,14 @@ def middle_centre_ghz(request):
 
 def _shunt(tank, request, target_ohm):
     centre = middle_centre_ghz(request)
-    code = _nearest_code(tank, request, centre)
+    code = nearest_code(tank, request, centre)
     own = 1 / network_admittance(tank, request, code, centre * 1e9).real
     if own <= target_ohm:
         return None
     return passives.rppd(1 / (1 / target_ohm - 1 / own), passives.RPPD_MINIMUM_WIDTH_UM * 2)
 
 
-def _nearest_code(tank, request, f_ghz):
+def nearest_code(tank, request, f_ghz):
     resonances = [resonance_hz(tank, request, code) / 1e9 for code in range(CODES)]
     return int(np.argmin([abs(f0 - f_ghz) for f0 in resonances]))
 
