@@ -1,0 +1,45 @@
+import json
+import os
+import shutil
+
+import pytest
+
+from cestune import netlist, refine, sizing
+from cestune.refine import loop, simulation
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    if shutil.which("ngspice") is None or not os.environ.get("PDK_ROOT"):
+        raise RuntimeError("ngspice and the kit are needed for the run of lna")
+    build = tmp_path_factory.mktemp("build")
+    sizing.run(build, None)
+    netlist.run(build)
+    return build
+
+
+@pytest.fixture(scope="module")
+def first_profile(built):
+    document = json.loads((built / "sizing" / "sizing.json").read_text())
+    profiles = refine.profiles_of(document)
+    parameters = simulation.read_parameters((built / "sizing" / "profiles.inc").read_text())
+    state = loop.State(simulation.nanohenry(parameters["lg"]), [profile.codes for profile in profiles])
+    folder = built / "refine_test"
+    folder.mkdir()
+    include = folder / "profiles.inc"
+    include.write_text(simulation.write_parameters(simulation.overridden(parameters, state), "test run"))
+    vdd, vbias = refine.supplies(document)
+    text = simulation.deck(include, built / "netlist" / "lna.spice", 0, vdd, vbias,
+                           simulation.characterise.kit_ngspice() / "models")
+    return document["profiles"][0]["predicted"], simulation.run_one(folder / "profile_0", text)
+
+
+def test_the_predicted_input_resistance_agrees_with_one_run(first_profile):
+    predicted, simulated = first_profile
+    assert simulated["rezin_ohm"] == pytest.approx(predicted["rezin_ohm"], rel=0.25)
+
+
+def test_the_predicted_reflection_at_the_low_edge_agrees_with_one_run(first_profile):
+    # 5 dB is a factor of 1.8 in the reflection coefficient, so a factor of 2 either way fails
+    predicted, simulated = first_profile
+    assert simulated["s11_low_db"] == pytest.approx(predicted["s11_db_low_edge"], abs=5.0)
