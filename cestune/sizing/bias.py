@@ -182,7 +182,10 @@ def stage_current(bias, code, beta, stage="one", corner="tt", vcc_v=None, temper
 def typical_beta(mirror, stage_ma, table=None):
     """Beta of the Nx 1 reference at the stage's current over the mirror ratio, at tt."""
     device = hbt.Device(instances=1, nx=1)
-    return hbt.operating(device, stage_ma / mirror["ratio"], "tt", table).beta
+    try:
+        return hbt.operating(device, stage_ma / mirror["ratio"], "tt", table).beta
+    except ValueError as error:
+        raise BiasError(f"no whole-number DAC and mirror ratios reach {stage_ma} mA: {error}") from None
 
 
 def nearest_code(bias, stage, target_ma, beta):
@@ -324,11 +327,18 @@ def design_bias(request, stage_one_ma_by_profile, stage_two_ma_by_profile, mirro
     }
     for stage in STAGES:
         entry = bias[f"stage_{stage}"]
-        node_v, _ = diode_node(entry, 0.0, request.vcc_max_v, "fast_hot")
-        entry["code_zero_node_v"] = round(node_v, 4)
+        entry["code_zero_node_v"] = round(check_code_zero(bias, stage), 4)
         entry["law"] = law(bias, stage)
-        entry["unit_ua"] = round(entry["unit_ua"], 6)
     return bias
+
+
+def check_code_zero(bias, stage, limit_v=DIODE_NODE_LIMIT_V):
+    """Node of the PMOS diode at fast_hot with no DAC current (code 0, or iref absent); raises unless below limit_v."""
+    node_v, _ = diode_node(bias[f"stage_{stage}"], 0.0, bias["supply"]["vcc_max_v"], "fast_hot")
+    if not node_v < limit_v:
+        raise BiasError(f"the PMOS diode node of stage {stage} reaches {node_v:.4f} V at code 0 and fast_hot, "
+                        f"not below {limit_v} V")
+    return node_v
 
 
 def law(bias, stage):
