@@ -235,7 +235,6 @@ def test_budget_refuses_bad_currents(currents, message):
         request.check_budget(request.read(None), currents)
 
 
-@pytest.mark.xfail(strict=False, reason="the size step checks the RF-rail budget only once the whole LNA is sized")
 def test_budget_case_writes_nothing(tmp_path):
     with pytest.raises(request.RequestError, match="supply.rf_rail_budget_ma"):
         sizing.run(tmp_path / "build", CASES / "request_budget_low.toml")
