@@ -3,6 +3,7 @@ import json
 import pathlib
 import shutil
 
+import docutils.core
 import pytest
 
 from cestune.views import profile_table
@@ -40,6 +41,7 @@ def test_one_row_a_profile_with_its_codes(sizing, refined):
     assert table[0]["nf_code"] == "12" and table[3]["cex_code"] == "0"
     assert table[1]["band_low_ghz"] == "1.9200" and table[2]["band_high_ghz"] == "2.4835"
     assert table[0]["refined_tank1_code"] == "29"
+    assert [row["refined_lg_nh"] for row in table] == ["8.250"] * 4
     assert table[0]["refined_f0_ghz"] == "1.9230"
 
 
@@ -87,6 +89,7 @@ def test_the_rst_without_refine_says_so(tmp_path):
     lambda s, r: r["profiles"].pop(),
     lambda s, r: r["profiles"][0].update(name="gsm"),
     lambda s, r: r["profiles"][1].pop("simulated"),
+    lambda s, r: r.pop("lg_nh"),
 ])
 def test_a_garbled_input_raises(sizing, refined, edit):
     edit(sizing, refined)
@@ -109,3 +112,15 @@ def test_a_garbled_refine_file_raises(tmp_path):
 def test_main_fails_on_a_missing_sizing(tmp_path):
     assert profile_table.main([str(tmp_path)]) != 0
 
+
+
+def test_the_rst_parses_without_a_warning(tmp_path):
+    _, rst_path = profile_table.write(build_with(tmp_path))
+    messages = []
+    document = docutils.core.publish_doctree(rst_path.read_text(), settings_overrides={"report_level": 5,
+                                                                                       "halt_level": 5})
+    for node in document.findall():
+        if node.tagname == "system_message":
+            messages.append(node.astext())
+    assert messages == []
+    assert len([node for node in document.findall() if node.tagname == "table"]) == 3

@@ -33,6 +33,7 @@ COLUMNS = (
     ("predicted_iip3_dbm", "IIP3 (dBm)", ("sized", "predicted", "iip3_dbm"), 2),
     ("predicted_s11_low_db", "S11 low edge (dB)", ("sized", "predicted", "s11_db_low_edge"), 2),
     ("predicted_s11_high_db", "S11 high edge (dB)", ("sized", "predicted", "s11_db_high_edge"), 2),
+    ("refined_lg_nh", "Lg (nH)", ("refined_run", "lg_nh", "refined"), 3),
     ("refined_tank1_code", "tank1_code", ("refined", "refined_codes", "tank1_code"), None),
     ("refined_tank2_code", "tank2_code", ("refined", "refined_codes", "tank2_code"), None),
     ("refined_cex_code", "cex_code", ("refined", "refined_codes", "cex_code"), None),
@@ -46,7 +47,7 @@ SETTINGS = ("profile", "name", "band_low_ghz", "band_high_ghz", "stage_one_ma", 
             "gain_code", "tank1_code", "tank2_code", "cex_code")
 PREDICTED = ("profile", "predicted_rezin_ohm", "predicted_f0_ghz", "predicted_s21_db", "predicted_nf_db",
              "predicted_iip3_dbm", "predicted_s11_low_db", "predicted_s11_high_db")
-REFINED = ("profile", "refined_tank1_code", "refined_tank2_code", "refined_cex_code", "refined_rezin_ohm",
+REFINED = ("profile", "refined_lg_nh", "refined_tank1_code", "refined_tank2_code", "refined_cex_code", "refined_rezin_ohm",
            "refined_f0_ghz", "refined_s21_db", "refined_s11_low_db", "refined_s11_high_db")
 
 
@@ -99,17 +100,18 @@ def rows(sizing, refined=None):
             raise TableError("the refine results do not hold one entry for each profile of the sizing")
     table = []
     for index, profile in enumerate(sizing["profiles"]):
-        sources = {"index": index, "sized": profile, "refined": None if entries is None else entries[index]}
+        sources = {"index": index, "sized": profile, "refined": None if entries is None else entries[index],
+                   "refined_run": refined}
         if entries is not None and entries[index].get("name") != profile.get("name"):
             raise TableError(f"profile {index} is {profile.get('name')!r} in the sizing and "
                              f"{entries[index].get('name')!r} in the refine results")
         row = {}
         for column, _, path, decimals in COLUMNS:
-            if path[0] == "refined" and entries is None:
+            if path[0].startswith("refined") and entries is None:
                 row[column] = ""
                 continue
             value = lookup(sources, path, column)
-            if path[0] == "refined" and value is None:
+            if path[0].startswith("refined") and value is None:
                 row[column] = ""
                 continue
             row[column] = formatted(value, decimals, column, 1e-9 if column == "refined_f0_ghz" else 1.0)
@@ -164,7 +166,8 @@ def to_rst(table, sources, refined):
     if refined:
         parts += [
             "The refine step corrects Lg, the Cex codes and the tank codes from ngspice ac runs of the schematic "
-            "at the typical corner. The figures below are those of its last run.",
+            "at the typical corner. Lg is the one off-chip value that every profile shares. The figures below are "
+            "those of the last run.",
             "",
             list_table("Codes and figures after refinement", table, REFINED),
         ]
