@@ -42,6 +42,8 @@ MOST_OUTPUT_FINGERS = 64
 DIODE_NODE_LIMIT_V = 1.32
 DIODE_NODE_MARGIN_V = 0.03
 BLEED_WIDTH_UM = 0.5
+# a longer bleed would be a millimetre of rppd; the DAC current is raised instead
+MOST_BLEED_OHM = 300e3
 
 # VSG of one MIRROR_PMOS finger against its current (uA, V), from ngspice op runs of the kit's models made with
 # python3 -m cestune.sizing.bias_check characterise
@@ -254,7 +256,8 @@ def _candidates(iref_ua, diode_fingers, targets, mirror, beta, vcc_max_v):
             if pmos_fingers * ratio > MOST_OUTPUT_FINGERS:
                 continue
             entry = _stage_entry(iref_ua, diode_fingers, unit_fingers, ratio, dac_max_ua, vcc_max_v, mirror, beta)
-            yield entry
+            if entry["bleed"]["ohm"] <= MOST_BLEED_OHM:
+                yield entry
 
 
 def design_bias(request, stage_one_ma_by_profile, stage_two_ma_by_profile, mirror_ratio_one, mirror_ratio_two,
