@@ -32,8 +32,10 @@ INPUT_FINGERS = 5
 # little VSD at slow_cold, less would make the bleed a larger part of the current
 PMOS_FINGER_UA = 8.0
 
-NMOS_DIODE_FINGERS = range(1, 9)
-UNIT_FINGERS = range(1, 5)
+# iref over five to ten NMOS fingers keeps each below 2 uA, so that its VGS stays under the drain voltage that
+# the cascodes leave the units at slow_hot
+NMOS_DIODE_FINGERS = range(5, 11)
+UNIT_FINGERS = range(1, 7)
 TURN_AROUND_RATIOS = range(2, 9)
 MOST_OUTPUT_FINGERS = 64
 
