@@ -244,7 +244,7 @@ def _score(bias, stage, targets):
 
 
 def _candidates(iref_ua, diode_fingers, targets, mirror, beta, vcc_max_v):
-    """Every unit and turn-around ratio of one stage, with its worst code error and its current on vcc."""
+    """Stage entries for every unit and turn-around ratio that put the highest profile at code 12 to 15."""
     for unit_fingers in UNIT_FINGERS:
         for ratio in TURN_AROUND_RATIOS:
             unit_ua = iref_ua / diode_fingers * unit_fingers
