@@ -65,7 +65,8 @@ def test_matched_feed_and_emitter_resistors(sized):
 
 def test_degeneration_sets_the_loop_gain_at_the_largest_current(sized):
     _, table, design, _ = sized
-    assert stage_two.loop_gain(design, design.largest_ma, "tt", table) == pytest.approx(1.0, rel=0.02)
+    loop = stage_two.loop_gain(design, design.largest_ma, "tt", table)
+    assert loop == pytest.approx(stage_two.DEGENERATION_LOOP_GAIN, rel=0.02)
 
 
 def test_reference_current_by_hand(sized):
@@ -114,6 +115,42 @@ def test_kit_check_with_a_missing_size_raises(sized, tmp_path):
         kit_check.stage_two_points(damaged, 2.0, 125.0, tmp_path, corners=("tt",))
 
 
+@pytest.mark.parametrize("loss_db", [3.0, 12.0, 24.0])
+def test_divider_gives_its_loss_by_hand(sized, loss_db):
+    _, table, design, _ = sized
+    attenuation = 10 ** (-loss_db / 20)
+    cc, cb = stage_two.coupling_for(design, 2.0, attenuation, table)
+    device = stage_two.input_capacitance_pf(design, 2.0, table)
+    assert cc / (cc + (cb or 0.0) + device) == pytest.approx(attenuation, rel=1e-9)
+
+
+def test_divider_of_no_loss_or_a_gain_raises(sized):
+    _, table, design, _ = sized
+    for attenuation in (0.0, 1.0, 1.2):
+        with pytest.raises(input_stage.SizingError, match="divider"):
+            stage_two.coupling_for(design, 2.0, attenuation, table)
+
+
+def test_input_capacitance_by_hand(sized):
+    _, table, design, _ = sized
+    device = hbt.operating(stage_two.Q3, 2.0, "tt", table)
+    loop = device.gm_s * design.degeneration["ohm"]
+    assert stage_two.input_capacitance_pf(design, 2.0, table) == pytest.approx(
+        (device.cpi_f / (1 + loop) + device.cmu_f) * 1e12)
+
+
+def test_rendered_stage_two_with_the_divider_cap(sized):
+    demand, table, design, _ = sized
+    divided = stage_two.design(demand, table=table, attenuator=(0.5, 3.0))
+    summary = stage_two.summary(demand, divided, table)
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined)
+    text = environment.get_template("stage_two.spice.j2").render(stage_two=summary, source="test",
+                                                                 emitter={"le": "0.9u", "we": "0.07u"})
+    assert sum(line.startswith("XCb b3 gnd cap_cmim") for line in text.splitlines()) == 1
+    assert summary["cb"]["c_pf"] == pytest.approx(3.0, rel=0.005)
+    assert summary["cc"]["c_pf"] == pytest.approx(0.5, rel=0.005)
+
+
 def test_rendered_stage_two(sized):
     _, _, _, summary = sized
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined)
@@ -126,3 +163,4 @@ def test_rendered_stage_two(sized):
     assert sum(line.startswith("XQref2_") for line in lines) == summary["qref2"]["instances"]
     assert " m=" not in text
     assert all(line.split()[1:4] == ["t2", "b2", "c3"] for line in lines if line.startswith("XQ4_"))
+    assert not any(line.startswith("XCb") for line in lines)

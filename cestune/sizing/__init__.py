@@ -12,7 +12,10 @@ from cestune.sizing import request as request_reader
 
 # parallel resistance at tank one at the middle profile, tried in turn for the gain split; None leaves the
 # tank with its own loss
-TANK_ONE_TARGETS_OHM = (None, 300.0, 200.0, 150.0, 100.0)
+TANK_ONE_TARGETS_OHM = (None, 200.0)
+# losses of the Cc divider tried for the gain split, in dB, then a finer step around the best
+DIVIDER_COARSE_DB = (0.0, 6.0, 12.0, 16.0, 20.0, 24.0)
+DIVIDER_FINE_DB = (2.0, 1.0)
 
 
 def bench_parameters(sizing, source):
@@ -95,6 +98,27 @@ def least_margin(chosen):
     return min(min(profiles.margins(candidate[2]).values()) for candidate, _ in chosen)
 
 
+def tank_one_pass(demand, first, stage, bank, codes, tank_two, match, typical, middle, table,
+                  targets=TANK_ONE_TARGETS_OHM):
+    """Tank one for each target resistance in turn, with every profile's gain split; the best one."""
+    loose = profiles.Design(demand, first, stage, bank, None, None, None, table)
+    fixed_one, load_one = external_load(loose, "t1", typical, middle.centre_ghz * 1e9)
+    best = None
+    for target in targets:
+        try:
+            tank_one = tanks.design_tank("tank_one", fixed_one, load_one, demand, target_ohm=target)
+        except (tanks.TankError, ValueError):
+            continue
+        design = profiles.Design(demand, first, stage, bank, tank_one, tank_two, match, table)
+        chosen = splits(design, demand, codes)
+        score = least_margin(chosen)
+        if best is None or score > best[0]:
+            best = (score, design, chosen)
+    if best is None:
+        raise input_stage.SizingError("no tank one could be designed for any of its target resistances")
+    return best
+
+
 def size_lna(demand, first, table):
     """Every block of lna and the profile table; returns the keys of sizing.json apart from input and request."""
     if not demand.profiles:
@@ -108,24 +132,30 @@ def size_lna(demand, first, table):
     middle = sorted(demand.profiles, key=lambda profile: profile.centre_ghz)[len(demand.profiles) // 2]
     typical = profiles.Setting(largest, stage.largest_ma, codes[middle.index], 0, 0)
     loose = profiles.Design(demand, first, stage, bank, None, None, None, table)
-    fixed_one, load_one = external_load(loose, "t1", typical, middle.centre_ghz * 1e9)
     fixed_two, load_two = external_load(loose, "t2", typical, middle.centre_ghz * 1e9)
     tank_two, match = output_match.design_tank_two(fixed_two, load_two, demand)
 
-    best = None
-    for target in TANK_ONE_TARGETS_OHM:
-        try:
-            tank_one = tanks.design_tank("tank_one", fixed_one, load_one, demand, target_ohm=target)
-        except (tanks.TankError, ValueError):
-            continue
-        design = profiles.Design(demand, first, stage, bank, tank_one, tank_two, match, table)
-        chosen = splits(design, demand, codes)
-        score = least_margin(chosen)
-        if best is None or score > best[0]:
-            best = (score, design, chosen)
-    if best is None:
-        raise input_stage.SizingError("no tank one could be designed for any of its target resistances")
-    _, design, chosen = best
+    # the tanks give more gain than the IIP3 row allows, so Cc and the input of Q3 may divide it down
+    divided = {}
+
+    def attempt(loss_db):
+        if loss_db not in divided:
+            attenuator = None
+            if loss_db > 0:
+                attenuator = stage_two.coupling_for(stage, stage.smallest_ma, 10 ** (-loss_db / 20), table)
+            trial = stage_two.design(demand, table=table, attenuator=attenuator)
+            divided[loss_db] = (*tank_one_pass(demand, first, trial, bank, codes, tank_two, match, typical, middle,
+                                               table, targets=(None,)), trial)
+        return divided[loss_db]
+
+    loss_db = max(DIVIDER_COARSE_DB, key=lambda loss: attempt(loss)[0])
+    for step in DIVIDER_FINE_DB:
+        for loss in (loss_db - step, loss_db + step):
+            if loss >= 0:
+                attempt(loss)
+        loss_db = max(divided, key=lambda loss: divided[loss][0])
+    stage = divided[loss_db][3]
+    score, design, chosen = tank_one_pass(demand, first, stage, bank, codes, tank_two, match, typical, middle, table)
 
     # bias for the chosen currents, then the bank again at the currents that the codes give
     wanted_one = [candidate[0] for candidate, _ in chosen]

@@ -35,6 +35,7 @@ BIAS_OHM = 20000.0
 CODES = tuple(range(2 ** BITS))
 
 LG_RANGE_NH = (4.0, 12.0)
+LG_COARSE_STEP_NH = 0.5
 LG_STEP_NH = 0.1
 SMALLEST_UNIT_PF = 0.02
 
@@ -110,14 +111,27 @@ def needed_cex_pf(device, first, lg_nh, request, extra_ff=(0.0, 0.0)):
     return brentq(reactance, low, high, xtol=1e-5)
 
 
+def band_reflection(device, match, request, corner, points, extra_ff):
+    """S11 in dB over the band, as input_stage.band_reflection gives it, in one call of the equations."""
+    frequencies = np.linspace(request.low_ghz, request.high_ghz, points) * 1e9
+    values = input_stage.parameters(device, match, frequencies[0], request, corner, extra_ff)
+    passive = input_stage.PASSIVES[corner]
+    values["rls"] = np.array([match.spiral.resistance_ohm(match.d_um, frequency, passive.metal,
+                                                          passive.temperature_c) for frequency in frequencies])
+    names = ["gm", "gpi", "cpi", "cmu", "rb", "re", "cex", "ls", "rls", "cls", "rfeed", "cbase", "cin", "cpad", "lg",
+             "rlg"]
+    impedance = equations.numeric("package")(2j * np.pi * frequencies, *(values[name] for name in names))
+    return frequencies, equations.reflection_db(impedance, request.source_ohm)
+
+
 def worst_edge_reflection(devices, first, bank, code, request, points=16):
     """Worst S11 in dB over the band and the four corners, with the corner where it occurs."""
     between, base, emitter = bank.loads(code)
     match = match_of(first, between, bank.lg_nh)
     worst = None
     for corner, device in devices.items():
-        frequencies, values = input_stage.band_reflection(device, match, request, corner, points,
-                                                          extra_ff=(base * 1e3, emitter * 1e3))
+        frequencies, values = band_reflection(device, match, request, corner, points,
+                                              extra_ff=(base * 1e3, emitter * 1e3))
         value, frequency = equations.worst_of_band(frequencies, values)
         if worst is None or value > worst[0]:
             worst = (value, corner, frequency)
@@ -177,16 +191,30 @@ def design(request, first, profiles, stage_one_ma, table=None):
     devices_by_profile = [operating(current) for current in stage_one_ma]
     requests = [band_request(request, profile) for profile in profiles]
 
-    best = None
-    for lg_nh in np.arange(LG_RANGE_NH[0], LG_RANGE_NH[1] + 1e-9, LG_STEP_NH):
-        spanned = span(devices_by_profile, first, float(lg_nh), requests)
+    def trial(lg_nh):
+        spanned = span(devices_by_profile, first, lg_nh, requests)
         if spanned is None:
-            continue
-        bank = build(*spanned, float(lg_nh))
+            return None
+        bank = build(*spanned, lg_nh)
         codes = choose_codes(devices_by_profile, first, bank, requests)
-        score = max(choice["worst_s11_db"] for choice in codes)
-        if best is None or score < best[0]:
-            best = (score, bank, codes)
+        return max(choice["worst_s11_db"] for choice in codes), bank, codes
+
+    # a coarse sweep, then a fine one around its best
+    best = None
+    for grid in ("coarse", "fine"):
+        if grid == "coarse":
+            values = np.arange(LG_RANGE_NH[0], LG_RANGE_NH[1] + 1e-9, LG_COARSE_STEP_NH)
+        elif best is None:
+            break
+        else:
+            centre = best[1].lg_nh
+            values = centre + np.arange(-LG_COARSE_STEP_NH, LG_COARSE_STEP_NH + 1e-9, LG_STEP_NH)
+        for lg_nh in values:
+            if not LG_RANGE_NH[0] - 1e-9 <= lg_nh <= LG_RANGE_NH[1] + 1e-9:
+                continue
+            found = trial(round(float(lg_nh), 4))
+            if found is not None and (best is None or found[0] < best[0]):
+                best = found
     if best is None:
         raise input_stage.SizingError("no off-chip Lg in range gives an input resonance in every profile's band")
     return best[1], best[2]

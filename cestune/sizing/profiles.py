@@ -30,6 +30,7 @@ STAGE_TWO_STEP_MA = 0.5
 BAND_POINTS = 7
 PEAK_SPAN_GHZ = (1.5, 3.0)
 PEAK_POINTS = 301
+IIP3_SPACING_HZ = 40e6
 
 
 class ProfileError(ValueError):
@@ -143,6 +144,47 @@ class Setting:
     tank2_code: int
 
 
+@dataclass(frozen=True)
+class Junction:
+    """Power-series coefficients of one npn13G2 group's collector current in its internal VBE, and its
+    forward transit time, whose diffusion charge carries the same series."""
+
+    name: str
+    collector: str
+    a1: float
+    a2: float
+    a3: float
+    transit_s: float
+
+
+def series(group, current_ma, corner, table):
+    """First three power-series coefficients of a group's collector current in its internal VBE.
+
+    The table's gm is written as gm = Ic y / VT, where y falls slowly from 1 as the density rises, and y is
+    fitted as a parabola in x = log(Ic) through the four rows nearest the current of one instance. Then
+    g' = dgm/dIc = (y + y') / VT and g'' = (y' + y'') / (VT Ic), and a2 = gm g' / 2 and
+    a3 = gm (g'^2 + gm g'') / 6, which give gm / (2 VT) and gm / (6 VT^2) for an ideal exponential.
+    """
+    rows = sorted(table[(corner, group.nx)], key=lambda row: row["ic_ma"])
+    currents = np.array([row["ic_ma"] for row in rows]) * 1e-3
+    vt = thermal_voltage(rows[0]["temp_c"])
+    ideality = np.array([row["gm_ms"] for row in rows]) * 1e-3 * vt / currents
+    per_instance = current_ma * 1e-3 / group.instances
+    if not currents[0] <= per_instance <= currents[-1]:
+        raise ProfileError(f"{current_ma} mA lies outside the table of Nx {group.nx} at {corner}")
+    x = math.log(per_instance)
+    nearest = np.argsort(np.abs(np.log(currents) - x))[:4]
+    fit = np.polyfit(np.log(currents[nearest]), ideality[nearest], 2)
+    y = float(np.polyval(fit, x))
+    slope = float(np.polyval(np.polyder(fit), x))
+    bend = float(np.polyval(np.polyder(fit, 2), x))
+    gm = per_instance * y / vt
+    first = (y + slope) / vt
+    second = (slope + bend) / (vt * per_instance)
+    return (gm * group.instances, gm * first / 2 * group.instances,
+            gm * (first ** 2 + gm * second) / 6 * group.instances)
+
+
 def bare(tank):
     """The tank alone: the fixed capacitance, load and output match that the tank sizing assumed are in the model."""
     return None if tank is None else dict(tank, fixed_pf=0.0, load_ohm=None, output_match=None)
@@ -202,6 +244,8 @@ class Model:
         # stage two
         stage = design.stage
         network.capacitor("t1", "b3", stage.cc["c_pf"] * 1e-12 * scale)
+        if stage.cb is not None:
+            network.capacitor("b3", "gnd", stage.cb["c_pf"] * 1e-12 * scale)
         network.add("b3", "gnd", 1 / stage.rb["ohm"])
         q3 = self.device(stage_two.Q3, setting.stage_two_ma)
         add_hbt(network, "q3", "c3", "b3", "e3", q3, setting.stage_two_ma)
@@ -229,10 +273,13 @@ class Model:
         solution = network.solve()
         return abs(solution.z("t1", "package") / self.design.request.source_ohm) * 1e3
 
-    def figures(self, setting, frequency_hz):
-        """S21 in dB, NF in dB and the IIP3 of each device in dBm at one frequency."""
+    def solved(self, setting, frequency_hz):
         network = self.network(setting, frequency_hz)
-        solution = network.solve()
+        return network, network.solve()
+
+    def figures(self, setting, frequency_hz):
+        """S21 and NF in dB at one frequency."""
+        network, solution = self.solved(setting, frequency_hz)
         source = self.design.request.source_ohm
         load = self.design.request.load_ohm
         gain = solution.z("rfout", "package") / source
@@ -242,34 +289,81 @@ class Model:
         for a, b, density in network.noise:
             total += density * abs(solution.between("rfout", a, b)) ** 2
         from_source = 4 * BOLTZMANN * REFERENCE_K / source * abs(solution.z("rfout", "package")) ** 2
-        nf = 10 * math.log10(total / from_source)
+        return {"s21_db": 20 * math.log10(abs(s21)), "nf_db": 10 * math.log10(total / from_source)}
 
-        vt = thermal_voltage(self.passive.temperature_c)
-        intercepts = {}
-        for name, current in (("q1", setting.stage_one_ma), ("q3", setting.stage_two_ma)):
-            group = input_stage.Q1 if name == "q1" else stage_two.Q3
-            gm = self.device(group, current).gm_s
-            base, emitter = f"{name}_bi", f"{name}_ei"
-            collector = {"q1": "c1", "q3": "c3"}[name]
-            control = (solution.z(base, "package") - solution.z(emitter, "package")) / source
-            inner = ((solution.z(base, emitter) - solution.z(base, collector))
-                     - (solution.z(emitter, emitter) - solution.z(emitter, collector)))
-            suppression = abs(1 + gm * inner)
-            amplitude = math.sqrt(8) * vt / math.sqrt(suppression) / abs(control)
-            intercepts[name] = 10 * math.log10(amplitude ** 2 / (8 * source) / 1e-3)
-        return {"s21_db": 20 * math.log10(abs(s21)), "nf_db": nf, "iip3_dbm": cascade_iip3(intercepts.values()),
-                "iip3_stage_dbm": intercepts}
+    def nonlinear_devices(self, setting):
+        """Q1 and Q3 with the power series of their collector current from the cached table."""
+        found = []
+        for name, group, current, collector in (("q1", input_stage.Q1, setting.stage_one_ma, "c1"),
+                                                ("q3", stage_two.Q3, setting.stage_two_ma, "c3")):
+            device = self.device(group, current)
+            a1, a2, a3 = series(group, current, self.corner, self.design.table)
+            found.append(Junction(name, collector, a1, a2, a3, device.cpi_f / device.gm_s))
+        return found
+
+    def iip3_dbm(self, setting, centre_hz, spacing_hz=IIP3_SPACING_HZ, nonlinear=None):
+        """Input-referred IIP3 from the nonlinear currents of a two-tone drive at centre_hz.
+
+        The tones lie spacing_hz apart around the centre, and the lower third-order product is taken. Every
+        junction in nonlinear (default Q1 and Q3) carries the second- and third-order terms of its collector
+        current and of its diffusion charge, and its second-order products at the difference and the double
+        frequency are fed back through the network before the third order is formed.
+        """
+        junctions = self.nonlinear_devices(setting) if nonlinear is None else nonlinear
+        source = self.design.request.source_ohm
+        low, high = centre_hz - spacing_hz / 2, centre_hz + spacing_hz / 2
+        frequencies = {"low": low, "high": high, "difference": high - low, "double": 2 * low,
+                       "product": 2 * low - high}
+        solutions = {key: self.solved(setting, value)[1] for key, value in frequencies.items()}
+
+        def control(solution, junction, injections):
+            return sum(current * (solution.between(f"{junction.name}_bi", a, b)
+                                  - solution.between(f"{junction.name}_ei", a, b))
+                       for a, b, current in injections)
+
+        def injections(junction, current, frequency_hz):
+            charge = 2j * math.pi * frequency_hz * junction.transit_s * current
+            return [(f"{junction.name}_ei", junction.collector, current),
+                    (f"{junction.name}_ei", f"{junction.name}_bi", charge)]
+
+        drive = [("package", "gnd", 1 / source)]
+        first = {key: {junction.name: control(solutions[key], junction, drive) for junction in junctions}
+                 for key in ("low", "high")}
+
+        second = {}
+        for key in ("difference", "double"):
+            sources = []
+            for junction in junctions:
+                v_low, v_high = first["low"][junction.name], first["high"][junction.name]
+                amount = junction.a2 * (v_high * np.conj(v_low) if key == "difference" else 0.5 * v_low ** 2)
+                sources += injections(junction, amount, frequencies[key])
+            second[key] = {junction.name: control(solutions[key], junction, sources) for junction in junctions}
+
+        sources = []
+        for junction in junctions:
+            v_low, v_high = first["low"][junction.name], first["high"][junction.name]
+            third = (0.75 * junction.a3 * v_low ** 2 * np.conj(v_high)
+                     + junction.a2 * (v_low * np.conj(second["difference"][junction.name])
+                                      + second["double"][junction.name] * np.conj(v_high)))
+            sources += injections(junction, third, frequencies["product"])
+        product = sum(current * solutions["product"].between("rfout", a, b) for a, b, current in sources)
+        fundamental = solutions["low"].z("rfout", "package") / source
+        # one volt of source amplitude in each tone, so the intercept lies at |fundamental / product| ** 0.5 volts
+        amplitude = math.sqrt(abs(fundamental / product))
+        return 10 * math.log10(amplitude ** 2 / (8 * source) / 1e-3)
 
     def band_figures(self, setting, points=BAND_POINTS):
         """Least S21 and greatest NF over the band, and the IIP3 at the centre."""
         frequencies = np.linspace(self.profile.low_ghz, self.profile.high_ghz, points) * 1e9
         results = [self.figures(setting, frequency) for frequency in frequencies]
-        centre = self.figures(setting, self.profile.centre_ghz * 1e9)
+        centre_hz = self.profile.centre_ghz * 1e9
+        junctions = self.nonlinear_devices(setting)
         return {"s21_db": min(result["s21_db"] for result in results),
                 "nf_db": max(result["nf_db"] for result in results),
-                "iip3_dbm": centre["iip3_dbm"],
-                "iip3_stage_dbm": centre["iip3_stage_dbm"],
-                "s21_centre_db": centre["s21_db"]}
+                "iip3_dbm": self.iip3_dbm(setting, centre_hz, nonlinear=junctions),
+                "iip3_stage_dbm": {junction.name: self.iip3_dbm(setting, centre_hz, nonlinear=[junction])
+                                   for junction in junctions},
+                "s21_centre_db": self.figures(setting, centre_hz)["s21_db"]}
 
     def peak_ghz(self, setting, span=PEAK_SPAN_GHZ, points=PEAK_POINTS):
         """Frequency of the S21 peak, from a sweep and a parabola through the three points at its top."""

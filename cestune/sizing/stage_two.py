@@ -18,14 +18,19 @@ Q3 = hbt.Device(instances=4, nx=4)
 Q4 = hbt.Device(instances=3, nx=10)
 QREF2 = hbt.Device(instances=1, nx=1)
 
+# base feed of Q3; the partner of Qref2 is N2 times this
+FEED_OHM = RB_OHM
+# Cc of a divider with a shunt cap_cmim at the base of Q3; its reactance keeps the feed's noise small
+DIVIDER_CC_PF = 0.5
+
 SMALLEST_MA = 1.5
-LARGEST_MA = 4.0
+LARGEST_MA = 3.0
 
 # the emitter resistor of Q3 is drawn 1 um long and as wide as its value needs; Qref2 takes the same
 # length at 1/N2 of the width, so that both heads scale with the body
 DEGENERATION_LENGTH_UM = 1.0
 # gm Re of Q3 at the largest current and 27 C
-DEGENERATION_LOOP_GAIN = 1.0
+DEGENERATION_LOOP_GAIN = 1.5
 
 
 @dataclass(frozen=True)
@@ -40,16 +45,22 @@ class Design:
     divider_bottom: dict
     cc: dict
     cdec: dict
+    cb: dict = None
 
     @property
     def ratio(self):
         return Q3.emitters // QREF2.emitters
 
 
+def short_width_um(ohm):
+    """Width of an rppd of DEGENERATION_LENGTH_UM that gives ohm."""
+    sheet = passives.RPPD_SHEET_OHM * DEGENERATION_LENGTH_UM + 2 * passives.RPPD_HEAD_OHM_UM
+    return passives.on_grid(sheet / ohm, passives.RPPD_GRID_UM)
+
+
 def degeneration(ohm, ratio):
     """Emitter rppd of Q3 and its matched N2 x R partner for Qref2, both 1 um long."""
-    sheet = passives.RPPD_SHEET_OHM * DEGENERATION_LENGTH_UM + 2 * passives.RPPD_HEAD_OHM_UM
-    width = passives.on_grid(sheet / ohm, passives.RPPD_GRID_UM)
+    width = short_width_um(ohm)
     width_ref = passives.on_grid(width / ratio, passives.RPPD_GRID_UM)
     if width_ref < passives.RPPD_MINIMUM_WIDTH_UM:
         raise SizingError(f"an emitter resistor of {ohm:.1f} ohm leaves Qref2's partner below the rppd width")
@@ -114,7 +125,12 @@ def reference_current(current_ma, table, corner="tt"):
     return collector + (reference.ib_ua + q3.ib_ua) * 1e-3
 
 
-def design(request, smallest_ma=SMALLEST_MA, largest_ma=LARGEST_MA, table=None):
+def design(request, smallest_ma=SMALLEST_MA, largest_ma=LARGEST_MA, table=None, attenuator=None):
+    """Stage two for currents from smallest_ma to largest_ma.
+
+    attenuator (cc_pf, cb_pf) sets Cc and the shunt cap at the base of Q3 (cb_pf None for none); without it, Cc
+    is a DC block.
+    """
     table = hbt.read_table() if table is None else table
     if not 0 < smallest_ma <= largest_ma:
         raise SizingError(f"stage-two currents {smallest_ma} to {largest_ma} mA are not a range")
@@ -130,12 +146,13 @@ def design(request, smallest_ma=SMALLEST_MA, largest_ma=LARGEST_MA, table=None):
         largest_ma=largest_ma,
         degeneration=main,
         degeneration_ref=partner,
-        rb=passives.rppd(RB_OHM, RPPD_FEED_WIDTH_UM),
-        rb_ref=passives.rppd(RB_OHM * ratio, RPPD_FEED_WIDTH_UM),
-        divider_top=passives.rppd(top_ohm, RPPD_DIVIDER_WIDTH_UM),
+        rb=passives.rppd(FEED_OHM, RPPD_FEED_WIDTH_UM),
+        rb_ref=passives.rppd(FEED_OHM * ratio, RPPD_FEED_WIDTH_UM),
+        divider_top=passives.rppd(top_ohm, max(RPPD_DIVIDER_WIDTH_UM, short_width_um(top_ohm))),
         divider_bottom=passives.rppd(bottom_ohm, RPPD_DIVIDER_WIDTH_UM),
-        cc=passives.cmim(bypass_pf(request)),
+        cc=passives.cmim(bypass_pf(request) if attenuator is None else attenuator[0]),
         cdec=passives.cmim(bypass_pf(request)),
+        cb=None if attenuator is None or attenuator[1] is None else passives.cmim(attenuator[1]),
     )
     for current in (smallest_ma, largest_ma):
         check_vce(cascode_vce(request, result, current, table))
@@ -163,6 +180,7 @@ def summary(request, result, table=None):
         "divider_bottom": result.divider_bottom,
         "divider_ma": round(divider_ma(request, result), 4),
         "cc": result.cc,
+        "cb": result.cb,
         "cdec": result.cdec,
         "cascode_base": "own divider on the b2 port of stage_two, a net apart from stage one's b2",
         "vce": {f"{current:g}_ma": cascode_vce(request, result, current, table)
@@ -170,6 +188,29 @@ def summary(request, result, table=None):
         "ibias2_ua": {f"{current:g}_ma": round(reference_current(current, table) * 1e3, 3)
                       for current in (result.smallest_ma, result.largest_ma)},
     }
+
+
+def input_capacitance_pf(result, current_ma, table=None):
+    """Capacitance into the base of Q3 at tt: Cpi over the loop gain of the degeneration, and Cmu."""
+    device = hbt.operating(Q3, current_ma, "tt", table)
+    loop = device.gm_s * result.degeneration["ohm"]
+    return (device.cpi_f / (1 + loop) + device.cmu_f) * 1e12
+
+
+def coupling_for(result, current_ma, attenuation, table=None):
+    """Cc and the shunt cap at the base of Q3 (pF) that divide the signal of tank one by attenuation (below 1).
+
+    Cc is DIVIDER_CC_PF and the shunt cap takes the rest; where the input of Q3 alone is enough, the shunt
+    cap is None and Cc is smaller.
+    """
+    if not 0 < attenuation < 1:
+        raise SizingError(f"a Cc divider cannot give the ratio {attenuation!r}")
+    device = input_capacitance_pf(result, current_ma, table)
+    shunt = DIVIDER_CC_PF * (1 - attenuation) / attenuation - device
+    smallest = passives.cmim_capacitance(passives.CMIM_MINIMUM_UM, passives.CMIM_MINIMUM_UM) * 1e12
+    if shunt < smallest:
+        return attenuation * device / (1 - attenuation), None
+    return DIVIDER_CC_PF, shunt
 
 
 def loop_gain(result, current_ma, corner="tt", table=None):
