@@ -99,8 +99,23 @@ def best_code(tank, values, frequency_hz, corner="tt"):
     return code, reflection_db(impedance, values["load_ohm"])
 
 
-def worst_reflection_db(tank, values, centres):
-    return max(best_code(tank, values, centre * 1e9)[1] for _, centre in centres)
+def worst_reflection_db(tank, values, bands):
+    """Worst reflection over the centre and both edges of every band, with the code tuned to its centre."""
+    worst = -math.inf
+    for low, centre, high in bands:
+        code, reflection = best_code(tank, values, centre * 1e9)
+        worst = max(worst, reflection)
+        for edge in (low, high):
+            impedance = output_impedance(tank, values, code, edge * 1e9)
+            worst = max(worst, reflection_db(impedance, values["load_ohm"]))
+    return worst
+
+
+def profile_bands(request):
+    """Low edge, centre and high edge of every profile (the centre alone for a request without profiles)."""
+    if request.profiles:
+        return [(profile.low_ghz, profile.centre_ghz, profile.high_ghz) for profile in request.profiles]
+    return [(request.centre_ghz, request.centre_ghz, request.centre_ghz)]
 
 
 def starting_values(tank, request, centre_ghz):
@@ -133,11 +148,15 @@ def evaluate(tank_two, values, request):
     """The match entry of drawn caps near the given values, with its figures at every profile centre."""
     devices, bleed, drawn = _drawn(values)
     profiles = []
+    edges = {profile.name: (profile.low_ghz, profile.high_ghz) for profile in request.profiles}
     for name, centre in tanks.profile_centres(request):
         code, s22 = best_code(tank_two, drawn, centre * 1e9)
         admittance = tap_admittance(drawn, centre * 1e9)
+        band = [reflection_db(output_impedance(tank_two, drawn, code, edge * 1e9), drawn["load_ohm"])
+                for edge in edges.get(name, ())]
         profiles.append({
             "name": name, "centre_ghz": centre, "tank_code": code, "s22_db": round(s22, 3),
+            "s22_db_edges": [round(value, 3) for value in band],
             "r_t2_ohm": round(1 / admittance.real, 2),
             "c_t2_pf": round(admittance.imag / (2 * math.pi * centre * 1e9) * 1e12, 4),
             "gain_t2_to_rfout_db": round(20 * math.log10(abs(transfer(drawn, centre * 1e9))), 3),
@@ -150,18 +169,18 @@ def evaluate(tank_two, values, request):
 
 
 def design_output_match(tank_two, request, start=None):
-    """One set of caps that matches the load at every profile centre as well as it can, for this tank.
+    """One set of caps that matches the load over every profile band as well as it can, for this tank.
 
-    The worst reflection over the profile centres is minimised from the series-cap estimate and, when
-    given, from start as well, and the better of the two is kept.
+    The worst reflection over the centres and edges of the profile bands is minimised from the series-cap
+    estimate and, when given, from start as well, and the better of the two is kept.
     """
-    centres = tanks.profile_centres(request)
-    middle = sorted(centre for _, centre in centres)[len(centres) // 2]
+    bands = profile_bands(request)
+    middle = tanks.middle_centre_ghz(request)
     starts = [starting_values(tank_two, request, middle)] + ([start] if start else [])
     best = None
     for values in starts:
         vector = np.log([values["c_top_pf"], values["c_bottom_pf"], values["c_series_pf"]])
-        result = minimize(lambda x: worst_reflection_db(tank_two, _bounded(x, request), centres), vector,
+        result = minimize(lambda x: worst_reflection_db(tank_two, _bounded(x, request), bands), vector,
                           method="Nelder-Mead", options={"maxfev": 400, "xatol": 1e-3, "fatol": 1e-3})
         if best is None or result.fun < best.fun:
             best = result
@@ -180,10 +199,8 @@ def design_tank_two(fixed_pf, load_ohm, request):
     half way (in log scale) each pass, because the tank's resistance falls as the match adds capacitance,
     and a full step overshoots. From the third pass the varactor unit is kept.
     """
-    centres = tanks.profile_centres(request)
-    middle = sorted(centre for _, centre in centres)[len(centres) // 2]
     tank = tanks.design_tank("tank_two", fixed_pf, load_ohm, request)
-    values = starting_values(tank, request, middle)
+    values = starting_values(tank, request, tanks.middle_centre_ghz(request))
     unit = None
     for number in range(PASSES):
         try:
