@@ -104,7 +104,7 @@ def test_spiral_is_drawable(tank):
 def test_coupling_caps_are_ten_times_the_varactors(tank):
     for bit in tank["bits"]:
         total = bit["coupling"]["c_pf"] * bit["coupling"]["count"]
-        assert total >= tanks.COUPLING_RATIO * bit["devices"] * tank["unit"]["c_on_max_ff"] * 1e-3
+        assert total >= tanks.COUPLING_RATIO * bit["devices"] * tank["unit"]["c_on_max_pf"]
         assert bit["coupling"]["c_pf"] <= tanks.COUPLING_LARGEST_PF + 0.01
 
 

@@ -169,7 +169,7 @@ def spiral_entry(w_um, s_um, d_um, turns, frequency_hz):
         "l_nh": round(spiral_model.inductance(geometry) * 1e9, 4),
         "r_dc_ohm": round(spiral_model.resistance(geometry), 4),
         "r_centre_ohm": round(spiral_model.resistance(geometry, frequency_hz), 4),
-        "c_end_ff": round(spiral_model.oxide_capacitance(geometry) / 2 * 1e15, 3),
+        "c_end_pf": round(spiral_model.oxide_capacitance(geometry) / 2 * 1e12, 6),
         "outer_um": round(outer, 3),
         "marker_um": round(outer + 2 * MARKER_MARGIN_UM, 3),
         "side_um": round(outer * (math.sqrt(2) - 1), 3),
@@ -391,7 +391,7 @@ def _bits(unit):
     for bit in range(BITS):
         devices = unit["lsb_devices"] * 2 ** bit
         bits.append({"bit": bit, "devices": devices,
-                     "coupling": coupling_caps(COUPLING_RATIO * devices * unit["c_on_max_ff"] * 1e-3),
+                     "coupling": coupling_caps(COUPLING_RATIO * devices * unit["c_on_max_pf"]),
                      "bias": passives.rppd(BIAS_OHM, BIAS_WIDTH_UM)})
     return bits
 
@@ -408,7 +408,7 @@ def _largest_on_ff(l_um, finger_um, ng, vgb_values):
 
 
 def _trial(name, unit, fixed_pf, load_ohm, supply, divider, output_match):
-    return {"name": name, "unit": unit, "spiral": {"c_end_ff": 0.0}, "fixed_pf": fixed_pf, "load_ohm": load_ohm,
+    return {"name": name, "unit": unit, "spiral": {"c_end_pf": 0.0}, "fixed_pf": fixed_pf, "load_ohm": load_ohm,
             "supply": supply, "divider": divider, "bits": _bits(unit), "shunt": None,
             "output_match": dict(output_match) if output_match else None}
 
@@ -452,7 +452,7 @@ def _centred_inductance(tank, request):
         external_pf += output_match.tap_admittance(tank["output_match"], middle).imag / omega * 1e12
     for code in (0, CODES - 1):
         c_pf = bank_capacitance_pf(tank, request, code, middle) + external_pf
-        capacitance.append(c_pf * 1e-12 + tank["spiral"]["c_end_ff"] * 1e-15)
+        capacitance.append((c_pf + tank["spiral"]["c_end_pf"]) * 1e-12)
     return 1 / (omega ** 2 * math.sqrt(capacitance[0] * capacitance[1])) * 1e9
 
 
@@ -486,7 +486,7 @@ def design_tank(name, fixed_pf, load_ohm, request, target_ohm=None, output_match
                 continue
             entry = {"l_um": l_um, "finger_um": finger_um, "ng": ng, "w_um": round(finger_um * ng, 4),
                      "rf_mode": varactor.RF_MODE, "lsb_devices": lsb_devices,
-                     "c_on_max_ff": round(_largest_on_ff(l_um, finger_um, ng, high), 4)}
+                     "c_on_max_pf": round(_largest_on_ff(l_um, finger_um, ng, high) * 1e-3, 7)}
             try:
                 trial = _trial(name, entry, float(fixed_pf), load_ohm, supply, divider, output_match)
                 for _ in range(3):
@@ -553,8 +553,8 @@ def finish(tank, request):
     low_vgb, high_vgb = plateau_vgb(tank, request, "tt")
     tank["plateaus"] = {
         "vgb_code0_v": round(low_vgb, 4), "vgb_code1_v": round(high_vgb, 4),
-        "c_unit_code0_ff": round(curve.at(low_vgb)[0], 4), "q_unit_code0": round(curve.at(low_vgb)[1], 2),
-        "c_unit_code1_ff": round(curve.at(high_vgb)[0], 4), "q_unit_code1": round(curve.at(high_vgb)[1], 2),
+        "c_unit_code0_pf": round(curve.at(low_vgb)[0] * 1e-3, 7), "q_unit_code0": round(curve.at(low_vgb)[1], 2),
+        "c_unit_code1_pf": round(curve.at(high_vgb)[0] * 1e-3, 7), "q_unit_code1": round(curve.at(high_vgb)[1], 2),
     }
     tank["bias_node_v"] = round(bias_node_v(tank, request.vcc_v), 4)
     tank["terminal_max_v"] = {corner: round(terminal_voltage_v(tank, request, corner), 4) for corner in CORNERS}
