@@ -43,24 +43,24 @@ def test_bad_values_raise(predicted, simulated):
 
 
 def test_errors_from_a_run():
-    result = tool_error.errors((CASES / "run_good.log").read_text())
+    result = tool_error.errors((CASES / "run_good.txt").read_text())
     assert result["rezin_error_pct"] == pytest.approx(6.6 / 44 * 100)
     assert result["f0_error_pct"] == pytest.approx(0.29 / 2.21 * 100)
 
 
-@pytest.mark.parametrize("name", ["run_missing.log", "run_garbled.log", "run_nan.log", "run_twice.log"])
+@pytest.mark.parametrize("name", ["run_missing.txt", "run_garbled.txt", "run_nan.txt", "run_twice.txt"])
 def test_a_bad_run_raises(name):
     with pytest.raises(tool_error.ToolError):
         tool_error.errors((CASES / name).read_text())
 
 
 def test_script_prints_the_figures():
-    result = subprocess.run([sys.executable, str(SCRIPT), str(CASES / "run_good.log")], capture_output=True, text=True)
+    result = subprocess.run([sys.executable, str(SCRIPT), str(CASES / "run_good.txt")], capture_output=True, text=True)
     assert result.returncode == 0
     assert result.stdout.splitlines() == ["rezin_error_pct = 15", "f0_error_pct = 13.12"]
 
 
-@pytest.mark.parametrize("name", ["run_missing.log", "run_garbled.log", "no_such_run.log"])
+@pytest.mark.parametrize("name", ["run_missing.txt", "run_garbled.txt", "no_such_run.txt"])
 def test_script_fails_on_a_bad_run(name):
     result = subprocess.run([sys.executable, str(SCRIPT), str(CASES / name)], capture_output=True, text=True)
     assert result.returncode != 0
