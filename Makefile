@@ -3,7 +3,7 @@ BUILD ?= build
 CESTUNE = $(PYTHON) -m cestune --build $(BUILD)
 SOURCES = $(shell find cestune -name '*.py' -o -name '*.j2' -o -name '*.toml' -o -name '*.lib' -o -name '*.csv')
 
-.PHONY: all install size netlist layout extract checks test signoff pending clean
+.PHONY: all install size netlist refine views layout extract checks test signoff pending clean
 
 all: $(BUILD)/extracted/lna_input.spice $(BUILD)/views/profile_table.csv
 
