@@ -15,7 +15,7 @@ class ToolError(ValueError):
 
 
 def figures(text):
-    """The four figures that the deck echoes; raises if one is missing, repeated with another value or not a number."""
+    """The four figures that the deck echoes, raising if one is missing, repeated with another value or not a number."""
     found = {}
     for line in text.splitlines():
         match = LINE.match(line)
@@ -38,7 +38,7 @@ def figures(text):
 
 
 def error_pct(predicted, simulated):
-    """|predicted - simulated| / simulated in percent; the simulated value must be a positive number."""
+    """|predicted - simulated| / simulated in percent, for a positive simulated value."""
     for name, value in (("predicted", predicted), ("simulated", simulated)):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise ToolError(f"the {name} value {value!r} is not a number")

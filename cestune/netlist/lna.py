@@ -33,7 +33,7 @@ BLOCKS = (
     Block("cex_bank", "cex_bank.spice.j2", ("b1", "e1", "gnd", *bus("cex_code", 2))),
 )
 
-# the kit's devices and the project's spiral; everything else in lna must be a subcircuit defined in the file
+# the kit's devices and the project's spiral, which are the only subcircuits that lna may call without defining them
 KIT_SUBCIRCUITS = {"npn13G2", "sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim", "inductor2"}
 
 
@@ -72,7 +72,7 @@ def subcircuits(text):
 
 
 def instance(line):
-    """Name, nodes, model and parameters of an X line; continuation lines are refused."""
+    """Name, nodes, model and parameters of an X line."""
     fields = line.split()
     positional = [field for field in fields if "=" not in field]
     parameters = {}
@@ -141,7 +141,7 @@ def render_block(environment, document, block, source):
 
 
 def stage_one_devices(document):
-    """The lna_input devices; with the Cex bank in place, its fixed part stands for Cex."""
+    """The lna_input devices, with the fixed part of the Cex bank in place of Cex where the bank is sized."""
     devices = netlist.devices(document["input"])
     bank = document.get("cex_bank")
     if isinstance(bank, dict) and isinstance(bank.get("fixed"), dict):

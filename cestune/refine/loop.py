@@ -23,7 +23,7 @@ class RefineError(ValueError):
 
 @dataclass(frozen=True)
 class Targets:
-    """What every profile must meet; the loop reads it and never changes it."""
+    """What every profile must meet. The loop reads it and never changes it."""
 
     s11_max_db: float = S11_MAX_DB
     peak_in_band: bool = True
@@ -69,7 +69,7 @@ def number(results, name):
 
 
 def misses(profile, results, targets):
-    """Plain sentences for every target that the profile's results do not meet; a missing figure is a miss."""
+    """Plain sentences for every target that the profile's results do not meet, counting a missing figure."""
     found = []
     for edge, frequency in (("s11_low_db", profile.low_hz), ("s11_high_db", profile.high_hz)):
         value = number(results, edge)
@@ -194,7 +194,7 @@ def correct(state, results, profiles, targets, history, tables=None):
 
 
 def refine(state, profiles, simulate, targets=Targets(), iterations=3, tables=None):
-    """Simulate and correct at most iterations times; simulate(state) returns one dict of results a profile.
+    """Simulate and correct at most iterations times, where simulate(state) returns one dict of results a profile.
 
     The outcome holds the last simulated state and its results, so that what it reports was run.
     """

@@ -57,7 +57,7 @@ class SimulationError(RuntimeError):
 
 
 def read_parameters(text):
-    """The .param assignments of an include, in order; raises on a line it cannot read."""
+    """The .param assignments of an include in order, raising on a line that cannot be read."""
     found = {}
     for number, line in enumerate(text.splitlines(), 1):
         stripped = line.strip()

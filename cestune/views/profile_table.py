@@ -90,7 +90,7 @@ def formatted(value, decimals, column, scale=1.0):
 
 
 def rows(sizing, refined=None):
-    """One dict of formatted cells a profile; refined columns stay empty without a refine run."""
+    """One dict of formatted cells a profile, whose refined columns stay empty without a refine run."""
     if not isinstance(sizing, dict) or not isinstance(sizing.get("profiles"), list) or not sizing["profiles"]:
         raise TableError("the sizing has no profiles")
     entries = None
