@@ -7,7 +7,6 @@ with the kit's models.
 """
 
 import dataclasses
-import math
 import pathlib
 import sys
 from dataclasses import dataclass
@@ -33,6 +32,10 @@ SWITCH_OFF_SOURCE_FF = 27.9
 
 BIAS_OHM = 20000.0
 CODES = tuple(range(2 ** BITS))
+
+# wiring capacitance of b1 and e1 in lna; lna is drawn in a later issue, so its schematic has none of what
+# the extraction of lna_input found, and the equations take that out again
+WIRING_FF = (0.0, 0.0)
 
 LG_RANGE_NH = (4.0, 12.0)
 LG_COARSE_STEP_NH = 0.5
@@ -66,6 +69,12 @@ class Bank:
         """What b1 sees with e1 and gnd both at AC ground, the fixed part included."""
         between, base, _ = self.loads(code)
         return between + base
+
+    def extra_ff(self, code):
+        """Capacitance (fF) of b1 and e1 to ground that the input equations add to the wiring of lna_input."""
+        _, base, emitter = self.loads(code)
+        return (base * 1e3 + WIRING_FF[0] - input_stage.WIRING_BASE_FF,
+                emitter * 1e3 + WIRING_FF[1] - input_stage.WIRING_EMITTER_FF)
 
     def switched_pf(self, code):
         """The same without the fixed part, as an .ac run of the cex_bank subcircuit alone measures it."""
@@ -126,12 +135,10 @@ def band_reflection(device, match, request, corner, points, extra_ff):
 
 def worst_edge_reflection(devices, first, bank, code, request, points=16):
     """Worst S11 in dB over the band and the four corners, with the corner where it occurs."""
-    between, base, emitter = bank.loads(code)
-    match = match_of(first, between, bank.lg_nh)
+    match = match_of(first, bank.loads(code)[0], bank.lg_nh)
     worst = None
     for corner, device in devices.items():
-        frequencies, values = band_reflection(device, match, request, corner, points,
-                                              extra_ff=(base * 1e3, emitter * 1e3))
+        frequencies, values = band_reflection(device, match, request, corner, points, bank.extra_ff(code))
         value, frequency = equations.worst_of_band(frequencies, values)
         if worst is None or value > worst[0]:
             worst = (value, corner, frequency)
@@ -151,7 +158,8 @@ def span(devices_by_profile, first, lg_nh, requests):
         device = devices_by_profile[index]["tt"]
         # the loads of the switches depend on the code, so the resonance is solved at both ends of the bank
         all_off = needed_cex_pf(device, first, lg_nh, request,
-                                extra_ff=(0.0, UNITS * SWITCH_OFF_SOURCE_FF))
+                                extra_ff=(WIRING_FF[0] - input_stage.WIRING_BASE_FF,
+                                          UNITS * SWITCH_OFF_SOURCE_FF + WIRING_FF[1] - input_stage.WIRING_EMITTER_FF))
         if all_off is None:
             return None
         needed.append(all_off)

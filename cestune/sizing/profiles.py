@@ -216,10 +216,9 @@ class Model:
 
         # source, package and input network
         q1 = self.device(input_stage.Q1, setting.stage_one_ma)
-        between, base, emitter = design.bank.loads(setting.cex_code)
         match = cex_bank.match_of(first, design.bank.fixed["c_pf"], design.bank.lg_nh)
         values = input_stage.parameters(q1, match, frequency_hz, self.band, self.corner,
-                                        extra_ff=(base * 1e3, emitter * 1e3))
+                                        extra_ff=design.bank.extra_ff(setting.cex_code))
         network.add("package", "gnd", 1 / source, kelvin=REFERENCE_K)
         network.add("package", "rfin", 1 / (values["rlg"] + 1j * network.omega * values["lg"]))
         network.capacitor("rfin", "gnd", values["cpad"])
@@ -266,16 +265,14 @@ class Model:
             network.add("rfout", "gnd", 1 / design.request.load_ohm, kelvin=0)
         return network
 
-    def transconductance(self, setting, frequency_hz):
-        """Current of stage one into an AC short at t1 over the source voltage, in siemens."""
-        network = self.network(setting, frequency_hz)
-        network.add("t1", "gnd", 1e3, kelvin=0)
-        solution = network.solve()
-        return abs(solution.z("t1", "package") / self.design.request.source_ohm) * 1e3
-
     def solved(self, setting, frequency_hz):
         network = self.network(setting, frequency_hz)
         return network, network.solve()
+
+    def input_impedance(self, setting, frequency_hz):
+        """Impedance into the package side of Lg, with the source taken away."""
+        _, solution = self.solved(setting, frequency_hz)
+        return 1 / (1 / solution.z("package", "package") - 1 / self.design.request.source_ohm)
 
     def figures(self, setting, frequency_hz):
         """S21 and NF in dB at one frequency."""
@@ -448,9 +445,8 @@ def predict(design, profile, setting):
     model = Model(design, profile)
     band = model.band
     q1 = hbt.operating(input_stage.Q1, setting.stage_one_ma, "tt", design.table)
-    between, base, emitter = design.bank.loads(setting.cex_code)
-    match = cex_bank.match_of(design.first, between, design.bank.lg_nh)
-    extra = (base * 1e3, emitter * 1e3)
+    match = cex_bank.match_of(design.first, design.bank.loads(setting.cex_code)[0], design.bank.lg_nh)
+    extra = design.bank.extra_ff(setting.cex_code)
 
     def reflection(frequency_ghz):
         impedance = input_stage.package_impedance(q1, match, frequency_ghz * 1e9, band, "tt", extra)
@@ -467,6 +463,7 @@ def predict(design, profile, setting):
         "s11_db_low_edge": reflection(profile.low_ghz),
         "s11_db_high_edge": reflection(profile.high_ghz),
         "s21_centre_db": round(figures["s21_centre_db"], 3),
+        "rezin_network_ohm": round(model.input_impedance(setting, profile.centre_ghz * 1e9).real, 3),
         "iip3_stage_one_dbm": round(figures["iip3_stage_dbm"]["q1"], 3),
         "iip3_stage_two_dbm": round(figures["iip3_stage_dbm"]["q3"], 3),
     }

@@ -10,7 +10,7 @@ from dataclasses import dataclass
 from scipy.optimize import brentq
 
 from cestune.sizing import hbt, passives
-from cestune.sizing.input_stage import (CORNERS, DIVIDER_CURRENT_MA, RB_OHM, RPPD_DIVIDER_WIDTH_UM,
+from cestune.sizing.input_stage import (DIVIDER_CURRENT_MA, RB_OHM, RPPD_DIVIDER_WIDTH_UM,
                                         RPPD_FEED_WIDTH_UM, SizingError, VCE_MARGIN_V, VCE_MIN_V, bypass_pf,
                                         check_vce)
 
