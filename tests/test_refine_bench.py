@@ -5,6 +5,7 @@ import shutil
 import pytest
 
 from cestune import netlist, refine, sizing
+from cestune.netlist import lna
 from cestune.refine import loop, simulation
 
 
@@ -43,3 +44,10 @@ def test_the_predicted_reflection_at_the_low_edge_agrees_with_one_run(first_prof
     # 5 dB is a factor of 1.8 in the reflection coefficient, so a factor of 2 either way fails
     predicted, simulated = first_profile
     assert simulated["s11_low_db"] == pytest.approx(predicted["s11_db_low_edge"], abs=5.0)
+
+
+def test_the_built_lna_holds_every_block_and_only_kit_devices(built):
+    definitions = lna.check((built / "netlist" / "lna.spice").read_text())
+    calls = sorted(lna.instance(line)[2] for line in definitions["lna"][1])
+    assert calls == sorted(["stage_one", "tank_one", "stage_two", "tank_two", "output_match", "bias"])
+    assert "cex_bank" in [lna.instance(line)[2] for line in definitions["stage_one"][1]]
