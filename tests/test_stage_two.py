@@ -164,3 +164,4 @@ def test_rendered_stage_two(sized):
     assert " m=" not in text
     assert all(line.split()[1:4] == ["t2", "b2", "c3"] for line in lines if line.startswith("XQ4_"))
     assert not any(line.startswith("XCb") for line in lines)
+    assert sum(line.startswith("XCref2 ibias2 gnd cap_cmim") for line in lines) == 1

@@ -45,6 +45,7 @@ class Design:
     divider_bottom: dict
     cc: dict
     cdec: dict
+    cref: dict
     cb: dict = None
 
     @property
@@ -152,6 +153,7 @@ def design(request, smallest_ma=SMALLEST_MA, largest_ma=LARGEST_MA, table=None, 
         divider_bottom=passives.rppd(bottom_ohm, RPPD_DIVIDER_WIDTH_UM),
         cc=passives.cmim(bypass_pf(request) if attenuator is None else attenuator[0]),
         cdec=passives.cmim(bypass_pf(request)),
+        cref=passives.cmim(bypass_pf(request)),
         cb=None if attenuator is None or attenuator[1] is None else passives.cmim(attenuator[1]),
     )
     for current in (smallest_ma, largest_ma):
@@ -182,6 +184,7 @@ def summary(request, result, table=None):
         "cc": result.cc,
         "cb": result.cb,
         "cdec": result.cdec,
+        "cref": result.cref,
         "cascode_base": "own divider on the b2 port of stage_two, a net apart from stage one's b2",
         "vce": {f"{current:g}_ma": cascode_vce(request, result, current, table)
                 for current in (result.smallest_ma, result.largest_ma)},
