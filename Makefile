@@ -3,7 +3,7 @@ BUILD ?= build
 CESTUNE = $(PYTHON) -m cestune --build $(BUILD)
 SOURCES = $(shell find cestune -name '*.py' -o -name '*.j2' -o -name '*.toml' -o -name '*.lib' -o -name '*.csv')
 
-.PHONY: all install size netlist refine views layout extract checks test signoff pending clean
+.PHONY: all install size netlist refine views copy-views layout extract checks test signoff pending clean
 
 all: $(BUILD)/extracted/lna_input.spice $(BUILD)/views/profile_table.csv
 
@@ -35,6 +35,11 @@ size: $(BUILD)/sizing/sizing.json
 netlist: $(BUILD)/netlist/lna_input.spice $(BUILD)/netlist/lna.spice
 refine: $(BUILD)/sizing/refined.json
 views: $(BUILD)/views/profile_table.csv
+
+# the committed copies of the profile table must equal what the build writes
+copy-views: $(BUILD)/views/profile_table.csv
+	cp $(BUILD)/views/profile_table.csv views/profile_table.csv
+	cp $(BUILD)/views/profile_table.rst doc/profile_table.rst
 layout: $(BUILD)/gds/lna_input.gds
 extract: $(BUILD)/extracted/lna_input.spice
 
