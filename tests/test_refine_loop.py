@@ -226,6 +226,9 @@ def test_the_summary_of_a_met_run():
     lambda d: d["profiles"][1].update(band_ghz=[2.5, 2.4]),
     lambda d: d["profiles"][1].update(band_ghz="2.4"),
     lambda d: d["input"].pop("lg_nh"),
+    lambda d: d["profiles"][0].update(tank1_code=3.5),
+    lambda d: d["profiles"][0].update(tank2_code="3"),
+    lambda d: d["profiles"][1].update(cex_code=-1),
 ])
 def test_a_garbled_sizing_raises(edit):
     sizing = document()

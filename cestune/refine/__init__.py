@@ -21,10 +21,13 @@ def profiles_of(document):
     for index, entry in enumerate(entries):
         try:
             low, high = (float(value) for value in entry["band_ghz"])
-            codes = {code: int(entry[code]) for code in simulation.CODES}
+            codes = {code: entry[code] for code in simulation.CODES}
             name = str(entry["name"])
         except (KeyError, TypeError, ValueError) as error:
             raise SizingError(f"profile {index} of the sizing cannot be read: {error!r}") from None
+        for code, value in codes.items():
+            if isinstance(value, bool) or not isinstance(value, int) or value < 0:
+                raise SizingError(f"profile {name}: {code} = {value!r} is not a whole number")
         if not 0 < low < high:
             raise SizingError(f"profile {name} has the band {low} to {high} GHz")
         profiles.append(loop.Profile(name, low * 1e9, high * 1e9, codes))
