@@ -229,6 +229,9 @@ def test_the_summary_of_a_met_run():
     lambda d: d["profiles"][0].update(tank1_code=3.5),
     lambda d: d["profiles"][0].update(tank2_code="3"),
     lambda d: d["profiles"][1].update(cex_code=-1),
+    lambda d: d["profiles"][1].update(cex_code=4),
+    lambda d: d["profiles"][0].update(tank2_code=32),
+    lambda d: d["profiles"][0].update(nf_code=16),
 ])
 def test_a_garbled_sizing_raises(edit):
     sizing = document()

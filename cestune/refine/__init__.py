@@ -7,6 +7,8 @@ import shutil
 from cestune.refine import loop, simulation
 
 ITERATIONS = 3
+CODE_RANGES = {"nf_code": range(16), "gain_code": range(16), "tank1_code": loop.TANK_CODES,
+               "tank2_code": loop.TANK_CODES, "cex_code": loop.CEX_CODES}
 
 
 class SizingError(ValueError):
@@ -26,8 +28,9 @@ def profiles_of(document):
         except (KeyError, TypeError, ValueError) as error:
             raise SizingError(f"profile {index} of the sizing cannot be read: {error!r}") from None
         for code, value in codes.items():
-            if isinstance(value, bool) or not isinstance(value, int) or value < 0:
-                raise SizingError(f"profile {name}: {code} = {value!r} is not a whole number")
+            if isinstance(value, bool) or not isinstance(value, int) or value not in CODE_RANGES[code]:
+                raise SizingError(f"profile {name}: {code} = {value!r} is not a whole number from 0 to "
+                                  f"{CODE_RANGES[code].stop - 1}")
         if not 0 < low < high:
             raise SizingError(f"profile {name} has the band {low} to {high} GHz")
         profiles.append(loop.Profile(name, low * 1e9, high * 1e9, codes))
