@@ -1,7 +1,8 @@
-"""Operating points of the sized stage one with the kit's models, to check the sizing's DC equations.
+"""Operating points of the sized stages with the kit's models, to check the sizing's DC equations.
 
 Run as ``python3 -m cestune.sizing.kit_check [build]``; it reads build/sizing/sizing.json and works in
-build/scratch_sizing/kit_check.
+build/scratch_sizing/kit_check. It prints stage one at the four corners, and stage two at the ends of its
+current range where the sizing holds stage two.
 """
 
 import json
@@ -91,11 +92,21 @@ def main(argv=None):
     points = operating_points(sizing, build / "scratch_sizing" / "kit_check")
     for corner, figures in points.items():
         print(corner, " ".join(f"{name}={value:.5g}" for name, value in figures.items()))
+
+    document = json.loads((build / "sizing" / "sizing.json").read_text())
+    stage = document.get("stage_two")
+    if isinstance(stage, dict):
+        from cestune.sizing import hbt, stage_two
+        table = hbt.read_table()
+        stage = dict(stage, vcc_v=sizing["vcc_v"])
+        for current in stage["current_range_ma"]:
+            reference = stage_two.reference_current(current, table) * 1e3
+            found = stage_two_points(stage, current, reference, build / "scratch_sizing" / "kit_check")
+            for corner, figures in found.items():
+                print(f"stage two {current:g} mA", corner,
+                      " ".join(f"{name}={value:.5g}" for name, value in figures.items()))
     return 0
 
-
-if __name__ == "__main__":
-    sys.exit(main())
 
 
 # stage two
@@ -148,3 +159,7 @@ def stage_two_points(stage, current_ma, reference_ua, folder, corners=tuple(CORN
             raise RuntimeError(f"{corner}: ngspice printed no {', '.join(missing)}")
         result[corner] = {figure: found[figure] for figure in names}
     return result
+
+
+if __name__ == "__main__":
+    sys.exit(main())
