@@ -121,7 +121,8 @@ def test_shunt_is_left_out_when_the_tank_is_already_below_the_target(demand):
     assert tank["shunt"] is None
 
 
-@pytest.mark.parametrize("fixed, load", [(-0.1, None), (math.nan, None), ("0.3", None), (0.3, 0.0), (0.3, -5.0)])
+@pytest.mark.parametrize("fixed, load", [(-0.1, None), (math.nan, None), ("0.3", None), (True, None), (0.3, 0.0),
+                                         (0.3, -5.0), (0.3, math.nan), (0.3, True)])
 def test_garbled_design_input_raises(demand, fixed, load):
     with pytest.raises(tanks.TankError):
         tanks.design_tank("tank_one", fixed, load, demand)

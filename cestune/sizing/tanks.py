@@ -466,9 +466,11 @@ def design_tank(name, fixed_pf, load_ohm, request, target_ohm=None, output_match
     output_match.design_output_match), which then loads the tank. unit (l_um, finger_um, ng, lsb_devices)
     restricts the search to one varactor unit.
     """
-    if not isinstance(fixed_pf, (int, float)) or not math.isfinite(fixed_pf) or fixed_pf < 0:
+    if isinstance(fixed_pf, bool) or not isinstance(fixed_pf, (int, float)) or not math.isfinite(fixed_pf) \
+            or fixed_pf < 0:
         raise TankError(f"fixed capacitance {fixed_pf!r} pF is not a number of zero or more")
-    if load_ohm is not None and not (isinstance(load_ohm, (int, float)) and load_ohm > 0):
+    if load_ohm is not None and (isinstance(load_ohm, bool) or not isinstance(load_ohm, (int, float))
+                                 or not load_ohm > 0):
         raise TankError(f"load resistance {load_ohm!r} ohm is not positive")
     low_ghz, high_ghz = tuning_range(request)
     middle_hz = math.sqrt(low_ghz * high_ghz) * 1e9
