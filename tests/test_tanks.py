@@ -249,3 +249,38 @@ def test_wide_line_rule_applies_only_above_its_run():
 def test_tank_without_its_supply_figures_raises(tank, supply):
     with pytest.raises(tanks.TankError, match="supply figures"):
         tanks.tank_impedance(dict(tank, supply=supply), 3, 2.0)
+
+
+# coverage
+
+def ranges_with(tt=(1.80, 2.54), corner=(1.85, 2.50)):
+    return {"tt": list(tt), "fast_hot": list(corner)}
+
+
+def test_coverage_of_a_wide_bank_has_no_misses(demand):
+    assert tanks.coverage_misses(ranges_with(), 0.040, demand) == []
+
+
+@pytest.mark.parametrize("ranges, message", [
+    (ranges_with(tt=(1.85 * 0.98 + 0.0005, 2.54)), "code 31 at tt"),
+    (ranges_with(tt=(1.80, 2.4835 * 1.02 - 0.0005)), "code 0 at tt"),
+    (ranges_with(corner=(1.92 - 0.0118, 2.50)), "code 31 at fast_hot"),
+    (ranges_with(corner=(1.85, 2.44175 + 0.0118)), "code 0 at fast_hot"),
+])
+def test_coverage_just_short_of_each_limit_misses(demand, ranges, message):
+    misses = tanks.coverage_misses(ranges, 0.040, demand)
+    assert len(misses) == 1 and misses[0].startswith(message)
+
+
+@pytest.mark.parametrize("ranges", [
+    ranges_with(tt=(1.85 * 0.98 - 0.0005, 2.54)),
+    ranges_with(tt=(1.80, 2.4835 * 1.02 + 0.0005)),
+    ranges_with(corner=(1.92 - 0.0125, 2.4835 + 0.0125)),
+])
+def test_coverage_just_inside_each_limit_passes(demand, ranges):
+    assert tanks.coverage_misses(ranges, 0.040, demand) == []
+
+
+@pytest.mark.parametrize("step, misses", [(0.6 * 0.0835 - 0.0001, 0), (0.6 * 0.0835 + 0.0001, 1)])
+def test_largest_step_either_side_of_its_share(demand, step, misses):
+    assert len(tanks.coverage_misses(ranges_with(), step, demand)) == misses

@@ -422,22 +422,38 @@ def _ranges(tank, request):
     return result
 
 
-def _covers(tank, request):
+def coverage_misses(ranges, largest_step_ghz, request):
+    """What a bank of these ranges (GHz, code 31 and code 0 per corner) and largest step fails to cover.
+
+    At tt the range must reach past the tuning range by the margin at both ends, at every corner it must
+    reach every profile centre by half the mean step at tt, and the largest step must stay within its
+    share of the narrowest profile band. An empty list means the bank covers.
+    """
     low_ghz, high_ghz = tuning_range(request)
     centres = [centre for _, centre in profile_centres(request)]
-    ranges = _ranges(tank, request)
-    step = (ranges["tt"][1] - ranges["tt"][0]) / (CODES - 1)
     tt_low, tt_high = ranges["tt"]
-    if tt_low > low_ghz * (1 - RANGE_MARGIN) or tt_high < high_ghz * (1 + RANGE_MARGIN):
-        return False, ranges
+    step = (tt_high - tt_low) / (CODES - 1)
+    misses = []
+    if tt_low > low_ghz * (1 - RANGE_MARGIN):
+        misses.append(f"code 31 at tt tunes to {tt_low:.4f} GHz, above {low_ghz * (1 - RANGE_MARGIN):.4f} GHz")
+    if tt_high < high_ghz * (1 + RANGE_MARGIN):
+        misses.append(f"code 0 at tt tunes to {tt_high:.4f} GHz, below {high_ghz * (1 + RANGE_MARGIN):.4f} GHz")
     for corner, (low, high) in ranges.items():
-        if low > min(centres) - step / 2 or high < max(centres) + step / 2:
-            return False, ranges
+        if low > min(centres) - step / 2:
+            misses.append(f"code 31 at {corner} tunes to {low:.4f} GHz, short of {min(centres)} GHz")
+        if high < max(centres) + step / 2:
+            misses.append(f"code 0 at {corner} tunes to {high:.4f} GHz, short of {max(centres)} GHz")
+    if largest_step_ghz > STEP_SHARE * narrowest_band_ghz(request):
+        misses.append(f"the largest step of {1e3 * largest_step_ghz:.1f} MHz exceeds "
+                      f"{1e3 * STEP_SHARE * narrowest_band_ghz(request):.1f} MHz")
+    return misses
+
+
+def _covers(tank, request):
+    ranges = _ranges(tank, request)
     largest = max(resonance_hz(tank, request, code) - resonance_hz(tank, request, code + 1)
                   for code in (0, 1)) / 1e9
-    if largest > STEP_SHARE * narrowest_band_ghz(request):
-        return False, ranges
-    return True, ranges
+    return not coverage_misses(ranges, largest, request), ranges
 
 
 def _centred_inductance(tank, request):
