@@ -284,3 +284,18 @@ def test_coverage_just_inside_each_limit_passes(demand, ranges):
 @pytest.mark.parametrize("step, misses", [(0.6 * 0.0835 - 0.0001, 0), (0.6 * 0.0835 + 0.0001, 1)])
 def test_largest_step_either_side_of_its_share(demand, step, misses):
     assert len(tanks.coverage_misses(ranges_with(), step, demand)) == misses
+
+
+# spiral search
+
+def test_spiral_search_hits_the_inductance_and_stays_drawable():
+    entry = tanks.spiral_for(3.0, 2.165e9)
+    assert entry["l_nh"] == pytest.approx(3.0, rel=0.005)
+    assert tanks.check_spiral(entry) is entry
+    assert entry["s_um"] >= 5.0 or entry["w_um"] <= 5.0
+
+
+@pytest.mark.parametrize("inductance", [0.01, 100.0])
+def test_spiral_search_refuses_what_no_geometry_draws(inductance):
+    with pytest.raises(tanks.TankError, match="no drawable spiral"):
+        tanks.spiral_for(inductance, 2.165e9)
