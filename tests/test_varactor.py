@@ -1,10 +1,11 @@
 import math
 import pathlib
+import shutil
 
 import numpy as np
 import pytest
 
-from cestune.sizing import varactor
+from cestune.sizing import characterise, varactor
 
 CASES = pathlib.Path(__file__).parent / "cases"
 
@@ -116,3 +117,23 @@ def test_parse_reads_every_point_and_refuses_a_short_output():
 def test_curve_arrays_are_sorted_by_voltage(table):
     curve = varactor.curve(table, "fast_hot", 0.5, 4.0, 8)
     assert np.all(np.diff(curve.vgb_v) > 0)
+
+
+def test_table_agrees_with_a_fresh_ngspice_run(table, tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on the PATH")
+    lines = ["sg13_lv_pmos varactor, one device", ".lib cornerMOSlv.lib mos_tt", ".temp 27",
+             "vg g 0 dc 0 ac 1", varactor.instance("xv", "g", "0", 0.5, 2.0, 4), ".control",
+             f"let omega = 2 * pi * {varactor.FREQUENCY_HZ:g}"]
+    for name, vgb in (("on", -1.0), ("off", 0.2)):
+        lines += [f"alter vg dc = {vgb}", f"ac lin 1 {varactor.FREQUENCY_HZ:g} {varactor.FREQUENCY_HZ:g}",
+                  f"let c_{name} = -imag(i(vg)) / omega * 1e15", f"let q_{name} = imag(i(vg)) / real(i(vg))",
+                  f"print c_{name} q_{name}"]
+    lines += [".endc", ".end", ""]
+    characterise.prepare(tmp_path)
+    found = characterise.values(characterise.run_deck(tmp_path, "one", "\n".join(lines)))
+    curve = varactor.curve(table, "tt", 0.5, 2.0, 4)
+    for name, vgb in (("on", -1.0), ("off", 0.2)):
+        c_ff, quality = curve.at(vgb)
+        assert found[f"c_{name}"] == pytest.approx(c_ff, rel=0.005)
+        assert found[f"q_{name}"] == pytest.approx(quality, rel=0.01)
