@@ -63,10 +63,27 @@ def test_no_split_candidate_raises():
         profiles.choose_split([])
 
 
-def test_stage_one_options_hold_the_ratio():
+def test_stage_one_options_keep_room_for_the_dac():
     options = profiles.stage_one_options(3.0)
-    assert max(options) / min(options) == pytest.approx(1.3, rel=1e-3)
+    assert max(options) / min(options) == pytest.approx(profiles.STAGE_ONE_SPAN, rel=1e-3)
     assert max(options) == 3.0
+
+
+@pytest.mark.parametrize("currents", [[3.0, 2.31], [2.31, 3.0], [2.5, 3.0, 2.4]])
+def test_stage_one_ratio_just_inside(currents):
+    assert profiles.check_stage_one_ratio(currents) <= 1.3
+
+
+@pytest.mark.parametrize("currents", [[3.0, 2.3], [2.3, 3.0, 2.5]])
+def test_stage_one_ratio_just_past(currents):
+    with pytest.raises(profiles.ProfileError, match="more than 1.3 apart"):
+        profiles.check_stage_one_ratio(currents)
+
+
+@pytest.mark.parametrize("currents", [[], [3.0, None], [3.0, math.nan], [3.0, 0.0], [True, 2.5]])
+def test_stage_one_ratio_of_garbled_currents_raises(currents):
+    with pytest.raises(profiles.ProfileError):
+        profiles.check_stage_one_ratio(currents)
 
 
 # cascade

@@ -50,7 +50,7 @@ def test_currents_and_codes(written):
     document, _, _ = written
     first = [entry["stage_one_ma"] for entry in document["profiles"]]
     second = [entry["stage_two_ma"] for entry in document["profiles"]]
-    assert max(first) / min(first) <= 1.3 * 1.02
+    assert max(first) / min(first) <= 1.3
     assert min(second) >= stage_two.SMALLEST_MA * 0.98
     for entry in document["profiles"]:
         assert 0 < entry["nf_code"] < 16 and 0 < entry["gain_code"] < 16

@@ -169,6 +169,7 @@ def size_lna(demand, first, table):
     dac = [bias_design.codes(bias, one, two) for one, two in zip(wanted_one, wanted_two)]
     stage_one_ma = [figures["stage_one_ma"] for _, _, figures in dac]
     stage_two_ma = [figures["stage_two_ma"] for _, _, figures in dac]
+    profiles.check_stage_one_ratio(stage_one_ma)
     bank, bank_codes = cex_bank.design(demand, first, demand.profiles, stage_one_ma, table)
     design = dataclasses.replace(design, bank=bank)
 

@@ -25,6 +25,8 @@ IIP3_MIN_DBM = -10.0
 MARGINS = {"s21_db": 1.5, "nf_db": 0.5, "iip3_dbm": 1.5}
 
 STAGE_ONE_RATIO = 1.3
+# the candidates span a little less, so that the DAC's rounding keeps the ratio
+STAGE_ONE_SPAN = 1.28
 STAGE_ONE_STEPS = 3
 STAGE_TWO_STEP_MA = 0.5
 BAND_POINTS = 7
@@ -420,7 +422,19 @@ def choose_split(candidates):
     return best[3], False
 
 
-def stage_one_options(largest_ma, ratio=STAGE_ONE_RATIO, steps=STAGE_ONE_STEPS):
+def check_stage_one_ratio(currents_ma, ratio=STAGE_ONE_RATIO):
+    """Raise unless the stage-one currents of the profiles lie within ratio of each other."""
+    currents = list(currents_ma)
+    if not currents or any(isinstance(value, bool) or not isinstance(value, (int, float))
+                           or not math.isfinite(value) or value <= 0 for value in currents):
+        raise ProfileError(f"stage-one currents {currents!r} are not positive numbers")
+    if max(currents) > ratio * min(currents):
+        raise ProfileError(f"stage-one currents {min(currents):.4g} to {max(currents):.4g} mA lie more than "
+                           f"{ratio} apart")
+    return max(currents) / min(currents)
+
+
+def stage_one_options(largest_ma, ratio=STAGE_ONE_SPAN, steps=STAGE_ONE_STEPS):
     return [round(value, 4) for value in np.linspace(largest_ma / ratio, largest_ma, steps)]
 
 
