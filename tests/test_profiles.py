@@ -49,6 +49,13 @@ def test_split_without_a_feasible_candidate_takes_the_least_miss():
     assert profiles.choose_split([better, worse]) == (better, False)
 
 
+def test_split_of_equal_least_misses_takes_the_smaller_total_miss():
+    # both miss IIP3 by the same; one also misses S21
+    both, one = (2.4, 1.5, figures(s21=16.0, iip3=-12.0)), (2.4, 2.0, figures(s21=20.0, iip3=-12.0))
+    assert profiles.choose_split([both, one]) == (one, False)
+    assert profiles.choose_split([one, both]) == (one, False)
+
+
 @pytest.mark.parametrize("candidate", [
     (3.0, 1.5, figures(s21=math.nan)), (3.0, 1.5, figures(nf=None)), (3.0, "1.5", figures()),
     (3.0, 1.5, {"s21_db": 20.0}), (True, 1.5, figures()),
@@ -208,3 +215,23 @@ def test_series_outside_the_table_raises():
     from cestune.sizing import hbt
     with pytest.raises(profiles.ProfileError, match="outside the table"):
         profiles.series(input_stage.Q1, 40.0, "tt", hbt.read_table())
+
+
+def driven_node(setting, frequency_hz):
+    network = profiles.Network(frequency_hz, 27.0)
+    network.add("package", "gnd", 1 / 50.0, kelvin=profiles.REFERENCE_K)
+    network.add("package", "t", 1e9, kelvin=0)
+    network.add("t", "rfout", 1e9, kelvin=0)
+    return network
+
+
+def test_iip3_of_a_nonlinear_capacitor_by_hand():
+    # the node sits at the open-circuit source voltage A; the product current w3 (3/4) q3 A^3 flows into the
+    # 50 ohm source, and the intercept lies where A equals its voltage: A^2 = 1 / (w3 3/4 q3 50)
+    q3 = 1e-13
+    product_hz = 2 * (2e9 - 20e6) - (2e9 + 20e6)
+    amplitude_squared = 1 / (2 * math.pi * product_hz * 0.75 * q3 * 50.0)
+    expected = 10 * math.log10(amplitude_squared / (8 * 50.0) / 1e-3)
+    model = bare_model(driven_node)
+    found = model.iip3_dbm(None, 2e9, nonlinear=[profiles.Varactors("bank", "t", 0.0, q3)])
+    assert found == pytest.approx(expected, abs=0.01)

@@ -158,6 +158,54 @@ class Junction:
     a3: float
     transit_s: float
 
+    @property
+    def control(self):
+        return f"{self.name}_bi", f"{self.name}_ei"
+
+    def injections(self, current, frequency_hz):
+        charge = 2j * math.pi * frequency_hz * self.transit_s * current
+        return [(f"{self.name}_ei", self.collector, current), (f"{self.name}_ei", f"{self.name}_bi", charge)]
+
+
+@dataclass(frozen=True)
+class Varactors:
+    """Second- and third-order charge of a tank's varactor bank, in the voltage of its tank node."""
+
+    name: str
+    node: str
+    a2: float
+    a3: float
+
+    @property
+    def control(self):
+        return self.node, "gnd"
+
+    def injections(self, charge, frequency_hz):
+        return [("gnd", self.node, 2j * math.pi * frequency_hz * charge)]
+
+
+def bank_charge(tank, code, request, corner="tt", step_v=0.05):
+    """Charge coefficients (C/V^2, C/V^3) of a tank's varactors at a code, seen from the tank node.
+
+    Each unit's C(V) about its plateau gives q2 = C'/2 and q3 = C''/6; the coupling cap passes a fraction k
+    of the tank voltage to the unit and the same fraction of its current back, so the node sees k^3 q2 and
+    k^4 q3.
+    """
+    curve = tanks.unit_curve(tank, corner)
+    states = tanks.plateau_vgb(tank, request, corner)
+    second = third = 0.0
+    for bit, entry in enumerate(tank["bits"]):
+        vgb = states[code >> bit & 1]
+        below, centre, above = (curve.at(vgb + offset)[0] * 1e-15 for offset in (-step_v, 0.0, step_v))
+        slope = (above - below) / (2 * step_v)
+        bend = (above - 2 * centre + below) / step_v ** 2
+        units = entry["devices"]
+        coupling = entry["coupling"]["count"] * entry["coupling"]["c_pf"] * 1e-12
+        share = coupling / (coupling + units * centre)
+        second += units * slope / 2 * share ** 3
+        third += units * bend / 6 * share ** 4
+    return second, third
+
 
 def series(group, current_ma, corner, table):
     """First three power-series coefficients of a group's collector current in its internal VBE.
@@ -291,21 +339,26 @@ class Model:
         return {"s21_db": 20 * math.log10(abs(s21)), "nf_db": 10 * math.log10(total / from_source)}
 
     def nonlinear_devices(self, setting):
-        """Q1 and Q3 with the power series of their collector current from the cached table."""
+        """Q1 and Q3 with the power series of their collector current from the cached table, and the varactor
+        banks of both tanks."""
         found = []
         for name, group, current, collector in (("q1", input_stage.Q1, setting.stage_one_ma, "c1"),
                                                 ("q3", stage_two.Q3, setting.stage_two_ma, "c3")):
             device = self.device(group, current)
             a1, a2, a3 = series(group, current, self.corner, self.design.table)
             found.append(Junction(name, collector, a1, a2, a3, device.cpi_f / device.gm_s))
+        for name, node, code in (("tank_one", "t1", setting.tank1_code), ("tank_two", "t2", setting.tank2_code)):
+            tank = getattr(self.design, name)
+            if tank is not None:
+                found.append(Varactors(name, node, *bank_charge(tank, code, self.design.request, self.corner)))
         return found
 
     def iip3_dbm(self, setting, centre_hz, spacing_hz=IIP3_SPACING_HZ, nonlinear=None):
         """Input-referred IIP3 from the nonlinear currents of a two-tone drive at centre_hz.
 
         The tones lie spacing_hz apart around the centre, and the lower third-order product is taken. Every
-        junction in nonlinear (default Q1 and Q3) carries the second- and third-order terms of its collector
-        current and of its diffusion charge, and its second-order products at the difference and the double
+        element in nonlinear (default Q1, Q3 and the two varactor banks) carries the second- and third-order
+        terms of its current or charge, and its second-order products at the difference and the double
         frequency are fed back through the network before the third order is formed.
         """
         junctions = self.nonlinear_devices(setting) if nonlinear is None else nonlinear
@@ -316,14 +369,12 @@ class Model:
         solutions = {key: self.solved(setting, value)[1] for key, value in frequencies.items()}
 
         def control(solution, junction, injections):
-            return sum(current * (solution.between(f"{junction.name}_bi", a, b)
-                                  - solution.between(f"{junction.name}_ei", a, b))
+            positive, negative = junction.control
+            return sum(current * (solution.between(positive, a, b) - solution.between(negative, a, b))
                        for a, b, current in injections)
 
         def injections(junction, current, frequency_hz):
-            charge = 2j * math.pi * frequency_hz * junction.transit_s * current
-            return [(f"{junction.name}_ei", junction.collector, current),
-                    (f"{junction.name}_ei", f"{junction.name}_bi", charge)]
+            return junction.injections(current, frequency_hz)
 
         drive = [("package", "gnd", 1 / source)]
         first = {key: {junction.name: control(solutions[key], junction, drive) for junction in junctions}
@@ -402,7 +453,8 @@ def choose_split(candidates):
 
     Among the candidates whose S21, NF and IIP3 all keep their margins, the one with the least current in the
     two stages is taken, and of equal currents the one with the greatest least margin. If none keeps them, the
-    one with the greatest least margin is taken. Returns the candidate and whether it keeps every margin.
+    one with the greatest least margin (to 0.01 dB) is taken, and of those the one that misses by the least in
+    all. Returns the candidate and whether it keeps every margin.
     """
     candidates = list(candidates)
     if not candidates:
@@ -412,14 +464,16 @@ def choose_split(candidates):
         for value in (stage_one_ma, stage_two_ma, *(figures.get(key) for key in MARGINS)):
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise ProfileError(f"gain split candidate {stage_one_ma}, {stage_two_ma} holds {value!r}")
-        least = min(margins(figures).values())
-        scored.append((least >= 0, stage_one_ma + stage_two_ma, least, (stage_one_ma, stage_two_ma, figures)))
+        found = margins(figures).values()
+        least = min(found)
+        missed = sum(min(value, 0.0) for value in found)
+        scored.append((least >= 0, stage_one_ma + stage_two_ma, least, missed, (stage_one_ma, stage_two_ma, figures)))
     feasible = [entry for entry in scored if entry[0]]
     if feasible:
         best = min(feasible, key=lambda entry: (round(entry[1], 9), -entry[2]))
-        return best[3], True
-    best = max(scored, key=lambda entry: entry[2])
-    return best[3], False
+        return best[4], True
+    best = max(scored, key=lambda entry: (round(entry[2], 2), entry[3]))
+    return best[4], False
 
 
 def check_stage_one_ratio(currents_ma, ratio=STAGE_ONE_RATIO):
