@@ -25,7 +25,7 @@ def built(tmp_path_factory):
     if shutil.which("ngspice") is None or not os.environ.get("PDK_ROOT"):
         raise RuntimeError("ngspice and the kit are needed to run the input bench")
     build = tmp_path_factory.mktemp("build")
-    sizing.run(build, None)
+    sizing.run(build, None, whole=False)
     target = netlist.run(build)
     # the prediction holds the wiring capacitance of the base and the emitter that the extraction finds
     wiring = json.loads((build / "sizing" / "sizing.json").read_text())["input"]["predicted"]["wiring_ff"]

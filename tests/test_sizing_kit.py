@@ -13,7 +13,7 @@ def sized(tmp_path_factory):
     if shutil.which("ngspice") is None:
         raise RuntimeError("ngspice is not on the PATH, so the kit checks cannot run")
     build = tmp_path_factory.mktemp("build")
-    sizing.run(build, None)
+    sizing.run(build, None, whole=False)
     return build, json.loads((build / "sizing" / "sizing.json").read_text())["input"]
 
 

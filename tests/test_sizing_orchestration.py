@@ -128,3 +128,11 @@ def test_predicted_peak_lies_in_the_profile_band(written):
         low, high = entry["band_ghz"]
         width = high - low
         assert low - width <= entry["predicted"]["f0_ghz"] <= high + width, entry["name"]
+
+
+def test_input_stage_alone(tmp_path):
+    written = sizing.run(tmp_path, None, whole=False)
+    assert set(written) == {"input", "request"}
+    assert json.loads((tmp_path / "sizing" / "sizing.json").read_text()) == json.loads(json.dumps(written))
+    assert (tmp_path / "sizing" / "input_bench.inc").is_file()
+    assert not (tmp_path / "sizing" / "profiles.inc").exists()

@@ -203,7 +203,7 @@ def test_missing_table_raises(tmp_path):
 @pytest.fixture(scope="module")
 def written(tmp_path_factory):
     build = tmp_path_factory.mktemp("build")
-    sizing.run(build, None)
+    sizing.run(build, None, whole=False)
     return build
 
 

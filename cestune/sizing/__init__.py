@@ -248,17 +248,23 @@ def write(folder, name, text):
     os.replace(temporary, path)
 
 
-def run(build, request=None):
+def run(build, request=None, whole=True):
+    """Size lna from the request and write build/sizing; with whole False, only the input stage of lna_input.
+
+    Nothing is written unless every step succeeds.
+    """
     demand = request_reader.read(request)
     table = hbt.read_table()
     source = source_name(demand)
     sizing = {"input": input_stage.size(demand, table)}
     sizing["request"] = dict(demand.echo(), path=source)
-    sizing.update(size_lna(demand, sizing["input"], table))
+    if whole:
+        sizing.update(size_lna(demand, sizing["input"], table))
 
     folder = pathlib.Path(build) / "sizing"
     folder.mkdir(parents=True, exist_ok=True)
     write(folder, "sizing.json", json.dumps(sizing, indent=2) + "\n")
     write(folder, "input_bench.inc", bench_parameters(sizing["input"], source))
-    write(folder, "profiles.inc", profile_parameters(sizing, source))
+    if whole:
+        write(folder, "profiles.inc", profile_parameters(sizing, source))
     return sizing
