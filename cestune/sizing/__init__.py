@@ -94,8 +94,10 @@ def splits(design, demand, codes):
     return chosen
 
 
-def least_margin(chosen):
-    return min(min(profiles.margins(candidate[2]).values()) for candidate, _ in chosen)
+def ranking(chosen):
+    """The least margin of every profile, worst first and to 0.1 dB, so that a profile that no choice can help
+    leaves the choice to the others."""
+    return tuple(sorted(round(min(profiles.margins(candidate[2]).values()), 1) for candidate, _ in chosen))
 
 
 def tank_one_pass(demand, first, stage, bank, codes, tank_two, match, typical, middle, table,
@@ -111,7 +113,7 @@ def tank_one_pass(demand, first, stage, bank, codes, tank_two, match, typical, m
             continue
         design = profiles.Design(demand, first, stage, bank, tank_one, tank_two, match, table)
         chosen = splits(design, demand, codes)
-        score = least_margin(chosen)
+        score = ranking(chosen)
         if best is None or score > best[0]:
             best = (score, design, chosen)
     if best is None:
