@@ -30,7 +30,7 @@ LARGEST_MA = 3.0
 # length at 1/N2 of the width, so that both heads scale with the body
 DEGENERATION_LENGTH_UM = 1.0
 # gm Re of Q3 at the largest current and 27 C
-DEGENERATION_LOOP_GAIN = 1.5
+DEGENERATION_LOOP_GAIN = 1.0
 
 
 @dataclass(frozen=True)
