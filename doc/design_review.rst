@@ -23,18 +23,24 @@ Findings of the first review
        for the reference), and the DC equations of the sizing include the base currents.
      - In lna_input: Rb and Rb_ref are sized in the ratio 1 to N, and
        ``tests/test_sizing_kit.py::test_stage_current_from_the_matched_feed`` holds the stage-one current
-       within 5 percent of 3.0 mA in kit-model operating points at the four corners. Not built yet: the dc
-       bench (rows dac_nf_current and dac_gain_current) and the mirror test at slow_hot against the
-       whole mirror with its DAC.
+       within 5 percent of 3.0 mA in kit-model operating points at the four corners. In the whole LNA,
+       ``tests/test_bias_kit.py::test_mirror_equations_against_slow_hot`` compares the mirror's DC
+       equations, base currents included, with a kit-model operating point at slow_hot, and
+       ``tests/test_stage_two.py::test_stage_current_from_the_matched_feed`` does the same for stage
+       two at the four corners. Not built yet: the dc bench (rows dac_nf_current and
+       dac_gain_current).
    * - R2
      - high
      - Re(Zin) follows the stage-one current and 1/T, and one fixed Lg leaves Bluetooth at slow_hot with
        S11 of -5.9 dB. Cex becomes a switched bank set per profile, the stage-one current ratio stays
        within 1.3, and the sizing predicts S11 at both band edges.
      - In lna_input: the sizing predicts S11 at both band edges at the four corners, and the project rows
-       input_s11 and input_rezin of the input bench judge the extracted cell at every corner. Not built
-       yet: the Cex bank, the sp bench over the four profiles and the sizing test against an sp run of
-       the whole LNA.
+       input_s11 and input_rezin of the input bench judge the extracted cell at every corner. The Cex
+       bank of the whole LNA is covered by ``tests/test_cex_bank.py`` (capacitance per code against
+       ngspice, and each profile's code chosen by its worst edge reflection over the corners), and
+       ``tests/test_refine_bench.py`` compares the predicted Re(Zin) and the S11 at the low band edge
+       with one ngspice run of the whole LNA. Not built yet: the sp bench over the four profiles and
+       corners (row s11).
    * - R3
      - high
      - The kit's LVS deck counts spiral turns as separate TopMetal2 pieces. Spirals are drawn in the
@@ -49,7 +55,11 @@ Findings of the first review
      - high
      - Stage two at 0.5 mA cannot give 15 dB with an IIP3 of -10 dBm. Stage two runs at 1.5 mA or more
        in every profile, and the gain split is chosen from S21, NF and IIP3 together.
-     - Not built yet: stage two, the ip3 bench and the sp bench do not exist.
+     - The sizing holds the stage-two current at 1.5 mA or more
+       (``tests/test_stage_two.py::test_current_below_the_floor_raises`` and
+       ``test_current_at_the_floor_passes``) and chooses the gain split from its S21, NF and IIP3
+       estimates (``tests/test_profiles.py``, ``tests/test_sizing_orchestration.py::test_currents_and_codes``).
+       Not built yet: the ip3 and sp benches, so the Bluetooth profile at slow_hot is not simulated.
    * - R5
      - medium
      - Q1 was planned at a VCE of 0.3 V at slow_cold, below the model's range. Every npn13G2 keeps VCE
