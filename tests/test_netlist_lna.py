@@ -149,3 +149,15 @@ def test_run_writes_both_schematics(tmp_path):
     text = (tmp_path / "netlist" / "lna.spice").read_text()
     assert ".subckt lna rfin rfout vcc vbias gnd iref" in text
     lna.check(text)
+
+
+def test_the_stage_one_reference_is_decoupled_with_the_size_of_stage_two(document):
+    document["stage_two"] = {"cref": {"w_um": 53.495, "l_um": 53.495}}
+    definitions = lna.check(render(document)[0])
+    caps = [lna.instance(line) for line in definitions["stage_one"][1] if line.startswith("XCref ")]
+    assert caps == [("XCref", ["ibias", "gnd"], "cap_cmim", {"w": "53.495u", "l": "53.495u"})]
+
+
+def test_no_reference_decoupling_without_its_size(document):
+    definitions = lna.check(render(document)[0])
+    assert not [line for line in definitions["stage_one"][1] if line.startswith("XCref ")]

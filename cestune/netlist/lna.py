@@ -147,6 +147,10 @@ def stage_one_devices(document):
     if isinstance(bank, dict) and isinstance(bank.get("fixed"), dict):
         devices["cex"] = {"w": netlist.micron(netlist._number(bank, "fixed", "w_um")),
                           "l": netlist.micron(netlist._number(bank, "fixed", "l_um"))}
+    stage_two = document.get("stage_two")
+    if isinstance(stage_two, dict) and isinstance(stage_two.get("cref"), dict):
+        devices["cref"] = {"w": netlist.micron(netlist._number(stage_two, "cref", "w_um")),
+                           "l": netlist.micron(netlist._number(stage_two, "cref", "l_um"))}
     return devices
 
 
