@@ -30,6 +30,23 @@ class CheckError(RuntimeError):
     pass
 
 
+def command(prog, description, label, check, argv=None):
+    """Command line of a layout check: a line per problem, then pass or fail; exit 0, 1, or 2 when it cannot check."""
+    parser = argparse.ArgumentParser(prog=prog, description=description)
+    parser.add_argument("gds", type=pathlib.Path)
+    args = parser.parse_args(argv)
+    try:
+        problems = check(args.gds)
+    except CheckError as error:
+        print(f"{label}: cannot check: {error}")
+        print("fail")
+        return 2
+    for problem in problems:
+        print(f"{label}: {problem}")
+    print("fail" if problems else "pass")
+    return 1 if problems else 0
+
+
 def load(source):
     """A flattened copy of the top cell of a GDS file, or of a gdstk cell."""
     if isinstance(source, gdstk.Cell):

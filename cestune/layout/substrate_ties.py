@@ -1,15 +1,13 @@
 """The project's own substrate-tie check (LU.b of the kit's layout rules)."""
 
-import argparse
 import math
-import pathlib
 import sys
 from dataclasses import dataclass
 
 import gdstk
 
 from cestune import layers
-from cestune.layout.checks import CheckError, area, load, merge, shapes, touching_groups
+from cestune.layout.checks import CheckError, command, load, merge, shapes, touching_groups
 
 LIMIT = 20.0
 
@@ -130,20 +128,7 @@ def check(source):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m cestune.layout.substrate_ties",
-                                     description="substrate-tie (LU.b) check of a layout")
-    parser.add_argument("gds", type=pathlib.Path)
-    args = parser.parse_args(argv)
-    try:
-        problems = check(args.gds)
-    except CheckError as error:
-        print(f"substrate ties: cannot check: {error}")
-        print("fail")
-        return 2
-    for problem in problems:
-        print(f"substrate ties: {problem}")
-    print("fail" if problems else "pass")
-    return 1 if problems else 0
+    return command("python3 -m cestune.layout.substrate_ties", "substrate-tie (LU.b) check of a layout", "substrate ties", check, argv)
 
 
 if __name__ == "__main__":

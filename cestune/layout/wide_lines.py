@@ -1,6 +1,5 @@
 """The project's own wide-line spacing check (M1.e, M1.f, Mn.e, Mn.f and TM2.bR of the kit's layout rules)."""
 
-import argparse
 import pathlib
 import sys
 from dataclasses import dataclass
@@ -8,10 +7,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from cestune import layers
-
-
-class CheckError(RuntimeError):
-    pass
+from cestune.layout.checks import CheckError, command
 
 
 @dataclass(frozen=True)
@@ -130,20 +126,7 @@ def check(path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m cestune.layout.wide_lines",
-                                     description="wide-line spacing check of a layout")
-    parser.add_argument("gds", type=pathlib.Path)
-    args = parser.parse_args(argv)
-    try:
-        problems = check(args.gds)
-    except CheckError as error:
-        print(f"wide-line spacing: cannot check: {error}")
-        print("fail")
-        return 2
-    for problem in problems:
-        print(f"wide-line spacing: {problem}")
-    print("fail" if problems else "pass")
-    return 1 if problems else 0
+    return command("python3 -m cestune.layout.wide_lines", "wide-line spacing check of a layout", "wide-line spacing", check, argv)
 
 
 if __name__ == "__main__":
