@@ -35,8 +35,8 @@ def _check(values):
             raise MatchError(f"output match {name} = {value!r} is not a positive number")
 
 
-def tap_admittance(values, frequency_hz, cap_scale=1.0):
-    """Admittance into t2 of the tap with the load on rfout."""
+def _loaded_tap(values, frequency_hz, cap_scale):
+    """Admittances of the series branch with its load, of the whole tap node, and a capacitor function."""
     _check(values)
     omega = 2 * math.pi * frequency_hz
 
@@ -45,19 +45,18 @@ def tap_admittance(values, frequency_hz, cap_scale=1.0):
 
     series = 1 / (values["load_ohm"] + 1 / capacitor(values["c_series_pf"]))
     tap = series + capacitor(values["c_bottom_pf"]) + 1 / values["bleed_ohm"]
+    return series, tap, capacitor
+
+
+def tap_admittance(values, frequency_hz, cap_scale=1.0):
+    """Admittance into t2 of the tap with the load on rfout."""
+    _, tap, capacitor = _loaded_tap(values, frequency_hz, cap_scale)
     return 1 / (1 / tap + 1 / capacitor(values["c_top_pf"]))
 
 
 def transfer(values, frequency_hz, cap_scale=1.0):
     """Voltage at rfout over the voltage at t2."""
-    _check(values)
-    omega = 2 * math.pi * frequency_hz
-
-    def capacitor(c_pf):
-        return 1j * omega * c_pf * 1e-12 * cap_scale
-
-    series = 1 / (values["load_ohm"] + 1 / capacitor(values["c_series_pf"]))
-    tap = series + capacitor(values["c_bottom_pf"]) + 1 / values["bleed_ohm"]
+    series, tap, capacitor = _loaded_tap(values, frequency_hz, cap_scale)
     top = capacitor(values["c_top_pf"])
     tap_over_t2 = top / (top + tap)
     return tap_over_t2 * values["load_ohm"] * series
