@@ -80,7 +80,8 @@ Findings of the first review
      - medium
      - The off DAC switches carry about 1.5 V at code 0 or without iref. An sg13_lv_nmos cascode with its
        gate on vbias is placed at each DAC output.
-     - Not built yet: the DACs and the stress bench do not exist.
+     - The cascodes are in the bias chain, and ``tests/test_bias_kit.py`` checks the terminal
+       voltages at fast_hot at code 0 and with iref absent. Not built yet: the stress bench.
    * - R8
      - medium
      - The two-tone transients alone would take about 51 minutes of CI. The tones are placed 40 to 50 MHz
@@ -121,5 +122,7 @@ Cases of the second review
      - The sg13_lv_nmos cascode of each DAC sees about 1.5 V drain to bulk at code 0, and gate to drain
        when vcc rises before vbias. Each PMOS diode node needs a permanent rppd bleed to gnd, and the
        stress bench must include bulk terminals and the state of vcc without vbias.
-     - Not built yet: the DACs and the stress bench do not exist. The rule stands in the pending row
-       ``todo:review5:cascode_bleed``.
+     - Fixed in the bias chain: each PMOS diode node has a permanent rppd bleed to gnd, and
+       ``tests/test_bias_kit.py`` holds every sg13_lv device of the bias chain to 1.32 V at fast_hot at
+       code 0, with iref absent and with vcc applied before vbias. Not built yet: the stress bench over
+       the whole block, which stays in the pending row ``todo:review5:cascode_bleed``.

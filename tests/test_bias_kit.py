@@ -75,6 +75,19 @@ def test_no_device_past_its_rating_at_fast_hot(design, tmp_path, codes, iref):
             assert node_v == pytest.approx(design[f"stage_{stage}"]["code_zero_node_v"], abs=0.03)
 
 
+@pytest.mark.parametrize("iref", [True, False])
+def test_no_device_past_its_rating_with_vcc_before_vbias(design, tmp_path, monkeypatch, iref):
+    # vcc at its fast_hot maximum while the bias rail, and with it every code bit, is still at 0 V
+    supply = bias_check.bias_supply
+    monkeypatch.setattr(bias_check, "bias_supply", lambda bias, corner: (supply(bias, corner)[0], 0.0))
+    _, _, stress = bias_check.operating_point(design, "fast_hot", (0, 0), tmp_path,
+                                              (STAGES["one"], STAGES["two"]), iref=iref)
+    device, volts, pair = bias_check.worst_stress(stress)
+    print(f"fast_hot, vcc without vbias, iref {'on' if iref else 'off'}: worst {device} {volts:.4f} V "
+          f"({pair[0]} to {pair[1]})")
+    assert volts <= 1.32
+
+
 def test_kit_absent_fails(design, tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", "/nokit")
     with pytest.raises(RuntimeError, match="cornerHBT.lib"):
