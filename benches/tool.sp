@@ -1,4 +1,4 @@
-tool: the sizing's predicted Re(Zin) and S21 peak against an ac run of lna in one profile
+tool: the sizing's predicted Re(Zin) and S21 peak against an sp run of lna in one profile
 
 .include $ROOT/build/sizing/profiles.inc
 
@@ -50,13 +50,12 @@ vtanktwo0 tanktwo0 0 {vbias * bit(tank2_code, 1)}
 vcex1 cex1 0 {vbias * bit(cex_code, 2)}
 vcex0 cex0 0 {vbias * bit(cex_code, 1)}
 
-* source with the off-chip Lg and the pad, and the load
-vsource source 0 dc 0 ac 1
-rsource source package {rsource}
+* ports: the source drives the package side of the off-chip Lg and the pad, the load sits on rfout
+vport1 package 0 dc 0 ac 1 portnum 1 z0 {rsource}
 lg package lgloss {lg}
 rlg lgloss rfin {lg_r}
 cpad rfin 0 {cpad}
-rload rfout 0 {rload}
+vport2 rfout 0 dc 0 ac 0 portnum 2 z0 {rload}
 
 .csparam flow={flow}
 .csparam fhigh={fhigh}
@@ -68,13 +67,12 @@ rload rfout 0 {rload}
 .control
 set num_threads=1
 * 1 MHz steps from 1.5 to 3 GHz, so that every band centre is a point of the sweep
-ac lin 1501 1.5g 3g
-let current = (v(source) - v(package)) / rsource
-let zin = v(package) / current
+sp lin 1501 1.5g 3g
+let zin = rsource * (1 + s_1_1) / (1 - s_1_1)
 let resistance = real(zin)
-let gain = db(2 * v(rfout) / v(source))
-meas ac rezin_sim find resistance at=$&fcentre
-meas ac f0_sim max_at gain from=1.5g to=3g
+let gain = db(s_2_1)
+meas sp rezin_sim find resistance at=$&fcentre
+meas sp f0_sim max_at gain from=1.5g to=3g
 let rezin_sim_ohm = rezin_sim
 let f0_sim_ghz = f0_sim / 1e9
 let rezin_predicted_ohm = rezin_predicted

@@ -68,8 +68,9 @@ def test_the_deck_keeps_the_bench_circuit_and_measures_for_refine(tmp_path):
     assert ".param profile=2" in lines and ".param vdd=1.5" in lines and ".param vbias=1.2" in lines
     assert ".lib /models/cornerMOSlv.lib mos_tt" in lines and ".temp 27" in lines
     assert "$ROOT" not in text
-    assert text.count(".control") == 1 and "meas ac s11_low_db" in text
+    assert text.count(".control") == 1 and "meas ac s11_low_db" in text and text.endswith(simulation.MEASURES)
     assert "rlg lgloss rfin {lg_r}" in lines and "iiref iref 0 dc {iref}" in lines
+    assert "vport1 package 0 dc 0 ac 1 portnum 1 z0 {rsource}" in lines
 
 
 def test_a_missing_netlist_raises(tmp_path):

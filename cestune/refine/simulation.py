@@ -17,15 +17,17 @@ LIBRARIES = (("cornerMOSlv.lib", "mos_tt"), ("cornerRES.lib", "res_typ"), ("corn
 CODES = ("nf_code", "gain_code", "tank1_code", "tank2_code", "cex_code")
 PARALLEL_RUNS = 2
 
+# An sp analysis of this deck ended in a segmentation fault of ngspice 45 (the same bench runs .sp under signoff),
+# so refine runs .ac with the bench's ports, whose sources carry their z0: the source EMF is 1 V behind rsource.
 MEASURES = """.control
 set num_threads=1
 ac lin 1501 1.5g 3g
-let current = (v(source) - v(package)) / rsource
+let current = (1 - v(package)) / rsource
 let zin = v(package) / current
 let resistance = real(zin)
 let reactance = imag(zin)
 let reflection = db((zin - rsource) / (zin + rsource))
-let gain = db(2 * v(rfout) / v(source))
+let gain = db(2 * v(rfout))
 let tankone = db(v(xdut.t1) / v(xdut.xstageone.b1))
 let tanktwo = db(v(xdut.t2) / v(xdut.t1))
 meas ac rezin_ohm find resistance at=$&fcentre
