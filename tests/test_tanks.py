@@ -57,13 +57,33 @@ def test_own_impedance_leaves_out_the_fixed_capacitance_and_the_load(tank):
     assert own + external == pytest.approx(1 / tanks.loaded_impedance(tank, 7, frequency), rel=1e-9)
 
 
-def test_resonance_agrees_with_ngspice(tank, demand, tmp_path):
+@pytest.mark.parametrize("corner", tanks.CORNERS)
+@pytest.mark.parametrize("code", [0, 11, tanks.CODES - 1])
+def test_resonance_agrees_with_ngspice(tank, demand, tmp_path, corner, code):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on the PATH")
-    code = 11
-    predicted = tanks.resonance_hz(tank, demand, code) / 1e9
-    simulated = tanks.spice_resonance_ghz(tank, demand, code, tmp_path)
+    predicted = tanks.resonance_hz(tank, demand, code, corner) / 1e9
+    simulated = tanks.spice_resonance_ghz(tank, demand, code, tmp_path, corner)
     assert predicted == pytest.approx(simulated, rel=0.03)
+
+
+def test_decoupling_caps_act_in_series_with_the_bits(tank, demand):
+    frequency = 2.165e9
+    curve = tanks.unit_curve(tank, "tt")
+    high = curve.at(tanks.plateau_vgb(tank, demand, "tt")[1])[0] * 1e-3
+    expected = 0.0
+    for bit in tank["bits"]:
+        chain = [bit["coupling"]["c_pf"] * bit["coupling"]["count"], bit["devices"] * high,
+                 bit["decoupling"]["c_pf"] * bit["decoupling"]["count"]]
+        expected += 1 / sum(1 / c_pf for c_pf in chain)
+    low = curve.at(tanks.plateau_vgb(tank, demand, "tt")[0])[0] * 1e-3
+    for bit in tank["bits"]:
+        chain = [bit["coupling"]["c_pf"] * bit["coupling"]["count"], bit["devices"] * low,
+                 bit["decoupling"]["c_pf"] * bit["decoupling"]["count"]]
+        expected -= 1 / sum(1 / c_pf for c_pf in chain)
+    found = (tanks.bank_capacitance_pf(tank, demand, tanks.CODES - 1, frequency)
+             - tanks.bank_capacitance_pf(tank, demand, 0, frequency))
+    assert found == pytest.approx(expected, rel=0.02)
 
 
 def test_a_reversed_bit_order_would_fail_the_ngspice_comparison(tank, demand):
@@ -106,6 +126,14 @@ def test_coupling_caps_are_ten_times_the_varactors(tank):
         total = bit["coupling"]["c_pf"] * bit["coupling"]["count"]
         assert total >= tanks.COUPLING_RATIO * bit["devices"] * tank["unit"]["c_on_max_pf"]
         assert bit["coupling"]["c_pf"] <= tanks.COUPLING_LARGEST_PF + 0.01
+
+
+def test_decoupling_caps_are_ten_times_the_varactors_and_fed_from_the_code_line(tank):
+    for bit in tank["bits"]:
+        total = bit["decoupling"]["c_pf"] * bit["decoupling"]["count"]
+        assert total >= tanks.COUPLING_RATIO * bit["devices"] * tank["unit"]["c_on_max_pf"]
+        assert bit["decoupling"]["c_pf"] <= tanks.COUPLING_LARGEST_PF
+        assert 10e3 <= bit["feed"]["ohm"] <= 50e3
 
 
 def test_shunt_sets_the_tank_resistance(demand):

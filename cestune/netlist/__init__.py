@@ -110,6 +110,12 @@ def run(build):
 
     from cestune.netlist import lna
     text, absent = lna.render(document, source=sizing_path.as_posix())
+    from cestune.sizing import tanks
+    for name in ("tank_one", "tank_two"):
+        if name in document:
+            misses = tanks.decoupling_misses(document[name], text)
+            if misses:
+                raise SizingError(f"{name} in lna.spice: {'; '.join(misses)}")
     (target.parent / "lna.spice").write_text(text)
     if absent:
         print(f"cestune netlist: lna.spice has no {', '.join(absent)} yet", flush=True)

@@ -187,9 +187,9 @@ class Varactors:
 def bank_charge(tank, code, request, corner="tt", step_v=0.05):
     """Charge coefficients (C/V^2, C/V^3) of a tank's varactors at a code, seen from the tank node.
 
-    Each unit's C(V) about its plateau gives q2 = C'/2 and q3 = C''/6; the coupling cap passes a fraction k
-    of the tank voltage to the unit and the same fraction of its current back, so the node sees k^3 q2 and
-    k^4 q3.
+    Each unit's C(V) about its plateau gives q2 = C'/2 and q3 = C''/6; the coupling and decoupling caps in
+    series pass a fraction k of the tank voltage to the unit and the same fraction of its current back, so
+    the node sees k^3 q2 and k^4 q3.
     """
     curve = tanks.unit_curve(tank, corner)
     states = tanks.plateau_vgb(tank, request, corner)
@@ -201,7 +201,9 @@ def bank_charge(tank, code, request, corner="tt", step_v=0.05):
         bend = (above - 2 * centre + below) / step_v ** 2
         units = entry["devices"]
         coupling = entry["coupling"]["count"] * entry["coupling"]["c_pf"] * 1e-12
-        share = coupling / (coupling + units * centre)
+        decoupling = entry["decoupling"]["count"] * entry["decoupling"]["c_pf"] * 1e-12
+        outer = coupling * decoupling / (coupling + decoupling)
+        share = outer / (outer + units * centre)
         second += units * slope / 2 * share ** 3
         third += units * bend / 6 * share ** 4
     return second, third

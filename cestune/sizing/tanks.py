@@ -2,9 +2,14 @@
 
 Bit i is 2^i times the least bit's number of equal sg13_lv_pmos devices in parallel. The gates of a bit
 are coupled to the tank node through cap_cmim and biased through one rppd from a divider node on vcc, at
-about 0.2 V. The tied source, drain and n-well of a bit sit on its code line. With the bit at 0 the gate stands 0.2 V above the
-well (depletion, the low plateau), and with the bit at vbias it stands about 1 V below it (inversion, the
-high plateau). A higher code therefore tunes the tank lower.
+about 0.2 V. The tied source, drain and n-well of a bit sit on a node of their own, which a cap_cmim holds
+at AC ground and an rppd feeds from the bit's code line, so that it follows the code at DC. With the bit at
+0 the gate stands 0.2 V above the well (depletion, the low plateau), and with the bit at vbias it stands
+about 1 V below it (inversion, the high plateau). A higher code therefore tunes the tank lower.
+
+The decoupling cap carries the RF current of the bit's varactors back to gnd inside the tank, because the
+decoder's outputs are no AC ground. It is at least ten times the bit's largest varactor capacitance, and
+the model puts it in series with the coupling cap and the varactors.
 
 The divider keeps the oxide at about 1 V in the high state. The full vbias (1.32 V at fast_hot) across the
 oxide would leave no room for the RF swing under the 1.32 V limit of the sg13_lv devices.
@@ -46,6 +51,9 @@ COUPLING_RATIO = 10.0
 COUPLING_LARGEST_PF = 7.5
 BIAS_OHM = 50e3
 BIAS_WIDTH_UM = 0.5
+FEED_OHM = 20e3
+FEED_WIDTH_UM = 0.5
+FEED_MINIMUM_OHM = 10e3
 DIVIDER_NODE_V = 0.2
 DIVIDER_OHM = 100e3
 DIVIDER_WIDTH_UM = 0.5
@@ -238,9 +246,9 @@ def network_admittance(tank, request, code, frequency_hz, corner="tt", with_spir
     low_vgb, high_vgb = plateau_vgb(tank, request, corner)
     states = {False: curve.at(low_vgb), True: curve.at(high_vgb)}
 
-    size = 2 + BITS
+    size = 2 + 2 * BITS
     matrix = np.zeros((size, size), dtype=complex)
-    bias = 1 + BITS
+    bias = 1 + 2 * BITS
 
     def connect(a, b, admittance):
         matrix[a, a] += admittance
@@ -249,17 +257,23 @@ def network_admittance(tank, request, code, frequency_hz, corner="tt", with_spir
             matrix[a, b] -= admittance
             matrix[b, a] -= admittance
 
+    def cmim(entry):
+        return entry["count"] / (CMIM_SERIES_OHM + 1 / (1j * omega * entry["c_pf"] * 1e-12 * cap_scale))
+
     for bit, entry in enumerate(tank["bits"]):
         gate = 1 + bit
-        pieces = entry["coupling"]["count"]
-        coupling = entry["coupling"]["c_pf"] * 1e-12 * cap_scale
-        connect(0, gate, pieces / (CMIM_SERIES_OHM + 1 / (1j * omega * coupling)))
+        well = 1 + BITS + bit
+        connect(0, gate, cmim(entry["coupling"]))
         c_ff, quality = states[bool(code >> bit & 1)]
-        connect(gate, None, entry["devices"] * unit_admittance(c_ff, quality, frequency_hz))
+        connect(gate, well, entry["devices"] * unit_admittance(c_ff, quality, frequency_hz))
         connect(gate, bias, 1 / entry["bias"]["ohm"])
         end = 1j * omega * rppd_end_capacitance_f(entry["bias"])
         connect(gate, None, end)
         connect(bias, None, end)
+
+        # the far end of the feed sits on the code line, which is AC ground
+        connect(well, None, cmim(entry["decoupling"]))
+        connect(well, None, 1 / entry["feed"]["ohm"] + 1j * omega * rppd_end_capacitance_f(entry["feed"]))
     divider = tank["divider"]
     connect(bias, None, 1 / divider["top"]["ohm"] + 1 / divider["bottom"]["ohm"]
             + 1j * omega * (rppd_end_capacitance_f(divider["top"]) + rppd_end_capacitance_f(divider["bottom"])))
@@ -381,7 +395,7 @@ def coupling_caps(c_pf):
     """Equal cap_cmim devices in parallel, as few as the kit's largest device allows, of c_pf or more."""
     count = math.ceil(c_pf / COUPLING_LARGEST_PF)
     piece = passives.cmim(c_pf / count)
-    while piece["c_pf"] * count < c_pf:
+    while passives.cmim_capacitance(piece["w_um"], piece["l_um"]) * 1e12 * count < c_pf:
         piece = passives.cmim(piece["c_pf"] + 0.002)
     return dict(piece, count=count)
 
@@ -390,9 +404,12 @@ def _bits(unit):
     bits = []
     for bit in range(BITS):
         devices = unit["lsb_devices"] * 2 ** bit
+        largest_pf = devices * unit["c_on_max_pf"]
         bits.append({"bit": bit, "devices": devices,
-                     "coupling": coupling_caps(COUPLING_RATIO * devices * unit["c_on_max_pf"]),
-                     "bias": passives.rppd(BIAS_OHM, BIAS_WIDTH_UM)})
+                     "coupling": coupling_caps(COUPLING_RATIO * largest_pf),
+                     "bias": passives.rppd(BIAS_OHM, BIAS_WIDTH_UM),
+                     "decoupling": coupling_caps(COUPLING_RATIO * largest_pf),
+                     "feed": passives.rppd(FEED_OHM, FEED_WIDTH_UM)})
     return bits
 
 
@@ -610,6 +627,92 @@ def render(tank, name=None, source="cestune.sizing.tanks"):
     name = name or tank["name"]
     template = netlist.environment(()).get_template("tank.spice.j2")
     return template.render(name=name, block=tank, source=source, micron=netlist.micron)
+
+
+def _micron(value):
+    if not value.lower().endswith("u"):
+        raise ValueError(f"{value!r} is not a length in um")
+    number = float(value[:-1])
+    if not math.isfinite(number) or number <= 0:
+        raise ValueError(f"{value!r} is not a positive length")
+    return number
+
+
+def decoupling_misses(tank, text):
+    """What the tank's subcircuit in text lacks on the code line of each bit.
+
+    The source, drain and n-well of every varactor of a bit must sit on one node apart from the port
+    code[i]. That node needs cap_cmim to gnd of at least ten times the bit's largest varactor capacitance
+    (its device count times c_on_max_pf of the unit), in pieces of COUPLING_LARGEST_PF or less, and one rppd
+    of FEED_MINIMUM_OHM or more from code[i]. Nothing else may touch code[i]. An empty list means every bit
+    passes.
+    """
+    from cestune.netlist import lna
+
+    name = tank.get("name")
+    try:
+        unit_pf = float(tank["unit"]["c_on_max_pf"])
+    except (KeyError, TypeError, ValueError):
+        raise TankError(f"tank entry {name!r} gives no c_on_max_pf of its unit") from None
+    if not math.isfinite(unit_pf) or unit_pf <= 0:
+        raise TankError(f"tank entry {name!r} has the unit capacitance {unit_pf!r} pF")
+    try:
+        definitions = lna.subcircuits(text)
+        if name not in definitions:
+            raise TankError(f"no .subckt {name} to check")
+        instances = [lna.instance(line) for line in definitions[name][1]]
+    except lna.NetlistError as error:
+        raise TankError(f"{name}: {error}") from None
+
+    misses = []
+    for bit in range(BITS):
+        port = f"code[{bit}]"
+        varactors = [entry for entry in instances if entry[0].startswith(f"XV{bit}_")]
+        if not varactors:
+            misses.append(f"bit {bit} has no varactor")
+            continue
+        if any(len(nodes) != 4 for _, nodes, _, _ in varactors):
+            raise TankError(f"{name}: a varactor of bit {bit} has not four terminals")
+        wells = {node for _, nodes, _, _ in varactors for node in (nodes[0], nodes[2], nodes[3])}
+        if len(wells) != 1:
+            misses.append(f"bit {bit} has its varactors on the nodes {' '.join(sorted(wells))}")
+            continue
+        well = wells.pop()
+        if well == port:
+            misses.append(f"bit {bit} has its varactors on the port {port}")
+            continue
+
+        pieces = []
+        for label, nodes, model, parameters in instances:
+            if model == "cap_cmim" and sorted(nodes) == sorted([well, "gnd"]):
+                try:
+                    w_um, l_um = _micron(parameters["w"]), _micron(parameters["l"])
+                except (KeyError, ValueError) as error:
+                    raise TankError(f"{label} has no readable w and l ({error})") from None
+                pieces.append(passives.cmim_capacitance(w_um, l_um) * 1e12)
+        required = COUPLING_RATIO * len(varactors) * unit_pf
+        if sum(pieces) < required:
+            misses.append(f"bit {bit} has {sum(pieces):.4f} pF of decoupling at {well}, below {required:.4f} pF")
+        if any(piece > COUPLING_LARGEST_PF for piece in pieces):
+            misses.append(f"bit {bit} has a decoupling piece of {max(pieces):.3f} pF, above "
+                          f"{COUPLING_LARGEST_PF:g} pF")
+
+        feeds = [entry for entry in instances if entry[2] == "rppd" and sorted(entry[1][:2]) == sorted([port, well])]
+        if len(feeds) != 1:
+            misses.append(f"bit {bit} has {len(feeds)} rppd from {port} to {well}, not one")
+        else:
+            label, _, _, parameters = feeds[0]
+            try:
+                ohm = passives.rppd_resistance(_micron(parameters["w"]), _micron(parameters["l"]))
+            except (KeyError, ValueError) as error:
+                raise TankError(f"{label} has no readable w and l ({error})") from None
+            if ohm < FEED_MINIMUM_OHM:
+                misses.append(f"bit {bit} is fed through {ohm:.0f} ohm, below {FEED_MINIMUM_OHM:.0f} ohm")
+        feed_labels = {entry[0] for entry in feeds}
+        others = [label for label, nodes, _, _ in instances if port in nodes and label not in feed_labels]
+        if others:
+            misses.append(f"{port} also reaches {' '.join(others)}")
+    return misses
 
 
 def spice_deck(tank, request, code, corner="tt", subcircuit=None):
