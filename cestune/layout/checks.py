@@ -299,19 +299,8 @@ def check(source):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m cestune.layout.checks",
-                                     description="guard-ring and shield check of a layout")
-    parser.add_argument("gds", type=pathlib.Path)
-    args = parser.parse_args(argv)
-    try:
-        problems = check(args.gds)
-    except CheckError as error:
-        print(f"guard ring and shield: cannot check: {error}")
-        return 2
-    for problem in problems:
-        print(f"guard ring and shield: {problem}")
-    print(f"guard ring and shield: {'fail' if problems else 'pass'} ({args.gds})")
-    return 1 if problems else 0
+    return command("python3 -m cestune.layout.checks", "guard-ring and shield check of a layout",
+                   "guard ring and shield", check, argv)
 
 
 if __name__ == "__main__":
