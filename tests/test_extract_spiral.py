@@ -2,6 +2,7 @@ import pytest
 
 from cestune.extract import spiral_reader, writer
 from cestune.layout import spiral as layout_spiral
+from spiral_shorts import bridge_turns
 
 TANK = (10.0, 2.1, 150.0, 3)
 
@@ -9,7 +10,7 @@ TANK = (10.0, 2.1, 150.0, 3)
 def reading_of(bridge=None):
     spiral = layout_spiral.draw_spiral("spiral", *TANK)
     if bridge is not None:
-        layout_spiral.bridge_turns(spiral, bridge)
+        bridge_turns(spiral, bridge)
     return spiral_reader.read_spiral(spiral.cell, "spiral")
 
 

@@ -5,6 +5,7 @@ import pytest
 from cestune import layers
 from cestune.extract import spiral_reader
 from cestune.layout import spiral as layout_spiral
+from spiral_shorts import bridge_turns
 
 LS = (8.0, 2.1, 60.0, 2)
 TANK = (10.0, 2.1, 150.0, 3)
@@ -77,7 +78,7 @@ def test_topmetal2_bridge_across_two_turns_is_flagged():
 @pytest.mark.parametrize("key, inner_turn", [(LS, 0), (TANK, 0), (TANK, 1)])
 def test_planted_bridge_is_flagged(key, inner_turn):
     spiral = copy_of(key)
-    layout_spiral.bridge_turns(spiral, inner_turn)
+    bridge_turns(spiral, inner_turn)
     reading = spiral_reader.read_spiral(spiral.cell, "spiral")
     assert reading.shorted
     assert reading.turns == key[3] - 1
@@ -86,7 +87,7 @@ def test_planted_bridge_is_flagged(key, inner_turn):
 @pytest.mark.parametrize("inner_turn", [-1, 1, 2])
 def test_bridge_needs_two_turns(inner_turn):
     with pytest.raises(ValueError):
-        layout_spiral.bridge_turns(copy_of(LS), inner_turn)
+        bridge_turns(copy_of(LS), inner_turn)
 
 
 def test_topmetal2_bridge_closing_a_gap_is_flagged():
