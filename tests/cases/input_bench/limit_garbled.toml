@@ -1,0 +1,3 @@
+[[spec]
+name = "input_s11"
+max = -8

@@ -1,0 +1,4 @@
+[[spec]]
+name = "input_s11"
+figure = "input.s11_db"
+max = "-8"

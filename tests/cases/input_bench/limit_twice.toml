@@ -1,0 +1,9 @@
+[[spec]]
+name = "input_s11"
+figure = "input.s11_db"
+max = -8
+
+[[spec]]
+name = "input_s11"
+figure = "input.s11_db"
+max = -10
