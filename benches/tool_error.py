@@ -69,8 +69,10 @@ def main(argv=None):
     except (OSError, ToolError) as error:
         print(f"tool_error: {log}: {error}", file=sys.stderr)
         return 1
+    # Six digits print an error of 15.004 as past a limit of 15, where four would print 15, and still round
+    # float noise such as 15.000000000000002 back to the limit.
     for name, value in result.items():
-        print(f"{name} = {value:.4g}")
+        print(f"{name} = {value:.6g}")
     return 0
 
 

@@ -23,9 +23,14 @@ def test_error_is_relative_to_the_simulated_value():
     assert tool_error.error_pct(42.5, 50.0) == pytest.approx(15.0)
 
 
-@pytest.mark.parametrize("predicted, simulated", [(57.51, 50.0), (42.49, 50.0)])
-def test_just_past_fifteen_percent(predicted, simulated):
-    assert tool_error.error_pct(predicted, simulated) > 15.0
+@pytest.mark.parametrize("name", ["run_just_past_above.txt", "run_just_past_below.txt"])
+def test_just_past_fifteen_percent(name):
+    result = subprocess.run([sys.executable, str(SCRIPT), str(CASES / name)], capture_output=True, text=True)
+    assert result.returncode == 0
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert printed.keys() == {"rezin_error_pct", "f0_error_pct"}
+    for value in printed.values():
+        assert 15.0 < float(value) < 15.01
 
 
 def test_unequal_values_in_both_orders():
@@ -57,7 +62,7 @@ def test_a_bad_run_raises(name):
 def test_script_prints_the_figures():
     result = subprocess.run([sys.executable, str(SCRIPT), str(CASES / "run_good.txt")], capture_output=True, text=True)
     assert result.returncode == 0
-    assert result.stdout.splitlines() == ["rezin_error_pct = 15", "f0_error_pct = 13.12"]
+    assert result.stdout.splitlines() == ["rezin_error_pct = 15", "f0_error_pct = 13.1222"]
 
 
 @pytest.mark.parametrize("name", ["run_missing.txt", "run_garbled.txt", "no_such_run.txt"])
