@@ -3,7 +3,7 @@ import shutil
 
 import pytest
 
-from cestune.sizing import request, tanks, varactor
+from cestune.sizing import characterise, request, tanks, varactor
 
 FIXED_PF = 0.35
 LOAD_OHM = 2000.0
@@ -86,9 +86,25 @@ def test_decoupling_caps_act_in_series_with_the_bits(tank, demand):
     assert found == pytest.approx(expected, rel=0.02)
 
 
-def test_a_reversed_bit_order_would_fail_the_ngspice_comparison(tank, demand):
-    # 11 is 01011, so a reversed bus reads 11010 (26)
-    assert abs(tanks.resonance_hz(tank, demand, 26) / tanks.resonance_hz(tank, demand, 11) - 1) > 0.06
+def test_a_reversed_bit_order_would_fail_the_ngspice_comparison(tank, demand, tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on the PATH")
+
+    # reverse the code ports of the subcircuit
+    lines = tanks.render(tank).splitlines()
+    index = next(k for k, line in enumerate(lines) if line.startswith(".subckt"))
+    ports = lines[index].split()
+    assert ports[-tanks.BITS:] == [f"code[{bit}]" for bit in reversed(range(tanks.BITS))]
+    ports[-tanks.BITS:] = reversed(ports[-tanks.BITS:])
+    lines[index] = " ".join(ports)
+
+    # 11 is 01011, so the reversed bus reads 11010 (26)
+    characterise.prepare(tmp_path)
+    deck = tanks.spice_deck(tank, demand, 11, subcircuit="\n".join(lines))
+    found = characterise.values(characterise.run_deck(tmp_path, "reversed_code11", deck))
+    assert "f0_ghz" in found
+    predicted = tanks.resonance_hz(tank, demand, 11) / 1e9
+    assert predicted != pytest.approx(found["f0_ghz"], rel=0.03)
 
 
 # design
