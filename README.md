@@ -21,6 +21,9 @@ On a fresh machine of the project's kind, from the repository's root:
 request (`cestune/request.toml`), writes the schematics, refines the sizing with ngspice, writes the profile
 table, and draws and extracts `lna_input`, all into `build/`. `make test` runs the tests, and `make checks`
 runs the project's own layout checks (guard ring and shield, wide-line spacing, substrate ties).
+`python3 -m cestune.input_bench NETLIST` runs the input bench of `lna_input` at the four corners of the
+table on any netlist of the cell and judges it against the row input_s11. signoff simulates only an
+extraction that matches the schematic, so this command judges the extraction of a faulted layout.
 
 ## Steps
 
