@@ -234,9 +234,13 @@ def guard_ring_problems(cell, nets=None, ground="gnd"):
         if not around:
             problems.append(f"{where} is not inside a closed ptap ring")
             continue
-        if not any(count >= MINIMUM_CONTACTS for _, count, _ in around):
+
+        # Count contacts on the grounded rings alone when there are any: a floating ring with a full row
+        # does not make up for too few contacts on a grounded ring around the same HBT.
+        grounded_counts = [count for _, count, grounded in around if grounded]
+        if max(grounded_counts or [count for _, count, _ in around]) < MINIMUM_CONTACTS:
             problems.append(f"{where}: its ring has fewer than {MINIMUM_CONTACTS} contacts")
-        if not any(grounded for _, _, grounded in around):
+        if not grounded_counts:
             problems.append(f"{where}: its ring is not tied to {ground}")
     return problems
 
