@@ -3,7 +3,7 @@ import pytest
 
 from cestune import layers
 from cestune.layout import checks, guard
-from cestune.layout.route import Box, label, rect, stack
+from cestune.layout.route import Box, around, label, rect, stack
 from cestune.layout.spiral import draw_spiral
 
 INNER = Box(-2.0, -2.0, 6.0, 4.0)
@@ -13,20 +13,35 @@ def hbt(cell, x, y):
     rect(cell, checks.TRANS, Box(x, y, x + 2.0, y + 1.0))
 
 
-def ring(cell, gap=0.0, grounded=True, contacts=True):
-    """A four-sided ring around INNER on Activ, pSD and Metal1; the right side stops gap short of the top."""
+def ring(cell, gap=0.0, grounded=True, contacts=None, whole=False, hole=INNER):
+    """A ring around hole on Activ, pSD and Metal1, drawn in one piece or as four sides meeting edge to edge.
+
+    The right side stops gap short of the top side and runs into it when gap is negative. contacts is the
+    number of contacts along the bottom side, a full row when None.
+    """
     for layer, margin in ((layers.ACTIV, 0.0), (layers.PSD, 0.2), (layers.METAL1, 0.2)):
-        inner = INNER.grown(-margin)
+        inner = hole.grown(-margin)
         width = 0.8 + 2 * margin
         outer = inner.grown(width)
+        if whole:
+            cell.add(*gdstk.boolean(gdstk.rectangle((outer.x0, outer.y0), (outer.x1, outer.y1)),
+                                    gdstk.rectangle((inner.x0, inner.y0), (inner.x1, inner.y1)), "not",
+                                    layer=layer[0], datatype=layer[1]))
+            continue
         rect(cell, layer, Box(outer.x0, outer.y0, outer.x1, inner.y0))
         rect(cell, layer, Box(outer.x0, inner.y1, outer.x1, outer.y1))
         rect(cell, layer, Box(outer.x0, inner.y0, inner.x0, inner.y1))
         rect(cell, layer, Box(inner.x1, inner.y0, outer.x1, inner.y1 - gap))
-    if contacts:
-        guard.contact_row(cell, INNER.x0, INNER.x1, INNER.y0 - 0.4, True)
+
+    if contacts is None:
+        guard.contact_row(cell, hole.x0, hole.x1, hole.y0 - 0.4, True)
+    else:
+        pitch = guard.CONT + guard.CONT_SPACE
+        for k in range(contacts):
+            rect(cell, layers.CONT, around(hole.x0 + guard.CONT / 2 + k * pitch, hole.y0 - 0.4, guard.CONT))
+
     if grounded:
-        label(cell, "Metal1", "gnd", INNER.x0 - 0.4, INNER.centre[1])
+        label(cell, "Metal1", "gnd", hole.x0 - 0.4, hole.centre[1])
     return cell
 
 
@@ -34,14 +49,16 @@ def problems(cell):
     return checks.guard_ring_problems(checks.load(cell))
 
 
-def test_closed_ring_passes():
-    cell = ring(gdstk.Cell("closed"))
+@pytest.mark.parametrize("whole, gap", [(True, 0.0), (False, -0.4)], ids=["one_piece", "side_into_top"])
+def test_closed_ring_passes(whole, gap):
+    cell = ring(gdstk.Cell("closed"), gap=gap, whole=whole)
     hbt(cell, 0.0, 0.0)
     assert problems(cell) == []
 
 
-def test_ring_just_closed_passes():
-    cell = ring(gdstk.Cell("just_closed"), gap=0.0)
+@pytest.mark.parametrize("gap", [0.0, -0.005], ids=["edge_to_edge", "5nm_overlap"])
+def test_ring_just_closed_passes(gap):
+    cell = ring(gdstk.Cell("just_closed"), gap=gap)
     hbt(cell, 0.0, 0.0)
     assert problems(cell) == []
 
@@ -99,10 +116,45 @@ def test_ring_grounded_through_vias_passes():
     assert problems(cell) == []
 
 
-def test_ring_without_contacts_is_caught():
-    cell = ring(gdstk.Cell("no_contacts"), contacts=False)
+@pytest.mark.parametrize("contacts", [0, 3])
+def test_ring_with_too_few_contacts_is_caught(contacts):
+    cell = ring(gdstk.Cell("few_contacts"), contacts=contacts)
     hbt(cell, 0.0, 0.0)
-    assert problems(cell) == [f"npn13G2 at (0.000, 0.000): its ring has fewer than {checks.MINIMUM_CONTACTS} contacts"]
+    assert problems(cell) == ["npn13G2 at (0.000, 0.000): its ring has fewer than 4 contacts"]
+
+
+def test_ring_with_four_contacts_passes():
+    cell = ring(gdstk.Cell("four_contacts"), contacts=4)
+    hbt(cell, 0.0, 0.0)
+    assert problems(cell) == []
+
+
+def test_contact_off_the_ring_does_not_count():
+    cell = ring(gdstk.Cell("contact_inside"), contacts=3)
+    hbt(cell, 0.0, 0.0)
+    rect(cell, layers.CONT, around(4.0, 2.5, guard.CONT))
+    assert problems(cell) == ["npn13G2 at (0.000, 0.000): its ring has fewer than 4 contacts"]
+
+
+OUTER_HOLE = INNER.grown(2.0)
+
+
+@pytest.mark.parametrize("inner_is_grounded", [True, False], ids=["inner_grounded", "outer_grounded"])
+def test_nested_rings_need_one_grounded_ring_with_enough_contacts(inner_is_grounded):
+    cell = gdstk.Cell("nested")
+    ring(cell, grounded=inner_is_grounded, contacts=3 if inner_is_grounded else None)
+    ring(cell, grounded=not inner_is_grounded, contacts=None if inner_is_grounded else 3, hole=OUTER_HOLE)
+    hbt(cell, 0.0, 0.0)
+    assert problems(cell) == ["npn13G2 at (0.000, 0.000): its ring has fewer than 4 contacts"]
+
+
+@pytest.mark.parametrize("inner_is_grounded", [True, False], ids=["inner_grounded", "outer_grounded"])
+def test_nested_rings_pass_on_the_grounded_ring(inner_is_grounded):
+    cell = gdstk.Cell("nested")
+    ring(cell, grounded=inner_is_grounded, contacts=None if inner_is_grounded else 3)
+    ring(cell, grounded=not inner_is_grounded, contacts=3 if inner_is_grounded else None, hole=OUTER_HOLE)
+    hbt(cell, 0.0, 0.0)
+    assert problems(cell) == []
 
 
 def test_no_hbt_raises():
@@ -159,12 +211,21 @@ def cut_for(target):
 
 
 def test_shield_coverage_limit():
-    below, above = cut_for(checks.SHIELD_COVERAGE)
+    below, above = cut_for(0.4)
     just_short = spiral_cell(keep_below=below)
     just_enough = spiral_cell(keep_below=above)
-    assert coverage(just_short) < checks.SHIELD_COVERAGE <= coverage(just_enough)
+    assert coverage(just_short) < 0.4 <= coverage(just_enough)
     assert len(checks.shield_problems(just_short)) == 1
     assert checks.shield_problems(just_enough) == []
+
+
+@pytest.mark.parametrize("target, failing", [(0.39, True), (0.41, False)])
+def test_shield_coverage_either_side_of_the_limit(target, failing):
+    found = checks.shield_problems(spiral_cell(keep_below=cut_for(target)[1]))
+    if failing:
+        assert len(found) == 1 and found[0].endswith(": Metal1 covers 39% of the spiral, below 40%")
+    else:
+        assert found == []
 
 
 def test_no_spiral_raises():
