@@ -10,6 +10,19 @@ from cestune.layout import wide_lines
 CASES = pathlib.Path(__file__).parent / "cases"
 
 NARROW = 0.2
+GRID = 0.005
+UPPER_METALS = ["Metal2", "Metal3", "Metal4", "Metal5"]
+
+# Write the kit's numbers out rather than reading wide_lines.RULES: a rule moved in the product must fail a
+# case, not move the case along with it.
+KIT_RULES = [
+    ("Metal1", "M1.e", 0.3, 0.22, 1.0, NARROW),
+    ("Metal1", "M1.f", 10.0, 0.6, 10.0, NARROW),
+    *[(metal, "Mn.e", 0.39, 0.24, 1.0, NARROW) for metal in UPPER_METALS],
+    *[(metal, "Mn.f", 10.0, 0.6, 10.0, NARROW) for metal in UPPER_METALS],
+    ("TopMetal2", "TM2.bR", 5.0, 5.0, 50.0, 2.0),
+]
+KIT_RULE_IDS = [f"{metal}-{name}" for metal, name, *_ in KIT_RULES]
 
 
 def write(path, shapes, marker=None):
@@ -80,10 +93,11 @@ def test_upper_metal_space_beside_a_wide_line(tmp_path, metal, width, space, fai
     assert [(p.layer, p.rule.name) for p in problems] == ([(metal, "Mn.e")] if failing else [])
 
 
+@pytest.mark.parametrize("metal", UPPER_METALS)
 @pytest.mark.parametrize("space, failing", [(0.59, True), (0.61, False)])
-def test_upper_metal_very_wide_line(tmp_path, space, failing):
-    rules = [p.rule.name for p in found(tmp_path, pair(layers.METAL3, 10.1, space, 10.1, neighbour=0.2))]
-    assert rules == (["Mn.f"] if failing else [])
+def test_upper_metal_very_wide_line(tmp_path, metal, space, failing):
+    problems = found(tmp_path, pair(layers.METALS[metal][0], 10.1, space, 10.1, neighbour=0.2))
+    assert [(p.layer, p.rule.name) for p in problems] == ([(metal, "Mn.f")] if failing else [])
 
 
 # TopMetal2, held to TM2.bR inside the inductor marker too
@@ -108,6 +122,40 @@ def test_two_wide_topmetal2_lines_facing_each_other(tmp_path):
     assert [str(p) for p in problems] == [
         "TopMetal2 space of 3.000 um over a run of 60.000 um beside a line wider than 5 um at (7.500, 30.000), "
         "below 5 um (TM2.bR)"]
+
+
+# each rule at and just past its limits
+
+
+def beside(layer, width, space, run, neighbour):
+    """A line of width reaching 1 um past both ends of a neighbour at space that runs along it for run.
+
+    The line is made longer than the run because an M1.f or Mn.f line only 10 um long is not wider than
+    10 um, which would hide the run limit behind the width limit.
+    """
+    return [(layer, (0.0, -1.0, width, run + 1.0)),
+            (layer, (width + space, 0.0, width + space + neighbour, run))]
+
+
+def past_every_limit(width, space, run):
+    return width + GRID, space - GRID, run + GRID
+
+
+@pytest.mark.parametrize("metal, name, width, space, run, neighbour", KIT_RULES, ids=KIT_RULE_IDS)
+def test_one_grid_step_past_every_limit_is_caught(tmp_path, metal, name, width, space, run, neighbour):
+    width, space, run = past_every_limit(width, space, run)
+    problems = found(tmp_path, beside(layers.METALS[metal][0], width, space, run, neighbour))
+    assert [(p.layer, p.rule.name) for p in problems] == [(metal, name)]
+    assert problems[0].space == pytest.approx(space) and problems[0].run == pytest.approx(run)
+
+
+@pytest.mark.parametrize("at", ["width", "space", "run"])
+@pytest.mark.parametrize("metal, name, width, space, run, neighbour", KIT_RULES, ids=KIT_RULE_IDS)
+def test_exactly_at_a_limit_passes(tmp_path, at, metal, name, width, space, run, neighbour):
+    limits = {"width": width, "space": space, "run": run}
+    case = dict(zip(limits, past_every_limit(width, space, run)))
+    case[at] = limits[at]
+    assert found(tmp_path, beside(layers.METALS[metal][0], neighbour=neighbour, **case)) == []
 
 
 # order of several problems
