@@ -1,3 +1,4 @@
+import math
 import pathlib
 import shutil
 
@@ -10,16 +11,20 @@ from cestune.layout import substrate_ties
 CASES = pathlib.Path(__file__).parent / "cases"
 
 NSD_BLOCK = substrate_ties.NSD_BLOCK
+NSD_DRAWING = substrate_ties.NSD_DRAWING
+PWELL_DRAWING = substrate_ties.PWELL_DRAWING
 
 
 def box(cell, layer, x0, y0, x1, y1):
     cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
 
 
-def tie(cell, x=0.0, y=0.0, contact=True, metal=True):
+def tie(cell, x=0.0, y=0.0, contact=True, metal=True, activ=True, psd=True):
     """A 1 um square ptap with its lower left corner at (x, y)."""
-    box(cell, layers.ACTIV, x, y, x + 1.0, y + 1.0)
-    box(cell, layers.PSD, x - 0.2, y - 0.2, x + 1.2, y + 1.2)
+    if activ:
+        box(cell, layers.ACTIV, x, y, x + 1.0, y + 1.0)
+    if psd:
+        box(cell, layers.PSD, x - 0.2, y - 0.2, x + 1.2, y + 1.2)
     if contact:
         box(cell, layers.CONT, x + 0.42, y + 0.42, x + 0.58, y + 0.58)
     if metal:
@@ -42,7 +47,7 @@ def problems(cell):
     return substrate_ties.check(cell)
 
 
-@pytest.mark.parametrize("reach, failing", [(19.9, False), (20.1, True)])
+@pytest.mark.parametrize("reach, failing", [(19.9, False), (20.0, False), (20.005, True), (20.1, True)])
 def test_distance_to_the_tie(reach, failing):
     found = problems(beside_tie(reach))
     assert len(found) == (1 if failing else 0)
@@ -76,10 +81,37 @@ def test_tie_must_be_contacted_to_metal1(contact, metal):
         "N+Activ at (5.000, 0.000) has no substrate tie contacted to Metal1 (LU.b)"]
 
 
-def test_tie_inside_nwell_does_not_count():
+@pytest.mark.parametrize("layer", [layers.NWELL, layers.PWELL_BLOCK], ids=["nwell", "pwell_block"])
+def test_tie_outside_pwell_does_not_count(layer):
     cell = beside_tie(5.0)
-    box(cell, layers.NWELL, -1.0, -1.0, 2.0, 2.0)
-    assert len(problems(cell)) == 1
+    box(cell, layer, -1.0, -1.0, 2.0, 2.0)
+    assert [str(p) for p in problems(cell)] == [
+        "N+Activ at (5.000, 0.000) has no substrate tie contacted to Metal1 (LU.b)"]
+
+
+@pytest.mark.parametrize("layer", [layers.NWELL, layers.PWELL_BLOCK], ids=["nwell", "pwell_block"])
+def test_tie_under_pwell_drawing_counts(layer):
+    cell = beside_tie(5.0)
+    box(cell, layer, -1.0, -1.0, 2.0, 2.0)
+    box(cell, PWELL_DRAWING, -0.5, -0.5, 1.5, 1.5)
+    assert problems(cell) == []
+
+
+def test_contacted_n_plus_is_no_tie():
+    cell = gdstk.Cell("lna_input")
+    tie(cell, psd=False)
+    n_active(cell, 5.0, 0.0, 6.0, 1.0)
+    found = problems(cell)
+    assert [(p.x, p.y) for p in found] == [(0.0, 0.0), (5.0, 0.0)]
+    assert all(math.isinf(p.distance) for p in found)
+
+
+def test_contacted_psd_without_activ_is_no_tie():
+    cell = gdstk.Cell("lna_input")
+    tie(cell, activ=False)
+    n_active(cell, 5.0, 0.0, 6.0, 1.0)
+    assert [str(p) for p in problems(cell)] == [
+        "N+Activ at (5.000, 0.000) has no substrate tie contacted to Metal1 (LU.b)"]
 
 
 @pytest.mark.parametrize("layer", [layers.NWELL, layers.PWELL_BLOCK], ids=["nwell", "pwell_block"])
@@ -90,6 +122,16 @@ def test_n_active_outside_pwell_is_left_out(layer):
     assert problems(cell) == []
 
 
+@pytest.mark.parametrize("layer", [layers.NWELL, layers.PWELL_BLOCK], ids=["nwell", "pwell_block"])
+def test_n_active_under_pwell_drawing_counts(layer):
+    cell = beside_tie(10.0)
+    n_active(cell, 40.0, 0.0, 41.0, 1.0)
+    box(cell, layer, 39.0, -1.0, 42.0, 2.0)
+    box(cell, PWELL_DRAWING, 39.5, -0.5, 41.5, 1.5)
+    found = problems(cell)
+    assert len(found) == 1 and found[0].distance == pytest.approx(40.0, abs=0.002)
+
+
 def test_activ_under_psd_or_nsd_block_is_not_n_plus():
     cell = beside_tie(10.0)
     n_active(cell, 40.0, 0.0, 41.0, 1.0)
@@ -97,6 +139,16 @@ def test_activ_under_psd_or_nsd_block_is_not_n_plus():
     n_active(cell, 50.0, 0.0, 51.0, 1.0)
     box(cell, layers.PSD, 49.8, -0.2, 51.2, 1.2)
     assert problems(cell) == []
+
+
+@pytest.mark.parametrize("layer", [layers.PSD, NSD_BLOCK], ids=["psd", "nsd_block"])
+def test_activ_under_nsd_drawing_is_n_plus(layer):
+    cell = beside_tie(10.0)
+    n_active(cell, 40.0, 0.0, 41.0, 1.0)
+    box(cell, layer, 39.8, -0.2, 41.2, 1.2)
+    box(cell, NSD_DRAWING, 39.9, -0.1, 41.1, 1.1)
+    found = problems(cell)
+    assert len(found) == 1 and found[0].distance == pytest.approx(40.0, abs=0.002)
 
 
 def test_collector_contact_of_an_npn13g2_counts():
