@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan of the block was reviewed once before design work started. Each finding below is kept with the
-test or run that covers it in this repository. A finding whose test does not exist yet says so, and the
-missing test stands in ``signoff/pending`` as a ``todo:`` row.
+The plan of the block was reviewed once before design work started, and its revision after the first
+measurements was reviewed once more. Each finding below is kept with the test or run that covers it in
+this repository. A finding whose test does not exist yet says so, and the missing test stands in
+``signoff/pending`` as a ``todo:`` row.
 
 Findings of the first review
 ----------------------------
@@ -50,7 +51,8 @@ Findings of the first review
        extraction reads it back with ``cestune/extract/spiral_reader.py``. signoff lvs and pex of
        lna_input cover it in CI. ``tests/test_spiral_reader.py`` flags TopMetal2 and TopMetal1 bridges
        across turns. The [[fault]] entry ls_turn_short bridges two turns of Ls in the layout generator,
-       and signoff's lvs of the faulted copy reads one turn.
+       and signoff's lvs of the faulted copy reads one turn. The entry ls_turn_short_s11_own runs the
+       input bench on the project's extraction of the same faulted layout (see R6).
    * - R4
      - high
      - Stage two at 0.5 mA cannot give 15 dB with an IIP3 of -10 dBm. Stage two runs at 1.5 mA or more
@@ -72,10 +74,20 @@ Findings of the first review
      - medium
      - Two planted faults could not fail the named item. The emitter fault is planted drawn and sized,
        and the TopMetal2 spacing cut goes on a wide strap outside the inductor marker.
-     - The [[fault]] entry emitter_drawn halves the drawn emitter and is caught by lvs. The entries
-       tm2_spacing and tm2_spacing_own place a wide TopMetal2 strap 3 um from a gnd strap outside the
-       inductor marker and are caught by drc and by the own wide-line check. Not built yet: the sized
-       emitter fault (half the Q1 unit instances, caught by the s11 row).
+     - Every entry below runs in the faults check of ``signoff run signoff/lna.toml`` in CI. The figures
+       are those of the faults check run at commit 1fbc8eb (.ci/run on a clean clone).
+
+       - emitter_drawn halves the drawn emitter. The kit's KLayout LVS deck extracts no npn13G2 with the
+         short emitter, so lvs of lna_input fails (on the port out, which then reaches no device).
+       - emitter_sized writes half the Q1 unit instances into the sizing. Schematic, layout and extraction
+         agree, and the row input_s11 fails at slow_hot with S11 of -6.79 dB against its -8 dB.
+       - ls_turn_short bridges two turns of Ls, and lvs of lna_input fails on the turn count. signoff
+         simulates only an extraction that matches the schematic, so the entry ls_turn_short_s11 (fails
+         input_s11) gives no value and stands open in ``signoff/pending`` as a ``tool:`` row. The entry
+         ls_turn_short_s11_own runs ``python3 -m cestune.input_bench`` on the project's extraction of the
+         faulted layout instead, and reads S11 of -3.87 dB at slow_hot, its worst corner, and -5.46 dB at tt.
+       - tm2_spacing and tm2_spacing_own place a wide TopMetal2 strap 3 um from a gnd strap outside the
+         inductor marker and are caught by drc and by the own wide-line check.
    * - R7
      - medium
      - The off DAC switches carry about 1.5 V at code 0 or without iref. An sg13_lv_nmos cascode with its
@@ -88,6 +100,57 @@ Findings of the first review
        apart, stress is read from the same transient and CI prints the time of each stage.
      - ``.ci/run`` prints the time of each stage. The two-tone bench is not built yet, so its share of the
        CI time is not measured.
+
+Findings of the review of the revision
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 42 42
+
+   * - id
+     - severity
+     - finding and fix
+     - covered by
+   * - R9
+     - high
+     - A temperature-following iref alone breaks the 8 mA budget at fast_hot and recovers little gain at
+       slow_hot. The gain comes first from the interstage and from spirals of higher Q, a current that
+       follows temperature is used only within the budget, and the sizing states the ratio of the
+       fast_hot to the slow_hot current.
+     - Not built yet: the dc bench (row rf_current at fast_hot), the sp bench (row s21 at slow_hot) and
+       the sizing's current ratio (pending row ``todo:review:r9_current_ratio``).
+   * - R10
+     - high
+     - An rppd across each tank costs far more gain than it narrows the corner spread. The rppd is a trim
+       only, and the IIP3 budget uses each corner's own gain.
+     - Not built yet: the ip3 bench at fast_hot (row iip3) and the per-stage table of the design note
+       (pending row ``todo:review:r10_stage_table``).
+   * - R11
+     - high
+     - With a temperature-following current, slow_cold becomes the worst IIP3 corner, the IM3 slope can
+       read far from 3 and the tone spacing moves the output IP3. The IIP3 budget and the least Bluetooth
+       current are judged at every corner, the ip3 bench measures at two levels and accepts a slope of 3
+       within 0.3, and the short window is compared with a fine run.
+     - Not built yet: the ip3 bench, its post script with the slope check and the recorded comparison
+       of the short window with a fine run (pending row ``todo:review:r11_fine_window``).
+   * - R12
+     - high
+     - The tank banks cannot reach the Bluetooth centre at slow_hot with codes to spare, and the sizing
+       places the bare tank's peak well above the loaded amplifier's. The tuning range is widened, the
+       sizing predicts the loaded peak at every corner, and the sp bench prints the codes to spare.
+     - ``tests/test_tanks.py::test_every_corner_reaches_every_profile_centre`` holds the bare tank's
+       range around every profile centre at the four corners. Not built yet: the sp bench with the
+       codes to spare (rows peak_*), the prediction of the loaded peak and its test against an .sp run
+       at a hot corner (pending row ``todo:review:r12_loaded_peak``).
+   * - R13
+     - high
+     - mu is below 1.05 below about 1.3 GHz because the capacitive-tap output is almost lossless, and
+       the junction capacitance of the Cex bank's switches at the emitter makes Re(Zin) negative near
+       14 GHz. The output network gets loss out of band and the switches go to the base side of the
+       bank.
+     - Not built yet: the stability bench and the project row mu_min at every corner and profile, and
+       the fix itself (pending row ``todo:review:r13_cex_switch_side``).
 
 Cases of the second review
 --------------------------
@@ -104,8 +167,10 @@ Cases of the second review
        underestimated by up to 38 percent.
      - Fixed. The series resistors of the inductor2 model carry the temperature coefficient of their metal
        and take the maximum sheet resistance of the process specification in the slow corners and the
-       minimum in the fast ones, through the kit's resistor corner. ``tests/test_spiral_spice.py``
-       compares the resistance at 125 C and at the slow and fast corners with the Python model.
+       minimum in the fast ones, through the kit's resistor corner.
+       ``tests/test_spiral_spice.py::test_spice_resistance_follows_corner_and_temperature`` compares the
+       resistance of the SPICE model at 125 C and at the slow and fast corners with sheet resistance,
+       temperature coefficient and squares worked by hand.
    * - 2
      - The ip3 bench would take the typical-corner tank codes from the decoder while the sp bench
        calibrates, which flatters IIP3 at the corners. The ip3, noise, stability and stress benches must
