@@ -61,6 +61,7 @@ vport2 rfout 0 dc 0 ac 0 portnum 2 z0 {rload}
 .csparam fhigh={fhigh}
 .csparam fcentre={fcentre}
 .csparam rsource={rsource}
+.csparam rload={rload}
 .csparam rezin_predicted={rezin_predicted}
 .csparam f0_predicted={f0_predicted}
 

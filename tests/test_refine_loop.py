@@ -16,15 +16,16 @@ def codes(cex, tank1, tank2):
 class Stub:
     """Stands in for ngspice: tanks fall 20 MHz a code, Cex lowers the input resonance, Lg as a series LC."""
 
-    def __init__(self, floor_db=-25.0, tank_top_hz=2.5e9):
+    def __init__(self, floor_db=-25.0, tank_top_hz=2.5e9, profiles=PROFILES):
         self.calls = []
+        self.profiles = profiles
         self.floor_db = floor_db
         self.tank_top_hz = tank_top_hz
 
     def __call__(self, state):
         self.calls.append(state)
         results = []
-        for index, profile in enumerate(PROFILES):
+        for index, profile in enumerate(self.profiles):
             setting = state.codes[index]
             resonance = profile.centre_hz * 1.06 * (1 - 0.025 * setting["cex_code"]) * math.sqrt(
                 (6.0 + state.ls_nh) / (state.lg_nh + state.ls_nh))
@@ -58,6 +59,14 @@ def test_the_loop_stops_after_the_fixed_count_when_unmet():
     assert outcome.iterations == 3
     assert outcome.unmet
     assert all("above -8 dB" in miss for miss in outcome.unmet)
+
+
+def test_a_single_profile_is_refined_alone():
+    stub = Stub(profiles=PROFILES[:1])
+    first = loop.State(6.0, [codes(1, 10, 10)], 0.8)
+    outcome = loop.refine(first, PROFILES[:1], stub, iterations=3)
+    assert outcome.unmet == []
+    assert len(outcome.results) == 1 and all(len(state.codes) == 1 for state in stub.calls)
 
 
 @pytest.mark.parametrize("iterations", [1, 2, 5])

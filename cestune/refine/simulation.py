@@ -18,7 +18,9 @@ CODES = ("nf_code", "gain_code", "tank1_code", "tank2_code", "cex_code")
 PARALLEL_RUNS = 2
 
 # An sp analysis of this deck ended in a segmentation fault of ngspice 45 (the same bench runs .sp under signoff),
-# so refine runs .ac with the bench's ports, whose sources carry their z0: the source EMF is 1 V behind rsource.
+# so refine runs .ac with the bench's ports, whose sources carry their z0: each EMF is 1 V behind its port's
+# resistance. The power-wave S21 is then 2 V2 sqrt(rsource / rload); S22 comes from a second sweep with port 2
+# driven alone.
 MEASURES = """.control
 set num_threads=1
 ac lin 1501 1.5g 3g
@@ -27,7 +29,7 @@ let zin = v(package) / current
 let resistance = real(zin)
 let reactance = imag(zin)
 let reflection = db((zin - rsource) / (zin + rsource))
-let gain = db(2 * v(rfout))
+let gain = db(2 * v(rfout) * sqrt(rsource / rload))
 let tankone = db(v(xdut.t1) / v(xdut.xstageone.b1))
 let tanktwo = db(v(xdut.t2) / v(xdut.t1))
 meas ac rezin_ohm find resistance at=$&fcentre
@@ -46,11 +48,21 @@ echo "f0_hz = $&f0_hz"
 echo "tank1_peak_hz = $&tank1_peak_hz"
 echo "tank2_peak_hz = $&tank2_peak_hz"
 echo "input_resonance_hz = $&input_resonance_hz"
+* output reflection
+alter vport1 acmag=0
+alter vport2 acmag=1
+ac lin 1501 1.5g 3g
+let zout = v(rfout) * rload / (1 - v(rfout))
+let outreflection = db((zout - rload) / (zout + rload))
+meas ac s22_low_db find outreflection at=$&flow
+meas ac s22_high_db find outreflection at=$&fhigh
+echo "s22_low_db = $&s22_low_db"
+echo "s22_high_db = $&s22_high_db"
 .endc
 .end
 """
 FIGURES = ("rezin_ohm", "s11_low_db", "s11_high_db", "s21_peak_db", "f0_hz", "tank1_peak_hz", "tank2_peak_hz",
-           "input_resonance_hz")
+           "input_resonance_hz", "s22_low_db", "s22_high_db")
 ASSIGNMENT = re.compile(r"([A-Za-z_][A-Za-z_0-9]*)\s*=\s*(\{[^}]*\}|\S+)")
 
 
@@ -141,6 +153,9 @@ class Simulator:
         self.vbias = vbias
         self.count = 0
         self.parameters = read_parameters((self.build / "sizing" / "profiles.inc").read_text())
+        declared = self.parameters.get("profile_count")
+        if declared is not None and declared != str(len(self.names)):
+            raise SimulationError(f"the profile include holds {declared} profiles, the sizing {len(self.names)}")
         self.netlist = self.build / "netlist" / "lna.spice"
         if not self.netlist.is_file():
             raise SimulationError(f"{self.netlist} does not exist, run the netlist step first")
