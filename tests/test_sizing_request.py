@@ -48,7 +48,8 @@ def test_bad_field_raises(tmp_path, old, new, message):
 
 
 @pytest.mark.parametrize("old, new, accepted", [
-    ("vcc_tolerance = 0.1", "vcc_tolerance = 0.499", True),
+    ("vcc_tolerance = 0.1", "vcc_tolerance = 0.119", True),
+    ("vcc_tolerance = 0.1", "vcc_tolerance = 0.121", False),
     ("vcc_tolerance = 0.1", "vcc_tolerance = 0.5", False),
     ("current_ma = 3.0", "current_ma = 7.99", True),
     ("current_ma = 3.0", "current_ma = 8.0", False),
@@ -239,3 +240,45 @@ def test_budget_case_writes_nothing(tmp_path):
     with pytest.raises(request.RequestError, match="supply.rf_rail_budget_ma"):
         sizing.run(tmp_path / "build", CASES / "request_budget_low.toml")
     assert not (tmp_path / "build").exists()
+
+
+def test_the_default_supplies_lie_within_the_kit_bounds():
+    demand = request.read(None)
+    assert request.VCC_LOWEST_V <= demand.vcc_min_v and demand.vcc_max_v <= request.VCC_HIGHEST_V
+    assert request.VBIAS_LOWEST_V <= demand.vbias_min_v
+    assert round(demand.vbias_max_v, 9) <= request.VBIAS_HIGHEST_V
+
+
+@pytest.mark.parametrize("low, high, accepted", [
+    ("1.85", "2.4835", True),
+    ("1.85", "2.4836", False),
+    ("1.8499", "2.48", False),
+    ("2.0", "2.1", True),
+])
+def test_band_at_the_edges_of_the_tuning_range(tmp_path, low, high, accepted):
+    old = "[band]\nlow_ghz = 1.85\nhigh_ghz = 2.48"
+    assert old in DEFAULT_TEXT
+    path = tmp_path / "request.toml"
+    path.write_text(DEFAULT_TEXT.replace(old, f"[band]\nlow_ghz = {low}\nhigh_ghz = {high}"))
+    if accepted:
+        assert request.read(path).high_ghz == float(high)
+    else:
+        with pytest.raises(request.RequestError, match="lies outside the tuning range"):
+            request.read(path)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("load_ohm = 50.0", "load_ohm = 50.0\ncolour = 3", "unknown key ports.colour, the nearest known key is ports."),
+    ("[band]\n", "vcc_v = 1.5\n\n[band]\n", "unknown table or key vcc_v, the nearest known one is supply.vcc_v"),
+    ("[stage_one]", "[stage_two]\ncurrent_ma = 3.0\n\n[stage_one]",
+     "unknown table or key stage_two, the nearest known one is stage_one"),
+    ('name = "wlan"', 'name = "wlan"\nwidth_ghz = 0.08', "unknown key profile.wlan.width_ghz"),
+    ('name = "wlan"\n', 'nome = "wlan"\n', "unknown key profile\\[3\\].nome, the nearest known key is "
+                                          "profile\\[3\\].name"),
+])
+def test_an_unknown_key_is_refused(tmp_path, old, new, message):
+    assert DEFAULT_TEXT.count(old) == 1
+    path = tmp_path / "request.toml"
+    path.write_text(DEFAULT_TEXT.replace(old, new))
+    with pytest.raises(request.RequestError, match=message):
+        request.read(path)

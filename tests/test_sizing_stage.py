@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import math
 import pathlib
@@ -62,10 +63,10 @@ def test_divider_keeps_q1_at_the_floor_at_slow_cold():
 
 
 def test_divider_refuses_a_supply_too_low(tmp_path):
-    path = tmp_path / "request.toml"
-    path.write_text(request.DEFAULT.read_text().replace("vcc_v = 1.5", "vcc_v = 1.3"))
+    # the reader refuses 1.3 V up front, so the request is changed after reading
+    low = dataclasses.replace(request.read(None), vcc_v=1.3)
     with pytest.raises(input_stage.SizingError, match="cannot keep VCE of Q1"):
-        input_stage.divider(request.read(path), input_stage.Spiral(8.0, 2.1, 2), 90.0, hbt.read_table())
+        input_stage.divider(low, input_stage.Spiral(8.0, 2.1, 2), 90.0, hbt.read_table())
 
 
 @pytest.mark.parametrize("margin_ma, accepted", [(0.01, True), (-0.01, False)])

@@ -1,5 +1,6 @@
 """Reading and checking the design request."""
 
+import difflib
 import math
 import pathlib
 import tomllib
@@ -15,9 +16,22 @@ FIELDS = {
     "stage_one": ["current_ma"],
 }
 PROFILE_FIELDS = ["low_ghz", "high_ghz"]
+TABLES = [*FIELDS, "profile"]
 
 # the profile decoder selects one of four code sets
 MOST_PROFILES = 4
+
+# bounds of each supply at its tolerance
+# below this vcc, stage two cannot hold Q3 at the npn13G2 VCE floor of 0.4 V under Q4 and tank two
+VCC_LOWEST_V = 1.32
+# the bleeds keep each PMOS diode node under the sg13_lv 1.32 V limit; above this vcc their current runs the
+# PMOS mirror past its characterised 20 uA a finger
+VCC_HIGHEST_V = 1.96
+# below this vbias, at the lowest vcc and slow_hot, the smallest DAC unit sink leaves saturation under its
+# switch and cascode
+VBIAS_LOWEST_V = 1.04
+# the DAC switch gates, the cascode gates and the iref input PMOS see the whole of vbias (sg13_lv limit)
+VBIAS_HIGHEST_V = 1.32
 
 
 class RequestError(ValueError):
@@ -105,6 +119,31 @@ def _number(path, where, section, name):
     return float(value)
 
 
+def _nearest(name, known):
+    """The known name most like name, compared without regard to case."""
+    by_lower = {candidate.lower(): candidate for candidate in known}
+    match = difflib.get_close_matches(name.lower(), list(by_lower), n=1, cutoff=0.0)
+    return by_lower[match[0]]
+
+
+def _unknown(path, where, section, known):
+    for name in section:
+        if name not in known:
+            raise RequestError(f"design request {path}: unknown key {where}.{name}, the nearest known key is "
+                               f"{where}.{_nearest(name, known)}")
+
+
+def _unknown_tables(path, data):
+    known = TABLES + [f"{table}.{name}" for table, names in FIELDS.items() for name in names]
+    for name in data:
+        if name not in TABLES:
+            raise RequestError(f"design request {path}: unknown table or key {name}, the nearest known one is "
+                               f"{_nearest(name, known)}")
+    for table, names in FIELDS.items():
+        if isinstance(data.get(table), dict):
+            _unknown(path, table, data[table], names)
+
+
 def _table(path, data, table):
     section = data.get(table)
     if not isinstance(section, dict):
@@ -133,7 +172,9 @@ def _profiles(path, data, low_ghz, high_ghz):
         if not isinstance(entry, dict):
             raise RequestError(f"design request {path}: {where} is not a table")
         name = entry.get("name")
-        if not isinstance(name, str) or not name.isidentifier():
+        named = isinstance(name, str) and name.isidentifier()
+        _unknown(path, f"profile.{name}" if named else where, entry, ["name", *PROFILE_FIELDS])
+        if not named:
             raise RequestError(f"design request {path}: {where}.name must be a plain word, not {name!r}")
         if name in (profile.name for profile in profiles):
             raise RequestError(f"design request {path}: {where}.name {name!r} is given twice")
@@ -150,6 +191,22 @@ def _profiles(path, data, low_ghz, high_ghz):
     return tuple(profiles)
 
 
+def _within(path, field, value, tolerance_field, tolerance, lowest, highest):
+    """Refuse a supply whose low and high ends at its tolerance leave lowest to highest."""
+    low = round(value * (1 - tolerance), 9)
+    high = round(value * (1 + tolerance), 9)
+    if lowest <= low and high <= highest:
+        return
+    least = math.ceil(round(lowest / (1 - tolerance) * 1000, 6)) / 1000
+    most = math.floor(round(highest / (1 + tolerance) * 1000, 6)) / 1000
+    if least > most:
+        raise RequestError(f"design request {path}: {tolerance_field} = {tolerance:g} spreads {field} = {value:g} V "
+                           f"over {low:.4g} to {high:.4g} V, wider than the {lowest:g} to {highest:g} V allowed")
+    raise RequestError(f"design request {path}: {field} = {value:g} V lies outside {least:.3f} to {most:.3f} V, "
+                       f"the range that keeps it within {lowest:g} to {highest:g} V at {tolerance_field} = "
+                       f"{tolerance:g}")
+
+
 def read(path=None):
     path = pathlib.Path(DEFAULT if path is None else path)
     try:
@@ -160,15 +217,25 @@ def read(path=None):
     except tomllib.TOMLDecodeError as error:
         raise RequestError(f"design request {path} is not valid TOML: {error}") from None
 
+    _unknown_tables(path, data)
     values = {}
     for table in ("band", "ports", "supply", "stage_one", "tuning"):
         values.update(_table(path, data, table))
         if table in ("band", "tuning"):
             _band(path, table, values[f"{table}.low_ghz"], values[f"{table}.high_ghz"])
+    band = values["band.low_ghz"], values["band.high_ghz"]
+    tuning = values["tuning.low_ghz"], values["tuning.high_ghz"]
+    if band[0] < tuning[0] or band[1] > tuning[1]:
+        raise RequestError(f"design request {path}: band {band[0]:g} to {band[1]:g} GHz lies outside the tuning "
+                           f"range {tuning[0]:g} to {tuning[1]:g} GHz")
 
     for name in ("vcc_tolerance", "vbias_tolerance"):
         if values[f"supply.{name}"] >= 0.5:
             raise RequestError(f"design request {path}: supply.{name} must be a fraction below 0.5")
+    _within(path, "supply.vcc_v", values["supply.vcc_v"], "supply.vcc_tolerance", values["supply.vcc_tolerance"],
+            VCC_LOWEST_V, VCC_HIGHEST_V)
+    _within(path, "supply.vbias_v", values["supply.vbias_v"], "supply.vbias_tolerance",
+            values["supply.vbias_tolerance"], VBIAS_LOWEST_V, VBIAS_HIGHEST_V)
     if values["stage_one.current_ma"] >= values["supply.rf_rail_budget_ma"]:
         raise RequestError(f"design request {path}: stage_one.current_ma exceeds supply.rf_rail_budget_ma")
     profiles = _profiles(path, data, values["tuning.low_ghz"], values["tuning.high_ghz"])
