@@ -1,5 +1,7 @@
 import math
+import os
 import pathlib
+import shutil
 import sys
 
 from cestune.extract import deck, wiring, writer
@@ -23,12 +25,16 @@ def run(build):
 def extract(gds, schematic, output, folder, cell=CELL, spirals=None):
     """Write the extracted netlist of cell; spirals overrides the reading of the drawn spirals."""
     gds, output = pathlib.Path(gds), pathlib.Path(output)
-    # a failed run must not leave the previous netlist behind for sign-off to judge
-    output.unlink(missing_ok=True)
     ports = writer.read_ports(schematic, cell)
     if GROUND not in ports:
         raise writer.WriterError(f"the schematic's ports of {cell} have no {GROUND}")
+    deck.kit_deck()
+    if shutil.which("klayout") is None:
+        raise deck.DeckError("klayout is not on PATH")
 
+    # Once the deck starts, a failed run must not leave the previous netlist behind for sign-off to judge. A
+    # missing schematic or kit stops before this and leaves it as it was.
+    output.unlink(missing_ok=True)
     result = deck.run_deck(gds, cell, folder)
     netlist = deck.read_netlist(result.netlist)
     geometry = wiring.read_geometry(result.geometry)
@@ -59,7 +65,12 @@ def extract(gds, schematic, output, folder, cell=CELL, spirals=None):
 
     capacitors = wiring_capacitors(geometry, names)
     output.parent.mkdir(parents=True, exist_ok=True)
-    writer.write_netlist(output, gds.as_posix(), cell, ports, lines, capacitors, GROUND)
+    temporary = output.with_name(f".{output.name}.partial")
+    try:
+        writer.write_netlist(temporary, gds.as_posix(), cell, ports, lines, capacitors, GROUND)
+        os.replace(temporary, output)
+    finally:
+        temporary.unlink(missing_ok=True)
     total = sum(farads for _, farads in capacitors)
     print(f"cestune extract: {len(lines)} devices, {len(capacitors)} wiring capacitors, "
           f"{total * 1e15:.1f} fF, into {output}", file=sys.stderr)

@@ -1,5 +1,6 @@
 """Layout of lna_input: kit PCells, the project's spiral, placement, routing and the guard ring."""
 
+import os
 import pathlib
 
 import gdstk
@@ -23,5 +24,10 @@ def run(build):
     library = build_library(sizing, build / "layout" / "kitcells")
     target = build / "gds" / "lna_input.gds"
     target.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(target)
+    temporary = target.with_name(f".{target.name}.partial")
+    try:
+        library.write_gds(temporary)
+        os.replace(temporary, target)
+    finally:
+        temporary.unlink(missing_ok=True)
     return target

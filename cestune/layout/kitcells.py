@@ -44,7 +44,7 @@ def cell_name(pcell, parameters):
 def klayout_environment():
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
-        raise KitError("PDK_ROOT is not set")
+        raise KitError("PDK_ROOT is not set, so the kit's PCells cannot be drawn")
     kit = pathlib.Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "klayout"
     if not kit.is_dir():
         raise KitError(f"no KLayout set-up of ihp-sg13g2 under {kit}")
@@ -53,31 +53,50 @@ def klayout_environment():
     return environment
 
 
+def run_batch(klayout, environment, jobs, folder):
+    """Draw jobs in one KLayout run; a failed run takes away the folders and files that it made."""
+    made = [parent for parent in (folder, *folder.parents) if not parent.exists()]
+    folder.mkdir(parents=True, exist_ok=True)
+    job_file = folder / "jobs.json"
+    succeeded = False
+    try:
+        job_file.write_text(json.dumps(jobs, indent=1))
+        result = subprocess.run(
+            [klayout, "-zz", "-rd", f"jobs={job_file.resolve()}", "-r", str(BATCH)],
+            env=environment, capture_output=True, text=True, timeout=600,
+        )
+        unwritten = [job["name"] for job in jobs if not pathlib.Path(job["gds"]).exists()]
+        if result.returncode != 0 or unwritten:
+            raise KitError(f"KLayout PCell run failed (exit {result.returncode}, not written {unwritten}):\n"
+                           f"{result.stdout[-2000:]}\n{result.stderr[-2000:]}")
+        succeeded = True
+    finally:
+        job_file.unlink(missing_ok=True)
+        if not succeeded:
+            for job in jobs:
+                pathlib.Path(job["gds"]).unlink(missing_ok=True)
+            for parent in made:
+                if parent.is_dir() and not any(parent.iterdir()):
+                    parent.rmdir()
+
+
 def draw(devices, folder):
     """Draw every distinct (pcell, parameters) of devices once; returns the cells by cell_name."""
     folder = pathlib.Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
     jobs = {}
     for pcell, parameters in devices:
         name = cell_name(pcell, parameters)
-        jobs[name] = {"pcell": pcell, "parameters": parameters, "name": name, "gds": str((folder / f"{name}.gds").resolve())}
+        jobs[name] = {"pcell": pcell, "parameters": parameters, "name": name,
+                      "gds": str((folder / f"{name}.gds").resolve())}
 
     # a device drawn by an earlier run is read back from its file
     missing = [job for job in jobs.values() if not pathlib.Path(job["gds"]).exists()]
     if missing:
+        environment = klayout_environment()
         klayout = shutil.which("klayout")
         if klayout is None:
             raise KitError("klayout is not on the PATH")
-        job_file = folder / "jobs.json"
-        job_file.write_text(json.dumps(missing, indent=1))
-        result = subprocess.run(
-            [klayout, "-zz", "-rd", f"jobs={job_file.resolve()}", "-r", str(BATCH)],
-            env=klayout_environment(), capture_output=True, text=True, timeout=600,
-        )
-        unwritten = [job["name"] for job in missing if not pathlib.Path(job["gds"]).exists()]
-        if result.returncode != 0 or unwritten:
-            raise KitError(f"KLayout PCell run failed (exit {result.returncode}, not written {unwritten}):\n"
-                           f"{result.stdout[-2000:]}\n{result.stderr[-2000:]}")
+        run_batch(klayout, environment, missing, folder)
 
     cells = {}
     for name, job in jobs.items():

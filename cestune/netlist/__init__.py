@@ -2,6 +2,7 @@
 
 import json
 import math
+import os
 import pathlib
 
 import jinja2
@@ -100,13 +101,20 @@ def render(sizing, source="build/sizing/sizing.json"):
     )
 
 
+def write(path, text):
+    temporary = path.with_name(f".{path.name}.partial")
+    try:
+        temporary.write_text(text)
+        os.replace(temporary, path)
+    finally:
+        temporary.unlink(missing_ok=True)
+
+
 def run(build):
     build = pathlib.Path(build)
     sizing_path = build / "sizing" / "sizing.json"
     document = load_document(sizing_path)
-    target = build / "netlist" / "lna_input.spice"
-    target.parent.mkdir(parents=True, exist_ok=True)
-    target.write_text(render(document["input"], source=sizing_path.as_posix()))
+    cell = render(document["input"], source=sizing_path.as_posix())
 
     from cestune.netlist import lna
     text, absent = lna.render(document, source=sizing_path.as_posix())
@@ -116,7 +124,11 @@ def run(build):
             misses = tanks.decoupling_misses(document[name], text)
             if misses:
                 raise SizingError(f"{name} in lna.spice: {'; '.join(misses)}")
-    (target.parent / "lna.spice").write_text(text)
+
+    target = build / "netlist" / "lna_input.spice"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    write(target, cell)
+    write(target.parent / "lna.spice", text)
     if absent:
         print(f"cestune netlist: lna.spice has no {', '.join(absent)} yet", flush=True)
     return target

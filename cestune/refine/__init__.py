@@ -1,10 +1,13 @@
 """Refinement of the sizing by batch ngspice runs of the lna schematic at tt, written into build/sizing/refined.json."""
 
+import hashlib
 import json
+import os
 import pathlib
 import shutil
 
 from cestune.refine import loop, simulation
+from cestune.sizing import characterise
 
 ITERATIONS = 3
 CODE_RANGES = {"nf_code": range(16), "gain_code": range(16), "tank1_code": loop.TANK_CODES,
@@ -138,21 +141,37 @@ def run(build):
     build = pathlib.Path(build)
     path = build / "sizing" / "sizing.json"
     try:
-        document = json.loads(path.read_text())
+        content = path.read_bytes()
     except FileNotFoundError:
         raise SizingError(f"{path}: no sizing, run the size step first") from None
-    except json.JSONDecodeError as error:
+    try:
+        document = json.loads(content)
+    except ValueError as error:
         raise SizingError(f"{path}: not JSON ({error})") from None
     if not isinstance(document, dict) or not isinstance(document.get("input"), dict):
         raise SizingError(f"{path}: no object under the key 'input'")
     profiles = profiles_of(document)
     vdd, vbias = supplies(document)
-    shutil.rmtree(build / "refine", ignore_errors=True)
+    include = build / "sizing" / "profiles.inc"
+    if not include.is_file():
+        raise SizingError(f"{include}: no profile include, run the size step first")
+    try:
+        characterise.kit_ngspice()
+    except RuntimeError as error:
+        raise simulation.SimulationError(str(error)) from None
     simulate = simulation.Simulator(build, [profile.name for profile in profiles], vdd, vbias)
     if "lg" not in simulate.parameters:
-        raise SizingError(f"{build / 'sizing' / 'profiles.inc'} gives no lg")
+        raise SizingError(f"{include} gives no lg")
+
+    shutil.rmtree(build / "refine", ignore_errors=True)
     result = refine(document, simulate, lg_nh=simulation.nanohenry(simulate.parameters["lg"]))
+    result = {"sizing_sha256": hashlib.sha256(content).hexdigest(), **result}
     target = build / "sizing" / "refined.json"
-    target.write_text(json.dumps(result, indent=2) + "\n")
+    temporary = target.with_name(f".{target.name}.partial")
+    try:
+        temporary.write_text(json.dumps(result, indent=2) + "\n")
+        os.replace(temporary, target)
+    finally:
+        temporary.unlink(missing_ok=True)
     print(report(result), flush=True)
     return result
