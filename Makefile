@@ -1,34 +1,44 @@
 PYTHON ?= python3
 BUILD ?= build
+REQUEST ?= cestune/request.toml
 CESTUNE = $(PYTHON) -m cestune --build $(BUILD)
-SOURCES = $(shell find cestune -name '*.py' -o -name '*.j2' -o -name '*.toml' -o -name '*.lib' -o -name '*.csv')
+
+# each step's own sources; the sizing also reads the spiral geometry of layout/spiral.py and layers.py
+SIZING_SOURCES = $(wildcard cestune/sizing/*.py cestune/sizing/data/*) cestune/spiral.py cestune/process.py \
+	cestune/layout/spiral.py cestune/layers.py
+NETLIST_SOURCES = $(wildcard cestune/netlist/*.py cestune/netlist/templates/*.j2)
+REFINE_SOURCES = $(wildcard cestune/refine/*.py) benches/tool.sp cestune/spice/inductor2.lib
+VIEWS_SOURCES = $(wildcard cestune/views/*.py)
+LAYOUT_SOURCES = $(wildcard cestune/layout/*.py) cestune/layers.py cestune/netlist/__init__.py
+EXTRACT_SOURCES = $(wildcard cestune/extract/*.py cestune/extract/*.lvs) cestune/process.py cestune/layers.py \
+	cestune/spice/inductor2.lib
 
 .PHONY: all install size netlist refine views copy-views layout extract checks test signoff pending clean
 
 all: $(BUILD)/extracted/lna_input.spice $(BUILD)/views/profile_table.csv
 
 $(BUILD)/.installed: pyproject.toml
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -e '.[test]'
 	mkdir -p $(BUILD) && touch $@
 
 install: $(BUILD)/.installed
 
-$(BUILD)/sizing/sizing.json: $(BUILD)/.installed $(SOURCES)
-	$(CESTUNE) size
+$(BUILD)/sizing/sizing.json: $(BUILD)/.installed $(SIZING_SOURCES) $(REQUEST)
+	$(CESTUNE) size --request $(REQUEST)
 
-$(BUILD)/netlist/lna_input.spice $(BUILD)/netlist/lna.spice &: $(BUILD)/sizing/sizing.json
+$(BUILD)/netlist/lna_input.spice $(BUILD)/netlist/lna.spice &: $(BUILD)/sizing/sizing.json $(NETLIST_SOURCES)
 	$(CESTUNE) netlist
 
-$(BUILD)/sizing/refined.json: $(BUILD)/netlist/lna.spice benches/tool.sp
+$(BUILD)/sizing/refined.json: $(BUILD)/sizing/sizing.json $(BUILD)/netlist/lna.spice $(REFINE_SOURCES)
 	$(CESTUNE) refine
 
-$(BUILD)/views/profile_table.csv: $(BUILD)/sizing/refined.json
+$(BUILD)/views/profile_table.csv: $(BUILD)/sizing/sizing.json $(BUILD)/sizing/refined.json $(VIEWS_SOURCES)
 	$(PYTHON) -m cestune.views.profile_table $(BUILD)
 
-$(BUILD)/gds/lna_input.gds: $(BUILD)/sizing/sizing.json
+$(BUILD)/gds/lna_input.gds: $(BUILD)/sizing/sizing.json $(LAYOUT_SOURCES)
 	$(CESTUNE) layout
 
-$(BUILD)/extracted/lna_input.spice: $(BUILD)/gds/lna_input.gds $(BUILD)/netlist/lna_input.spice
+$(BUILD)/extracted/lna_input.spice: $(BUILD)/gds/lna_input.gds $(BUILD)/netlist/lna_input.spice $(EXTRACT_SOURCES)
 	$(CESTUNE) extract
 
 size: $(BUILD)/sizing/sizing.json

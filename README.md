@@ -12,7 +12,13 @@ mirrors); its layout and the rest of the verification are listed in `signoff/pen
 
 ## Set-up
 
-On a fresh machine of the project's kind, from the repository's root:
+The steps that draw, extract or simulate read the IHP SG13G2 kit from `$PDK_ROOT/ihp-sg13g2`. On a machine of
+the project's kind the kit lies under /opt/pdk, so set both variables in the shell first:
+
+    export PDK_ROOT=/opt/pdk
+    export PDK=ihp-sg13g2
+
+Then, from the repository's root:
 
     make
     make test
@@ -27,21 +33,44 @@ extraction that matches the schematic, so this command judges the extraction of 
 
 ## Steps
 
-| step | command | output in build/ |
-| --- | --- | --- |
-| size | `python3 -m cestune size [--request FILE]` | sizing/sizing.json, sizing/profiles.inc, sizing/input_bench.inc |
-| netlist | `python3 -m cestune netlist` | netlist/lna.spice, netlist/lna_input.spice |
-| refine | `python3 -m cestune refine` | sizing/refined.json |
-| profile table | `python3 -m cestune.views.profile_table build` | views/profile_table.csv and .rst |
-| layout | `python3 -m cestune layout` | gds/lna_input.gds |
-| extract | `python3 -m cestune extract` | extracted/lna_input.spice |
+| step | command | reads from build/ | output in build/ |
+| --- | --- | --- | --- |
+| size | `python3 -m cestune size [--request FILE]` | | sizing/sizing.json, sizing/profiles.inc, sizing/input_bench.inc |
+| netlist | `python3 -m cestune netlist` | sizing/sizing.json | netlist/lna.spice, netlist/lna_input.spice |
+| refine | `python3 -m cestune refine` | sizing/sizing.json, sizing/profiles.inc, netlist/lna.spice | sizing/refined.json |
+| profile table | `python3 -m cestune.views.profile_table build` | sizing/sizing.json, sizing/refined.json | views/profile_table.csv and .rst |
+| layout | `python3 -m cestune layout` | sizing/sizing.json | gds/lna_input.gds |
+| extract | `python3 -m cestune extract` | gds/lna_input.gds, netlist/lna_input.spice | extracted/lna_input.spice |
 
-A design request names the band, the four profiles and their bands, the source and load resistance, the
-supplies, iref and the RF-rail budget. A request with a missing field, an inverted or empty band, a profile
-outside the tuning range, a port resistance of zero or less, or a budget below what the profiles need stops
-with a message that names the field, and nothing is written. The committed profile table
-(`views/profile_table.csv`, `doc/profile_table.rst`) must equal the built one; `make copy-views` refreshes it
-after a change of the sizing.
+`python3 -m cestune all [--request FILE]` runs size, netlist, refine, layout and extract in turn. Every command
+takes `--build FOLDER` (default `build`) and explains itself with `--help`. Only size and all take
+`--request`. `make REQUEST=FILE` sizes from another request, and make reruns a step only when its inputs or its
+own sources change.
+
+A step that refuses its request, its inputs or its set-up (PDK_ROOT, klayout) stops with one line on
+standard error that names the field or file at fault, and exits with status 2. It writes nothing into the build
+folder and leaves earlier outputs as they were. A step whose input is missing names the steps to run first. A
+traceback means a fault of cestune itself. Each step writes its outputs through a temporary file and a rename,
+so a step that stops never leaves a half-written file. Once the LVS deck has started, a failed extract removes
+the earlier extracted/lna_input.spice, so that sign-off never judges the extraction of an older layout.
+
+A design request names the band, the tuning range, the four profiles and their bands, the source and load
+resistance, the supplies, iref and the RF-rail budget. The reader refuses a request with an unknown key (and
+names the nearest known one), a missing field, an inverted or empty band, a band or profile outside the tuning
+range, a port resistance of zero or less, or a budget below what the profiles need. It also refuses a supply
+that the kit's devices cannot take at its tolerance:
+
+| supply | allowed at its tolerance | set by |
+| --- | --- | --- |
+| vcc | 1.32 to 1.96 V | the npn13G2 VCE floor of 0.4 V in the cascodes below; the sg13_lv 1.32 V limit of the PMOS mirrors and their bleeds above |
+| vbias | 1.04 to 1.32 V | the saturation of the DAC unit sinks under their switches and cascodes below; the sg13_lv 1.32 V limit of the DAC switches, cascodes and the iref input above |
+
+At the default tolerance of 10 percent, vcc_v may lie from 1.467 to 1.781 V and vbias_v from 1.156 to 1.200 V.
+
+The refine step records the sha256 of the sizing.json that it refined. The profile table names that hash and
+the hash of the current sizing.json, and refuses a refined.json of another sizing, so it never mixes two runs.
+The committed profile table (`views/profile_table.csv`, `doc/profile_table.rst`) must equal the built one;
+`make copy-views` refreshes it after a change of the sizing.
 
 ## Tools
 
