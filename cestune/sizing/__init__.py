@@ -5,6 +5,7 @@ import json
 import math
 import os
 import pathlib
+import sys
 
 from cestune.sizing import bias as bias_design
 from cestune.sizing import cex_bank, hbt, input_stage, output_match, profiles, stage_two, tanks
@@ -16,6 +17,11 @@ TANK_ONE_TARGETS_OHM = (None, 200.0)
 # losses of the Cc divider tried for the gain split, in dB, then a finer step around the best
 DIVIDER_COARSE_DB = (0.0, 6.0, 12.0, 16.0, 20.0, 24.0)
 DIVIDER_FINE_DB = (2.0, 1.0)
+
+
+def progress(message):
+    """One line on stderr as a long step starts."""
+    print(f"cestune size: {message}", file=sys.stderr, flush=True)
 
 
 def bench_parameters(sizing, source):
@@ -95,6 +101,9 @@ def splits(design, demand, codes):
         tank1_code, tank2_code = tank_codes(design.tank_one, design.tank_two, profile)
         key = (profile.low_ghz, profile.high_ghz, cex_code, tank1_code, tank2_code)
         if key not in cache:
+            count = len(profiles.stage_one_options(demand.stage_current_ma))
+            count *= len(profiles.stage_two_options(design.stage))
+            progress(f"gain split, profile {profile.name}, {count} candidates")
             cache[key] = profiles.split(design, profile, cex_code, tank1_code, tank2_code)
         chosen.append(cache[key])
     return chosen
@@ -109,6 +118,7 @@ def ranking(chosen):
 def tank_one_pass(demand, first, stage, bank, codes, tank_two, match, typical, middle, table,
                   targets=TANK_ONE_TARGETS_OHM):
     """Tank one for each target resistance in turn, with every profile's gain split; the best one."""
+    progress(f"tank one, {len(targets)} target{'s' if len(targets) != 1 else ''}")
     loose = profiles.Design(demand, first, stage, bank, None, None, None, table)
     fixed_one, load_one = external_load(loose, "t1", typical, middle.centre_ghz * 1e9)
     best = None
@@ -135,19 +145,22 @@ def size_lna(demand, first, table):
     stage = stage_two.design(demand, table=table)
 
     # provisional bank at the largest stage-one current, for the tank loads
+    progress(f"cex bank, {len(demand.profiles)} profiles")
     bank, bank_codes = cex_bank.design(demand, first, demand.profiles, [largest] * len(demand.profiles), table)
     codes = [entry["code"] for entry in bank_codes]
     middle = sorted(demand.profiles, key=lambda profile: profile.centre_ghz)[len(demand.profiles) // 2]
     typical = profiles.Setting(largest, stage.largest_ma, codes[middle.index], 0, 0)
     loose = profiles.Design(demand, first, stage, bank, None, None, None, table)
     fixed_two, load_two = external_load(loose, "t2", typical, middle.centre_ghz * 1e9)
-    tank_two, match = output_match.design_tank_two(fixed_two, load_two, demand)
+    progress("tank two and output match")
+    tank_two, match = output_match.design_tank_two(fixed_two, load_two, demand, report=progress)
 
     # the tanks give more gain than the IIP3 row allows, so Cc and the input of Q3 may divide it down
     divided = {}
 
     def attempt(loss_db):
         if loss_db not in divided:
+            progress(f"Cc divider at {loss_db:g} dB")
             attenuator = None
             if loss_db > 0:
                 attenuator = stage_two.coupling_for(stage, stage.smallest_ma, 10 ** (-loss_db / 20), table)
@@ -166,6 +179,7 @@ def size_lna(demand, first, table):
     score, design, chosen = tank_one_pass(demand, first, stage, bank, codes, tank_two, match, typical, middle, table)
 
     # bias for the chosen currents, then the bank again at the currents that the codes give
+    progress("bias and the cex bank at the chosen currents")
     wanted_one = [candidate[0] for candidate, _ in chosen]
     wanted_two = [candidate[1] for candidate, _ in chosen]
     feed_one = {"feed_ohm": first["rb"]["ohm"], "feed_ref_ohm": first["rb_ref"]["ohm"],
@@ -182,6 +196,7 @@ def size_lna(demand, first, table):
     design = dataclasses.replace(design, bank=bank)
 
     entries, rails = [], {}
+    progress(f"predictions, {len(demand.profiles)} profiles")
     for index, profile in enumerate(demand.profiles):
         nf_code, gain_code, figures = dac[index]
         tank1_code, tank2_code = tank_codes(design.tank_one, design.tank_two, profile)
@@ -264,6 +279,7 @@ def run(build, request=None, whole=True):
     demand = request_reader.read(request)
     table = hbt.read_table()
     source = source_name(demand)
+    progress("input stage")
     sizing = {"input": input_stage.size(demand, table)}
     sizing["request"] = dict(demand.echo(), path=source)
     if whole:

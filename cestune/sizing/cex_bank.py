@@ -7,6 +7,7 @@ with the kit's models.
 """
 
 import dataclasses
+import functools
 import pathlib
 import sys
 from dataclasses import dataclass
@@ -120,29 +121,67 @@ def needed_cex_pf(device, first, lg_nh, request, extra_ff=(0.0, 0.0)):
     return brentq(reactance, low, high, xtol=1e-5)
 
 
-def band_reflection(device, match, request, corner, points, extra_ff):
-    """S11 in dB over the band, as input_stage.band_reflection gives it, in one call of the equations."""
+@functools.lru_cache(maxsize=256)
+def spiral_resistances(w_um, s_um, turns, d_um, low_ghz, high_ghz, points, corner):
+    """Series resistance of Ls over the band at the corner; it depends on neither Lg nor the code."""
+    spiral = input_stage.Spiral(w_um, s_um, turns)
+    passive = input_stage.PASSIVES[corner]
+    frequencies = np.linspace(low_ghz, high_ghz, points) * 1e9
+    resistances = np.array([spiral.resistance_ohm(d_um, frequency, passive.metal, passive.temperature_c)
+                            for frequency in frequencies])
+    resistances.flags.writeable = False
+    return resistances
+
+
+PARAMETER_NAMES = ("gm", "gpi", "cpi", "cmu", "rb", "re", "cex", "ls", "rls", "cls", "rfeed", "cbase", "cin", "cpad",
+                   "lg", "rlg")
+
+
+def band_values(device, match, request, corner, points, extra_ff):
+    """The equations' values over the band, with the loss of Ls at every frequency."""
     frequencies = np.linspace(request.low_ghz, request.high_ghz, points) * 1e9
     values = input_stage.parameters(device, match, frequencies[0], request, corner, extra_ff)
-    passive = input_stage.PASSIVES[corner]
-    values["rls"] = np.array([match.spiral.resistance_ohm(match.d_um, frequency, passive.metal,
-                                                          passive.temperature_c) for frequency in frequencies])
-    names = ["gm", "gpi", "cpi", "cmu", "rb", "re", "cex", "ls", "rls", "cls", "rfeed", "cbase", "cin", "cpad", "lg",
-             "rlg"]
-    impedance = equations.numeric("package")(2j * np.pi * frequencies, *(values[name] for name in names))
+    spiral = match.spiral
+    values["rls"] = spiral_resistances(spiral.w_um, spiral.s_um, spiral.turns, match.d_um, request.low_ghz,
+                                       request.high_ghz, points, corner)
+    return frequencies, values
+
+
+def band_reflection(device, match, request, corner, points, extra_ff):
+    """S11 in dB over the band, as input_stage.band_reflection gives it, in one call of the equations."""
+    frequencies, values = band_values(device, match, request, corner, points, extra_ff)
+    impedance = equations.numeric("package")(2j * np.pi * frequencies, *(values[name] for name in PARAMETER_NAMES))
     return frequencies, equations.reflection_db(impedance, request.source_ohm)
+
+
+def edge_reflections(devices, first, bank, request, codes=CODES, points=16):
+    """worst_edge_reflection of every code, from one call of the equations over all codes and corners.
+
+    The equations work element by element, and a value that is the same over the band gives the same
+    bits whether it comes as a number or as a row of it, so the stacked call reproduces band_reflection.
+    """
+    frequencies = np.linspace(request.low_ghz, request.high_ghz, points) * 1e9
+    items = [(code, corner, device) for code in codes for corner, device in devices.items()]
+    found = [band_values(device, match_of(first, bank.loads(code)[0], bank.lg_nh), request, corner, points,
+                         bank.extra_ff(code))[1] for code, corner, device in items]
+    columns = [np.concatenate([values["rls"] for values in found]) if name == "rls"
+               else np.repeat(np.array([values[name] for values in found], dtype=float), points)
+               for name in PARAMETER_NAMES]
+    impedance = equations.numeric("package")(np.tile(2j * np.pi * frequencies, len(items)), *columns)
+    reflections = equations.reflection_db(impedance, request.source_ohm).reshape(len(items), points)
+
+    found = {}
+    for (code, corner, _), values in zip(items, reflections):
+        value, frequency = equations.worst_of_band(frequencies, values)
+        worst = found.get(code)
+        if worst is None or value > worst[0]:
+            found[code] = (value, corner, frequency)
+    return [found[code] for code in codes]
 
 
 def worst_edge_reflection(devices, first, bank, code, request, points=16):
     """Worst S11 in dB over the band and the four corners, with the corner where it occurs."""
-    match = match_of(first, bank.loads(code)[0], bank.lg_nh)
-    worst = None
-    for corner, device in devices.items():
-        frequencies, values = band_reflection(device, match, request, corner, points, bank.extra_ff(code))
-        value, frequency = equations.worst_of_band(frequencies, values)
-        if worst is None or value > worst[0]:
-            worst = (value, corner, frequency)
-    return worst
+    return edge_reflections(devices, first, bank, request, (code,), points)[0]
 
 
 def build(fixed_pf, unit_pf, lg_nh):
@@ -175,11 +214,8 @@ def choose_codes(devices_by_profile, first, bank, requests):
     """Each profile's code from its worst S11 over the band edges and the corners, and that worst value."""
     chosen = []
     for index, request in enumerate(requests):
-        options = []
-        for code in CODES:
-            worst = worst_edge_reflection(devices_by_profile[index], first, bank, code, request)
-            options.append((worst[0], code, worst))
-        best = min(options)
+        reflections = edge_reflections(devices_by_profile[index], first, bank, request)
+        best = min((worst[0], code, worst) for code, worst in zip(CODES, reflections))
         chosen.append({"code": best[1], "worst_s11_db": best[2][0], "worst_corner": best[2][1],
                        "worst_ghz": best[2][2] / 1e9})
     return chosen

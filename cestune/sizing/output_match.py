@@ -22,6 +22,9 @@ PASSES = 8
 CONVERGED = 0.02
 CODE_WINDOW = 3
 REFLECTION_FLOOR = 1e-6
+# the loaded admittance is taken as the tank's own plus the tap's where that cannot change the code; the two
+# differ by about 2e-14 of their size
+TIE_GUARD = 1e-9
 
 
 class MatchError(ValueError):
@@ -52,6 +55,22 @@ def tap_admittance(values, frequency_hz, cap_scale=1.0):
     """Admittance into t2 of the tap with the load on rfout."""
     _, tap, capacitor = _loaded_tap(values, frequency_hz, cap_scale)
     return 1 / (1 / tap + 1 / capacitor(values["c_top_pf"]))
+
+
+def tap_pairs(values, frequencies_hz, cap_scales=1.0):
+    """tap_admittance at many frequencies (and MIM scales), as (real, imaginary) arrays with the same bits."""
+    _check(values)
+    omega = 2 * math.pi * np.asarray(frequencies_hz, dtype=float)
+
+    def susceptance(c_pf):
+        return omega * c_pf * 1e-12 * cap_scales
+
+    # a capacitor is (0.0, b) and its impedance (0.0, -1.0 / b) in CPython's complex arithmetic
+    one = tanks.real(1.0)
+    series = tanks.over(one, (values["load_ohm"], -1.0 / susceptance(values["c_series_pf"])))
+    tap = tanks.plus(tanks.plus(series, (0.0, susceptance(values["c_bottom_pf"]))),
+                     tanks.real(1 / values["bleed_ohm"]))
+    return tanks.over(one, tanks.plus(tanks.over(one, tap), (0.0, -1.0 / susceptance(values["c_top_pf"]))))
 
 
 def transfer(values, frequency_hz, cap_scale=1.0):
@@ -108,6 +127,86 @@ def worst_reflection_db(tank, values, bands):
             impedance = output_impedance(tank, values, code, edge * 1e9)
             worst = max(worst, reflection_db(impedance, values["load_ohm"]))
     return worst
+
+
+class WorstReflection:
+    """worst_reflection_db of one tank over the bands, for any caps, from admittances worked out once.
+
+    The tank's own admittance does not depend on the caps, so it is solved once at every code of each
+    band's window, at the centre and both edges. The code of a band is the least susceptance of the tank
+    with the tap, as best_code takes it; the tap's admittance is added to the tank's own, and only when two
+    codes come within the guard of each other is the loaded tank solved again.
+    """
+
+    def __init__(self, tank, bands):
+        self.tank = tank
+        self.supply = tanks.supply_of(tank)
+        bands = list(dict.fromkeys(bands))
+        windows = []
+        for _, centre, _ in bands:
+            start = tanks.tank_code(tank, centre * 1e9 / 1e9)
+            windows.append(list(range(max(0, start - CODE_WINDOW), min(tanks.CODES, start + CODE_WINDOW + 1))))
+        self.windows = windows
+        self.frequencies = np.array([[centre * 1e9, low * 1e9, high * 1e9] for low, centre, high in bands])
+        width = 2 * CODE_WINDOW + 1
+        points = [frequency for window, row in zip(windows, self.frequencies) for frequency in row
+                  for _ in window]
+        admittances = tanks.network_admittances(dict(tank, output_match=None), self.supply,
+                                                [code for window in windows for _ in range(3) for code in window],
+                                                points)
+
+        # own[band, point, code]; a window cut short by the end of the bank is padded with codes that never win
+        self.own = np.ones((len(bands), 3, width), dtype=complex)
+        self.padding = np.ones((len(bands), width), dtype=bool)
+        offset = 0
+        for band, window in enumerate(windows):
+            self.padding[band, :len(window)] = False
+            for point in range(3):
+                self.own[band, point, :len(window)] = admittances[offset:offset + len(window)]
+                offset += len(window)
+
+    def codes(self, values):
+        """Index into each band's window of the least loaded susceptance at the centre."""
+        tap = tanks.packed(tap_pairs(values, self.frequencies[:, 0]))[:, None]
+        own = self.own[:, 0, :]
+        approximate = np.abs((own + tap).imag)
+        approximate[self.padding] = np.inf
+        guard = TIE_GUARD * (np.abs(own) + np.abs(tap))
+        best = np.argmin(approximate, axis=1)
+        rows = np.arange(len(best))
+        ceiling = approximate[rows, best] + guard[rows, best]
+        floor = approximate - guard
+        floor[rows, best] = np.inf
+        settled = np.all(ceiling[:, None] < floor, axis=1)
+        for band in np.flatnonzero(~settled):
+            window = self.windows[band]
+            loaded = dict(self.tank, output_match=values)
+            exact = tanks.network_admittances(loaded, self.supply, window,
+                                              [self.frequencies[band, 0]] * len(window))
+            best[band] = min(range(len(window)), key=lambda index: abs(exact[index].imag))
+        return best
+
+    def __call__(self, values):
+        _check(values)
+        best = self.codes(values)
+        chosen = self.own[np.arange(len(best)), :, best]
+        impedances = impedance_from(chosen.reshape(-1), values, self.frequencies.reshape(-1))
+        load = values["load_ohm"]
+        gamma = (impedances - load) / (impedances + load)
+        magnitudes = np.hypot(gamma.real, gamma.imag).tolist()
+        return max(20 * math.log10(max(magnitude, REFLECTION_FLOOR)) for magnitude in magnitudes)
+
+
+def impedance_from(admittances, values, frequencies_hz):
+    """output_impedance at tt from the tank's own admittances, at many frequencies, with the same bits."""
+    omega = 2 * math.pi * np.asarray(frequencies_hz, dtype=float)
+
+    def reactance(c_pf):
+        return tanks.packed((0.0, -1.0 / (omega * c_pf * 1e-12 * 1.0)))
+
+    behind_top = 1 / (1 / admittances + reactance(values["c_top_pf"]))
+    tap = behind_top + tanks.packed((0.0, omega * values["c_bottom_pf"] * 1e-12 * 1.0)) + 1 / values["bleed_ohm"]
+    return 1 / tap + reactance(values["c_series_pf"])
 
 
 def profile_bands(request):
@@ -173,13 +272,13 @@ def design_output_match(tank_two, request, start=None):
     The worst reflection over the centres and edges of the profile bands is minimised from the series-cap
     estimate and, when given, from start as well, and the better of the two is kept.
     """
-    bands = profile_bands(request)
+    worst = WorstReflection(tank_two, profile_bands(request))
     middle = tanks.middle_centre_ghz(request)
     starts = [starting_values(tank_two, request, middle)] + ([start] if start else [])
     best = None
     for values in starts:
         vector = np.log([values["c_top_pf"], values["c_bottom_pf"], values["c_series_pf"]])
-        result = minimize(lambda x: worst_reflection_db(tank_two, _bounded(x, request), bands), vector,
+        result = minimize(lambda x: worst(_bounded(x, request)), vector,
                           method="Nelder-Mead", options={"maxfev": 400, "xatol": 1e-3, "fatol": 1e-3})
         if best is None or result.fun < best.fun:
             best = result
@@ -191,17 +290,20 @@ def unit_key(tank):
     return unit["l_um"], unit["finger_um"], unit["ng"], unit["lsb_devices"]
 
 
-def design_tank_two(fixed_pf, load_ohm, request):
+def design_tank_two(fixed_pf, load_ohm, request, report=None):
     """Tank two and its output match together.
 
     Each pass designs the tank with the match in place and then the match for that tank. The match moves
     half way (in log scale) each pass, because the tank's resistance falls as the match adds capacitance,
-    and a full step overshoots. From the third pass the varactor unit is kept.
+    and a full step overshoots. From the third pass the varactor unit is kept. report, when given, is
+    called with a line at the start of each pass.
     """
     tank = tanks.design_tank("tank_two", fixed_pf, load_ohm, request)
     values = starting_values(tank, request, tanks.middle_centre_ghz(request))
     unit = None
     for number in range(PASSES):
+        if report:
+            report(f"output match, pass {number + 1} of {PASSES}")
         try:
             tank = tanks.design_tank("tank_two", fixed_pf, load_ohm, request, output_match=values, unit=unit)
         except tanks.TankError:

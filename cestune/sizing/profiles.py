@@ -43,6 +43,9 @@ def thermal_voltage(temperature_c):
     return BOLTZMANN * (temperature_c + 273.15) / CHARGE
 
 
+ZERO = np.complex128(0)
+
+
 class Network:
     """Nodal admittance matrix at one frequency, with the noise sources that go with its elements."""
 
@@ -53,6 +56,8 @@ class Network:
         self.names = {}
         self.stamps = []
         self.noise = []
+        self.base = {}
+        self.summed = None
 
     def node(self, name):
         if name == "gnd":
@@ -75,21 +80,41 @@ class Network:
     def shot(self, a, b, current_a):
         self.noise.append((a, b, 2 * CHARGE * abs(current_a)))
 
-    def solve(self):
-        size = len(self.names)
-        matrix = np.zeros((size, size), dtype=complex)
+    def entries(self):
+        """The matrix entries, each summed over the stamps in order, from those of the network it was branched
+        from."""
+        found = dict(self.base)
         for stamp in self.stamps:
             if stamp[0] == "y":
                 _, a, b, y = stamp
                 for i, j, sign in ((a, a, 1), (b, b, 1), (a, b, -1), (b, a, -1)):
                     if i is not None and j is not None:
-                        matrix[i, j] += sign * y
+                        found[i, j] = found.get((i, j), ZERO) + sign * y
             else:
                 _, out, into, positive, negative, gm = stamp
                 for row, row_sign in ((out, 1), (into, -1)):
                     for column, column_sign in ((positive, 1), (negative, -1)):
                         if row is not None and column is not None:
-                            matrix[row, column] += row_sign * column_sign * gm
+                            found[row, column] = found.get((row, column), ZERO) + row_sign * column_sign * gm
+        return found
+
+    def branch(self):
+        """A copy to add more elements to; the entries so far are summed once for all copies."""
+        if self.summed is None or self.summed[0] != len(self.stamps):
+            self.summed = (len(self.stamps), self.entries())
+        copy = object.__new__(Network)
+        copy.__dict__.update(self.__dict__)
+        copy.names, copy.noise, copy.stamps = dict(self.names), list(self.noise), []
+        copy.base, copy.summed = self.summed[1], None
+        return copy
+
+    def solve(self):
+        size = len(self.names)
+        matrix = np.zeros((size, size), dtype=complex)
+        entries = self.entries()
+        if entries:
+            rows, columns = zip(*entries)
+            matrix[rows, columns] = list(entries.values())
         return Solution(self, np.linalg.inv(matrix))
 
 
@@ -100,10 +125,10 @@ class Solution:
 
     def z(self, observed, injected):
         """Voltage at node observed for a unit current injected into node injected."""
-        i, j = self.network.node(observed), self.network.node(injected)
-        if i is None or j is None:
+        if observed == "gnd" or injected == "gnd":
             return 0.0
-        return self.impedance[i, j]
+        names = self.network.names
+        return self.impedance[names[observed], names[injected]]
 
     def between(self, observed, a, b):
         """Voltage at observed for a unit current from node b into node a."""
@@ -253,6 +278,10 @@ class Model:
         self.passive = input_stage.PASSIVES[corner]
         self.tanks = {"t1": bare(design.tank_one), "t2": bare(design.tank_two)}
         self.devices = {}
+        self.impedances = {}
+        self.inputs = {}
+        self.elements = {}
+        self.fronts = {}
 
     def device(self, group, current_ma):
         key = (group, round(current_ma, 6))
@@ -260,17 +289,54 @@ class Model:
             self.devices[key] = hbt.operating(group, current_ma, self.corner, self.design.table)
         return self.devices[key]
 
-    def network(self, setting, frequency_hz):
-        design, first = self.design, self.design.first
+    def tank_admittance(self, node, code, frequency_hz):
+        """Admittance of a tank's own subcircuit, which the currents of a setting leave alone."""
+        key = (node, code, frequency_hz)
+        if key not in self.impedances:
+            self.impedances[key] = 1 / tanks.tank_impedance(self.tanks[node], code, frequency_hz / 1e9, self.corner)
+        return self.impedances[key]
+
+    def prefetch(self, setting, frequencies_hz):
+        """Both tanks' admittances at the setting's codes and the frequencies, in one solve per tank."""
+        for node, code in (("t1", setting.tank1_code), ("t2", setting.tank2_code)):
+            tank = self.tanks[node]
+            missing = [frequency for frequency in dict.fromkeys(frequencies_hz)
+                       if (node, code, frequency) not in self.impedances]
+            if tank is None or not missing:
+                continue
+            frequencies = np.asarray(missing, dtype=float) / 1e9 * 1e9
+            admittances = tanks.network_admittances(tank, tanks.supply_of(tank), [code] * len(missing), frequencies,
+                                                    self.corner, external=False)
+            for frequency, impedance in zip(missing, 1 / admittances):
+                self.impedances[(node, code, frequency)] = 1 / complex(impedance)
+
+    def input_parameters(self, q1, setting, frequency_hz):
+        """The input equations' values, which only the stage-one current and the Cex code change."""
+        key = (round(setting.stage_one_ma, 6), setting.cex_code, frequency_hz)
+        if key not in self.inputs:
+            design = self.design
+            match = cex_bank.match_of(design.first, design.bank.fixed["c_pf"], design.bank.lg_nh)
+            self.inputs[key] = input_stage.parameters(q1, match, frequency_hz, self.band, self.corner,
+                                                      extra_ff=design.bank.extra_ff(setting.cex_code))
+        return self.inputs[key]
+
+    def front(self, setting, frequency_hz):
+        """The network up to the base of Q3, which the stage-two current leaves alone; a branch of it is
+        returned."""
+        key = (setting.stage_one_ma, setting.cex_code, setting.tank1_code, frequency_hz)
+        if key not in self.fronts:
+            self.fronts[key] = self.input_side(setting, frequency_hz)
+        return self.fronts[key].branch()
+
+    def input_side(self, setting, frequency_hz):
+        design = self.design
         network = Network(frequency_hz, self.passive.temperature_c)
         scale = self.passive.cap_scale
         source = design.request.source_ohm
 
         # source, package and input network
         q1 = self.device(input_stage.Q1, setting.stage_one_ma)
-        match = cex_bank.match_of(first, design.bank.fixed["c_pf"], design.bank.lg_nh)
-        values = input_stage.parameters(q1, match, frequency_hz, self.band, self.corner,
-                                        extra_ff=design.bank.extra_ff(setting.cex_code))
+        values = self.input_parameters(q1, setting, frequency_hz)
         network.add("package", "gnd", 1 / source, kelvin=REFERENCE_K)
         network.add("package", "rfin", 1 / (values["rlg"] + 1j * network.omega * values["lg"]))
         network.capacitor("rfin", "gnd", values["cpad"])
@@ -289,8 +355,7 @@ class Model:
         q2 = self.device(input_stage.Q2, setting.stage_one_ma)
         add_hbt(network, "q2", "t1", "gnd", "c1", q2, setting.stage_one_ma)
         if self.tanks["t1"] is not None:
-            network.add("t1", "gnd", 1 / tanks.tank_impedance(self.tanks["t1"], setting.tank1_code,
-                                                              frequency_hz / 1e9, self.corner))
+            network.add("t1", "gnd", self.tank_admittance("t1", setting.tank1_code, frequency_hz))
 
         # stage two
         stage = design.stage
@@ -298,14 +363,22 @@ class Model:
         if stage.cb is not None:
             network.capacitor("b3", "gnd", stage.cb["c_pf"] * 1e-12 * scale)
         network.add("b3", "gnd", 1 / stage.rb["ohm"])
+        return network
+
+    def network(self, setting, frequency_hz):
+        design = self.design
+        network = self.front(setting, frequency_hz)
+        scale = self.passive.cap_scale
+        stage = design.stage
+
+        # stage two from the base of Q3
         q3 = self.device(stage_two.Q3, setting.stage_two_ma)
         add_hbt(network, "q3", "c3", "b3", "e3", q3, setting.stage_two_ma)
         network.add("e3", "gnd", 1 / stage.degeneration["ohm"])
         q4 = self.device(stage_two.Q4, setting.stage_two_ma)
         add_hbt(network, "q4", "t2", "gnd", "c3", q4, setting.stage_two_ma)
         if self.tanks["t2"] is not None:
-            network.add("t2", "gnd", 1 / tanks.tank_impedance(self.tanks["t2"], setting.tank2_code,
-                                                              frequency_hz / 1e9, self.corner))
+            network.add("t2", "gnd", self.tank_admittance("t2", setting.tank2_code, frequency_hz))
 
         # output match and load
         if design.match is not None:
@@ -326,19 +399,25 @@ class Model:
         _, solution = self.solved(setting, frequency_hz)
         return 1 / (1 / solution.z("package", "package") - 1 / self.design.request.source_ohm)
 
-    def figures(self, setting, frequency_hz):
-        """S21 and NF in dB at one frequency."""
-        network, solution = self.solved(setting, frequency_hz)
+    def gain_db(self, solution):
         source = self.design.request.source_ohm
         load = self.design.request.load_ohm
         gain = solution.z("rfout", "package") / source
         s21 = 2 * gain * math.sqrt(source / load)
+        return 20 * math.log10(abs(s21))
 
+    def s21_db(self, setting, frequency_hz):
+        return self.gain_db(self.solved(setting, frequency_hz)[1])
+
+    def figures(self, setting, frequency_hz):
+        """S21 and NF in dB at one frequency."""
+        network, solution = self.solved(setting, frequency_hz)
+        source = self.design.request.source_ohm
         total = 0.0
         for a, b, density in network.noise:
             total += density * abs(solution.between("rfout", a, b)) ** 2
         from_source = 4 * BOLTZMANN * REFERENCE_K / source * abs(solution.z("rfout", "package")) ** 2
-        return {"s21_db": 20 * math.log10(abs(s21)), "nf_db": 10 * math.log10(total / from_source)}
+        return {"s21_db": self.gain_db(solution), "nf_db": 10 * math.log10(total / from_source)}
 
     def nonlinear_devices(self, setting):
         """Q1 and Q3 with the power series of their collector current from the cached table, and the varactor
@@ -346,29 +425,42 @@ class Model:
         found = []
         for name, group, current, collector in (("q1", input_stage.Q1, setting.stage_one_ma, "c1"),
                                                 ("q3", stage_two.Q3, setting.stage_two_ma, "c3")):
-            device = self.device(group, current)
-            a1, a2, a3 = series(group, current, self.corner, self.design.table)
-            found.append(Junction(name, collector, a1, a2, a3, device.cpi_f / device.gm_s))
+            if (name, current) not in self.elements:
+                device = self.device(group, current)
+                a1, a2, a3 = series(group, current, self.corner, self.design.table)
+                self.elements[(name, current)] = Junction(name, collector, a1, a2, a3, device.cpi_f / device.gm_s)
+            found.append(self.elements[(name, current)])
         for name, node, code in (("tank_one", "t1", setting.tank1_code), ("tank_two", "t2", setting.tank2_code)):
             tank = getattr(self.design, name)
             if tank is not None:
-                found.append(Varactors(name, node, *bank_charge(tank, code, self.design.request, self.corner)))
+                if (name, code) not in self.elements:
+                    charge = bank_charge(tank, code, self.design.request, self.corner)
+                    self.elements[(name, code)] = Varactors(name, node, *charge)
+                found.append(self.elements[(name, code)])
         return found
 
-    def iip3_dbm(self, setting, centre_hz, spacing_hz=IIP3_SPACING_HZ, nonlinear=None):
+    @staticmethod
+    def tone_frequencies(centre_hz, spacing_hz=IIP3_SPACING_HZ):
+        low, high = centre_hz - spacing_hz / 2, centre_hz + spacing_hz / 2
+        return {"low": low, "high": high, "difference": high - low, "double": 2 * low, "product": 2 * low - high}
+
+    def two_tone(self, setting, centre_hz, spacing_hz=IIP3_SPACING_HZ):
+        """The frequencies of a two-tone test and the network's solution at each."""
+        frequencies = self.tone_frequencies(centre_hz, spacing_hz)
+        return frequencies, {key: self.solved(setting, value)[1] for key, value in frequencies.items()}
+
+    def iip3_dbm(self, setting, centre_hz, spacing_hz=IIP3_SPACING_HZ, nonlinear=None, tones=None):
         """Input-referred IIP3 from the nonlinear currents of a two-tone drive at centre_hz.
 
         The tones lie spacing_hz apart around the centre, and the lower third-order product is taken. Every
         element in nonlinear (default Q1, Q3 and the two varactor banks) carries the second- and third-order
         terms of its current or charge, and its second-order products at the difference and the double
-        frequency are fed back through the network before the third order is formed.
+        frequency are fed back through the network before the third order is formed. tones takes the
+        two_tone of the same setting and frequencies, for a caller that asks for several elements in turn.
         """
         junctions = self.nonlinear_devices(setting) if nonlinear is None else nonlinear
         source = self.design.request.source_ohm
-        low, high = centre_hz - spacing_hz / 2, centre_hz + spacing_hz / 2
-        frequencies = {"low": low, "high": high, "difference": high - low, "double": 2 * low,
-                       "product": 2 * low - high}
-        solutions = {key: self.solved(setting, value)[1] for key, value in frequencies.items()}
+        frequencies, solutions = tones or self.two_tone(setting, centre_hz, spacing_hz)
 
         def control(solution, junction, injections):
             positive, negative = junction.control
@@ -407,20 +499,24 @@ class Model:
     def band_figures(self, setting, points=BAND_POINTS):
         """Least S21 and greatest NF over the band, and the IIP3 at the centre."""
         frequencies = np.linspace(self.profile.low_ghz, self.profile.high_ghz, points) * 1e9
-        results = [self.figures(setting, frequency) for frequency in frequencies]
         centre_hz = self.profile.centre_ghz * 1e9
+        self.prefetch(setting, [*frequencies, centre_hz, *self.tone_frequencies(centre_hz).values()])
+        results = [self.figures(setting, frequency) for frequency in frequencies]
         junctions = self.nonlinear_devices(setting)
+        tones = self.two_tone(setting, centre_hz)
         return {"s21_db": min(result["s21_db"] for result in results),
                 "nf_db": max(result["nf_db"] for result in results),
-                "iip3_dbm": self.iip3_dbm(setting, centre_hz, nonlinear=junctions),
-                "iip3_stage_dbm": {junction.name: self.iip3_dbm(setting, centre_hz, nonlinear=[junction])
+                "iip3_dbm": self.iip3_dbm(setting, centre_hz, nonlinear=junctions, tones=tones),
+                "iip3_stage_dbm": {junction.name: self.iip3_dbm(setting, centre_hz, nonlinear=[junction],
+                                                                tones=tones)
                                    for junction in junctions},
                 "s21_centre_db": self.figures(setting, centre_hz)["s21_db"]}
 
     def peak_ghz(self, setting, span=PEAK_SPAN_GHZ, points=PEAK_POINTS):
         """Frequency of the S21 peak, from a sweep and a parabola through the three points at its top."""
         frequencies = np.linspace(span[0], span[1], points) * 1e9
-        gains = np.array([self.figures(setting, frequency)["s21_db"] for frequency in frequencies])
+        self.prefetch(setting, frequencies)
+        gains = np.array([self.s21_db(setting, frequency) for frequency in frequencies])
         index = int(np.argmax(gains))
         if index in (0, points - 1):
             raise ProfileError(f"the S21 peak of {self.profile.name} lies at the edge of {span[0]} to {span[1]} GHz")

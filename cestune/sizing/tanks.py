@@ -15,6 +15,7 @@ The divider keeps the oxide at about 1 V in the high state. The full vbias (1.32
 oxide would leave no room for the RF swing under the 1.32 V limit of the sg13_lv devices.
 """
 
+import copy
 import functools
 import json
 import math
@@ -25,7 +26,7 @@ import types
 import numpy as np
 from scipy.optimize import brentq
 
-from cestune import netlist
+from cestune import netlist, process
 from cestune import spiral as spiral_model
 from cestune.layout import spiral as spiral_layout
 from cestune.sizing import characterise, passives, varactor
@@ -82,6 +83,10 @@ WIDE_RUN_UM = 50.0
 MARKER_MARGIN_UM = spiral_layout.MARKER_MARGIN / 1000
 MARKER_LIMIT_UM = spiral_layout.MAXIMUM_NOFILL_SIDE / 1000
 SPIRAL_GRID_UM = 0.01
+SPIRAL_CELL_GUARD_UM = 1e-9
+# bound on dL/dd of every drawable spiral (the steepest, 4 um and 5 turns, rises by about 0.07 nH/um)
+SPIRAL_SLOPE_NH_PER_UM = 1.0
+SPIRAL_SEARCH_STEPS = 40
 
 
 class TankError(ValueError):
@@ -135,8 +140,88 @@ def minimum_diameter_um(w_um, s_um, turns):
     return spiral_layout.minimum_diameter(w_um, s_um, turns)
 
 
+@functools.lru_cache(maxsize=65536)
+def _inductance_nh(w_um, s_um, d_um, turns):
+    return spiral_model.inductance(spiral_model.from_micrometres(w_um, s_um, d_um, turns)) * 1e9
+
+
+@functools.lru_cache(maxsize=4096)
+def _quality(w_um, s_um, d_um, turns, frequency_hz):
+    geometry = spiral_model.from_micrometres(w_um, s_um, d_um, turns)
+    return (2 * math.pi * frequency_hz * spiral_model.inductance(geometry)
+            / spiral_model.resistance(geometry, frequency_hz))
+
+
+_last_cells = {}
+
+
+def grid_cell(w_um, s_um, turns, smallest, largest, inductance_nh):
+    """Index on the diameter grid of the point that the root of the inductance error rounds to.
+
+    The root is only ever rounded to the grid, so it is enough to find the cell it lies in: a search over
+    the cell edges, started at the last cell of the same shape, ends at two edges whose errors differ in
+    sign by more than the inductance can change over the guard. brentq stops within a few 1e-12 um of the
+    root, so its rounded root falls in the same cell. The edges are the same points in every search, and
+    their inductances are kept. A root within the guard of an edge is found by brentq as before.
+    """
+    def error(d_um):
+        return _inductance_nh(w_um, s_um, d_um, turns) - inductance_nh
+
+    def edge(index):
+        return (index - 0.5) * SPIRAL_GRID_UM
+
+    # the bracket's ends as (edge index, diameter, error), and the last two points for the secant
+    low = (math.floor(smallest / SPIRAL_GRID_UM + 0.5), smallest, error(smallest))
+    high = (math.ceil(largest / SPIRAL_GRID_UM + 0.5), largest, error(largest))
+    recent = [low, high]
+    shape = (w_um, s_um, turns)
+    cells = [_last_cells[shape]] if shape in _last_cells else []
+    for step in range(SPIRAL_SEARCH_STEPS):
+        if high[0] - low[0] <= 1:
+            break
+        if not cells:
+            (_, d_one, e_one), (_, d_two, e_two) = recent[-2:]
+            if step < SPIRAL_SEARCH_STEPS // 2 and e_two != e_one and d_two != d_one:
+                root = d_two - e_two * (d_two - d_one) / (e_two - e_one)
+                cells = [math.floor(root / SPIRAL_GRID_UM + 0.5)]
+            else:
+                cells = [(low[0] + high[0]) // 2 - 1]
+        cell = cells.pop()
+        for index in (cell, cell + 1):
+            if low[0] < index < high[0]:
+                point = (index, edge(index), error(edge(index)))
+                recent.append(point)
+                if point[2] < 0:
+                    low = point
+                else:
+                    high = point
+    if high[0] - low[0] != 1:
+        return round(brentq(error, smallest, largest) / SPIRAL_GRID_UM)
+    cell = low[0]
+    _last_cells[shape] = cell
+
+    margin = SPIRAL_SLOPE_NH_PER_UM * SPIRAL_CELL_GUARD_UM
+    below, above = edge(cell), edge(cell + 1)
+    if below + SPIRAL_CELL_GUARD_UM <= smallest:
+        settled_low = error(smallest) < 0
+    else:
+        settled_low = below >= smallest and error(below) < -margin
+    if above - SPIRAL_CELL_GUARD_UM >= largest:
+        settled_high = error(largest) > 0
+    else:
+        settled_high = above <= largest and error(above) > margin
+    if settled_low and settled_high:
+        return cell
+    return round(brentq(error, smallest, largest) / SPIRAL_GRID_UM)
+
+
 def spiral_for(inductance_nh, frequency_hz):
     """The spiral of the given inductance with the highest Q at frequency_hz that the generator can draw."""
+    return dict(_spiral_for(inductance_nh, frequency_hz))
+
+
+@functools.lru_cache(maxsize=1024)
+def _spiral_for(inductance_nh, frequency_hz):
     best = None
     for w_um in SPIRAL_WIDTHS_UM:
         s_um = spiral_space(w_um)
@@ -145,22 +230,17 @@ def spiral_for(inductance_nh, frequency_hz):
             largest = MARKER_LIMIT_UM - 2 * MARKER_MARGIN_UM - outer_diameter_um(w_um, s_um, 0.0, turns)
             if largest <= smallest:
                 continue
-
-            def error(d_um):
-                geometry = spiral_model.from_micrometres(w_um, s_um, d_um, turns)
-                return spiral_model.inductance(geometry) * 1e9 - inductance_nh
-
-            if error(smallest) > 0 or error(largest) < 0:
+            if (_inductance_nh(w_um, s_um, smallest, turns) - inductance_nh > 0
+                    or _inductance_nh(w_um, s_um, largest, turns) - inductance_nh < 0):
                 continue
-            d_um = round(round(brentq(error, smallest, largest) / SPIRAL_GRID_UM) * SPIRAL_GRID_UM, 2)
+            cell = grid_cell(w_um, s_um, turns, smallest, largest, inductance_nh)
+            d_um = round(cell * SPIRAL_GRID_UM, 2)
             d_um = max(d_um, smallest)
             try:
                 check_spiral({"w_um": w_um, "s_um": s_um, "d_um": d_um, "turns": turns})
             except TankError:
                 continue
-            geometry = spiral_model.from_micrometres(w_um, s_um, d_um, turns)
-            quality = (2 * math.pi * frequency_hz * spiral_model.inductance(geometry)
-                       / spiral_model.resistance(geometry, frequency_hz))
+            quality = _quality(w_um, s_um, d_um, turns, frequency_hz)
             if best is None or quality > best[0]:
                 best = (quality, w_um, s_um, d_um, turns)
     if best is None:
@@ -224,13 +304,380 @@ def rppd_end_capacitance_f(resistor):
     return (RPPD_AREA_F_PER_UM2 * 0.5 * length * w_um + RPPD_EDGE_F_PER_UM * (length + w_um))
 
 
-def unit_admittance(c_ff, quality, frequency_hz):
-    """A series RC fitted to the table's parallel C and Q: C stays, the loss grows with the square of f."""
-    omega = 2 * math.pi * frequency_hz
+def unit_series(c_ff, quality):
+    """Series C (F) and R (ohm) fitted to the table's parallel C and Q at the table's frequency."""
     omega_table = 2 * math.pi * varactor.FREQUENCY_HZ
     series_f = c_ff * 1e-15 * (1 + 1 / quality ** 2)
     series_ohm = 1 / (omega_table * series_f * quality)
+    return series_f, series_ohm
+
+
+def unit_admittance(c_ff, quality, frequency_hz):
+    """A series RC fitted to the table's parallel C and Q: C stays, the loss grows with the square of f."""
+    omega = 2 * math.pi * frequency_hz
+    series_f, series_ohm = unit_series(c_ff, quality)
     return 1 / (series_ohm + 1 / (1j * omega * series_f))
+
+
+# complex arithmetic on (real, imaginary) pairs of float arrays
+
+# numpy's complex ufuncs round differently from Python's complex numbers (fused multiplies, division through
+# a reciprocal). These follow CPython's formulas step for step, so that the batched nodal solve gives the
+# same bits as a solve at one code and frequency, and the sizing does not move.
+
+def real(value):
+    return value, 0.0
+
+
+def plus(a, b):
+    return a[0] + b[0], a[1] + b[1]
+
+
+def times(a, b):
+    return a[0] * b[0] - a[1] * b[1], a[0] * b[1] + a[1] * b[0]
+
+
+def over(a, b):
+    (a_real, a_imag), (b_real, b_imag) = a, b
+    by_real = np.asarray(np.abs(b_real) >= np.abs(b_imag))
+
+    def across_real():
+        ratio = b_imag / b_real
+        denominator = b_real + b_imag * ratio
+        return (a_real + a_imag * ratio) / denominator, (a_imag - a_real * ratio) / denominator
+
+    def across_imag():
+        ratio = b_real / b_imag
+        denominator = b_real * ratio + b_imag
+        return (a_real * ratio + a_imag) / denominator, (a_imag * ratio - a_real) / denominator
+
+    if by_real.all():
+        return across_real()
+    if not by_real.any():
+        return across_imag()
+    with np.errstate(divide="ignore", invalid="ignore"):
+        first, second = across_real(), across_imag()
+    return np.where(by_real, first[0], second[0]), np.where(by_real, first[1], second[1])
+
+
+def packed(pair):
+    """The pair as a numpy complex array."""
+    result = np.empty(np.broadcast(*pair).shape, dtype=complex)
+    result.real, result.imag = pair
+    return result
+
+
+# the nodal model of a tank, for many codes and frequencies at once
+
+BANK_FIELDS = ("unit", "bits", "divider")
+NETWORK_FIELDS = BANK_FIELDS + ("spiral", "shunt", "fixed_pf", "load_ohm", "output_match")
+NETWORK_CACHE = 256
+TOP, GATES, WELLS, BIAS = 0, np.arange(1, 1 + BITS), np.arange(1 + BITS, 1 + 2 * BITS), 1 + 2 * BITS
+NODES = 2 + 2 * BITS
+# flat places of the entries that change with the code and the frequency, in the order admittances fills them
+VARIABLE_PLACES = np.concatenate([np.ravel_multi_index(np.broadcast_arrays(row, column), (NODES, NODES)).reshape(-1)
+                                  for row, column in ((TOP, TOP), (GATES, GATES), (TOP, GATES), (GATES, TOP),
+                                                      (GATES, WELLS), (WELLS, GATES), (WELLS, WELLS))])
+EXCITATION = np.eye(1, NODES, dtype=complex)[0]
+
+
+def running_sum(terms, count):
+    """Sum of (real, imaginary) terms from zero, one after another as the stamps add them.
+
+    Each term is a pair of scalars or of arrays with one column per term; np.add.accumulate adds strictly
+    in order, where np.sum would add in pairs and round differently.
+    """
+    widths = [max(np.shape(term[0])[-1:] + np.shape(term[1])[-1:] + (1,)) for term in terms]
+    sums = []
+    for part in (0, 1):
+        columns = np.zeros((count, 1 + sum(widths)))
+        start = 1
+        for term, width in zip(terms, widths):
+            columns[:, start:start + width] = term[part]
+            start += width
+        sums.append(np.add.accumulate(columns, axis=1)[:, -1:])
+    return sums[0], sums[1]
+
+
+_networks = {}
+
+
+def bank_network(tank, request, whole=True):
+    """The tank's nodal model, kept while the tank's own figures and the supply stay the same.
+
+    With whole False the model holds the varactor bank and its bias alone, which many trial spirals share.
+    The key is the repr of those figures: equal figures written in another order only miss the cache.
+    """
+    table = _table()
+    fields = NETWORK_FIELDS if whole else BANK_FIELDS
+    supply = tuple(getattr(request, name) for name in SUPPLY_FIELDS)
+    key = (id(table), repr([tank.get(name) for name in fields]), supply)
+    network = _networks.get(key)
+    if network is None:
+        if len(_networks) >= NETWORK_CACHE:
+            _networks.clear()
+        network = _networks[key] = Network(tank, request, table, whole)
+    return network
+
+
+@functools.lru_cache(maxsize=65536)
+def skin_factors(frequency_hz):
+    return (spiral_model.skin_factor("TopMetal2", frequency_hz), spiral_model.skin_factor("TopMetal1", frequency_hz))
+
+
+class Network:
+    """A nodal solve of the bank and its bias at any number of codes, frequencies and corners at once.
+
+    It holds copies of the figures it needs, so a tank that changes later gets a network of its own.
+    """
+
+    def __init__(self, tank, request, table, whole=True):
+        self.name = tank.get("name", "the tank")
+        self.whole = whole
+        self.table = table
+        unit = tank["unit"]
+        self.unit = (unit["l_um"], unit["finger_um"], unit["ng"])
+        self.divider = {"divider": copy.deepcopy(tank["divider"])}
+        self.supply = types.SimpleNamespace(**{name: getattr(request, name) for name in SUPPLY_FIELDS})
+        bits = tank["bits"]
+        self.devices = np.array([float(entry["devices"]) for entry in bits])
+        self.coupling = (np.array([float(entry["coupling"]["count"]) for entry in bits]),
+                         np.array([entry["coupling"]["c_pf"] for entry in bits]))
+        self.decoupling = (np.array([float(entry["decoupling"]["count"]) for entry in bits]),
+                           np.array([entry["decoupling"]["c_pf"] for entry in bits]))
+        self.bias = np.array([1 / entry["bias"]["ohm"] for entry in bits])
+        self.bias_end = np.array([rppd_end_capacitance_f(entry["bias"]) for entry in bits])
+        self.feed = np.array([1 / entry["feed"]["ohm"] for entry in bits])
+        self.feed_end = np.array([rppd_end_capacitance_f(entry["feed"]) for entry in bits])
+        divider = tank["divider"]
+        self.divider_siemens = 1 / divider["top"]["ohm"] + 1 / divider["bottom"]["ohm"]
+        self.divider_f = rppd_end_capacitance_f(divider["top"]) + rppd_end_capacitance_f(divider["bottom"])
+        self.mim_pf = np.concatenate((self.coupling[1], self.decoupling[1]))
+        self.numerators = np.concatenate((self.coupling[0], self.decoupling[0], np.ones(BITS + 1)))
+
+        # the bias node's conductance and the entries to it hold for every code and frequency
+        bias_real = 0.0
+        for siemens in self.bias:
+            bias_real += siemens
+        template = np.zeros((NODES, NODES), dtype=complex)
+        template[GATES, BIAS] = template[BIAS, GATES] = 0.0 - self.bias
+        template[BIAS, BIAS] = bias_real + self.divider_siemens
+        self.template = template.reshape(-1)
+        self.corners = {}
+        self.coil = None
+        self.roots = {}
+        self.capacitances = {}
+        if whole:
+            self.spiral = dict(tank["spiral"])
+            shunt = tank.get("shunt")
+            self.shunt = (1 / shunt["ohm"], rppd_end_capacitance_f(shunt)) if shunt else None
+            self.fixed_pf = tank.get("fixed_pf")
+            self.load_ohm = tank.get("load_ohm")
+            self.match = dict(tank["output_match"]) if tank.get("output_match") else None
+
+    def corner(self, corner):
+        """Figures that depend on the corner: the MIM scale, both plateaus of the unit, the metal scales."""
+        found = self.corners.get(corner)
+        if found is None:
+            cap_scale, metal, temperature = CORNER_PASSIVES[corner]
+            curve = varactor.curve(self.table, corner, *self.unit)
+            states = [unit_series(*curve.at(vgb)) for vgb in plateau_vgb(self.divider, self.supply, corner)]
+            found = self.corners[corner] = types.SimpleNamespace(
+                cap_scale=cap_scale, series_f=tuple(state[0] for state in states),
+                series_ohm=tuple(state[1] for state in states),
+                metal=(spiral_model.scale("TopMetal2", metal, temperature),
+                       spiral_model.scale("TopMetal1", metal, temperature)))
+        return found
+
+    def spiral_figures(self):
+        if self.coil is None:
+            geometry = _geometry(self.spiral)
+            squares_tm2, squares_tm1 = spiral_model.trace_squares(geometry)
+            self.coil = types.SimpleNamespace(
+                inductance=spiral_model.inductance(geometry),
+                oxide=spiral_model.oxide_capacitance(geometry),
+                sheets=(squares_tm2 * process.SHEET["TopMetal2"].typical,
+                        squares_tm1 * process.SHEET["TopMetal1"].typical))
+        return self.coil
+
+    def spiral_ohm(self, frequencies_hz, metal_scales):
+        """Series resistance of the spiral, as spiral.resistance gives it, at every frequency."""
+        coil = self.spiral_figures()
+        skins = np.array([skin_factors(frequency) for frequency in frequencies_hz.tolist()]).reshape(-1, 2)
+        return coil.sheets[0] * skins[:, 0] * metal_scales[0] + coil.sheets[1] * skins[:, 1] * metal_scales[1]
+
+    def per_item(self, corners, count):
+        """The corner figures of every item: numbers for one corner, columns for one corner each."""
+        if isinstance(corners, str):
+            entry = self.corner(corners)
+            return entry.cap_scale, entry.series_f, entry.series_ohm, entry.metal
+        figures = [self.corner(corner) for corner in corners]
+
+        def column(values):
+            return np.array(values, dtype=float).reshape(count, 1)
+
+        return (column([entry.cap_scale for entry in figures]),
+                tuple(column([entry.series_f[state] for entry in figures]) for state in (0, 1)),
+                tuple(column([entry.series_ohm[state] for entry in figures]) for state in (0, 1)),
+                tuple(column([entry.metal[metal] for entry in figures])[:, 0] for metal in (0, 1)))
+
+    def admittances(self, codes, frequencies_hz, corners="tt", with_spiral=True, external=True):
+        """Admittance into the tank node at each code, frequency and corner (one corner for all, or one each).
+
+        with_spiral adds the spiral and the shunt, and external the fixed capacitance, the load and the output
+        match that the tank was designed with.
+        """
+        if not self.whole and (with_spiral or external):
+            raise TankError("the model of the bank alone has no spiral and no external load")
+        codes = np.asarray(codes, dtype=np.int64).reshape(-1)
+        frequencies = np.asarray(frequencies_hz, dtype=float).reshape(-1)
+        count = codes.size
+        cap_scale, series_f, series_ohm, metal = self.per_item(corners, count)
+        on = (codes[:, None] >> np.arange(BITS)) & 1 == 1
+        omega = 2 * math.pi * frequencies
+        per_bit = omega[:, None]
+
+        # the MIM caps, the units and the spiral share one complex division; j omega C multiplied out in
+        # CPython's order is exactly (0.0, omega C), and 1 / (j x) is exactly (0.0, -1.0 / x)
+        width = 3 * BITS + with_spiral
+        resistive = np.empty((count, width))
+        reactive = np.empty((count, width))
+        resistive[:, :2 * BITS] = CMIM_SERIES_OHM
+        resistive[:, 2 * BITS:3 * BITS] = np.where(on, series_ohm[1], series_ohm[0])
+        reactive[:, :2 * BITS] = -1.0 / (per_bit * self.mim_pf * 1e-12 * cap_scale)
+        reactive[:, 2 * BITS:3 * BITS] = -1.0 / (per_bit * np.where(on, series_f[1], series_f[0]))
+        if with_spiral:
+            coil = self.spiral_figures()
+            resistive[:, -1] = self.spiral_ohm(frequencies, metal)
+            reactive[:, -1] = omega * coil.inductance
+        quotient = over((self.numerators[:width], 0.0), (resistive, reactive))
+        coupling = (quotient[0][:, :BITS], quotient[1][:, :BITS])
+        decoupling = (quotient[0][:, BITS:2 * BITS], quotient[1][:, BITS:2 * BITS])
+        varactors = times(real(self.devices), (quotient[0][:, 2 * BITS:3 * BITS], quotient[1][:, 2 * BITS:3 * BITS]))
+
+        # each entry adds its terms from zero in the order of the nodal stamps; terms of exactly 0.0 are left
+        # out where the sum is already nonzero, since adding them changes no bit
+        terms = [coupling]
+        if with_spiral:
+            terms.append((quotient[0][:, -1:], quotient[1][:, -1:] + (omega * coil.oxide / 2.0)[:, None]))
+            if self.shunt:
+                terms.append((self.shunt[0], (omega * self.shunt[1])[:, None]))
+        if external:
+            terms.append((0.0, (omega * self.fixed_pf * 1e-12)[:, None]))
+            if self.load_ohm:
+                terms.append(real(1 / self.load_ohm))
+            if self.match:
+                from cestune.sizing import output_match
+                tap = output_match.tap_pairs(self.match, frequencies, np.reshape(cap_scale, -1))
+                terms.append((tap[0][:, None], tap[1][:, None]))
+        top = running_sum(terms, count)
+        bias_end = per_bit * self.bias_end
+        bias_imag = np.add.accumulate(bias_end, axis=1)[:, -1] + omega * self.divider_f
+        gates = (coupling[0] + varactors[0] + self.bias, coupling[1] + varactors[1] + bias_end)
+
+        # the far end of each feed sits on its code line, which is AC ground
+        wells = (varactors[0] + decoupling[0] + self.feed, varactors[1] + decoupling[1] + per_bit * self.feed_end)
+
+        matrix = np.empty((count, NODES * NODES), dtype=complex)
+        matrix[:] = self.template
+        real_part, imaginary_part = matrix.real, matrix.imag
+        real_part[:, VARIABLE_PLACES] = np.concatenate(
+            (top[0], gates[0], -coupling[0], -coupling[0], -varactors[0], -varactors[0], wells[0]), axis=1)
+        imaginary_part[:, VARIABLE_PLACES] = np.concatenate(
+            (top[1], gates[1], -coupling[1], -coupling[1], -varactors[1], -varactors[1], wells[1]), axis=1)
+        imaginary_part[:, BIAS * NODES + BIAS] = bias_imag
+        return 1 / np.linalg.solve(matrix.reshape(count, NODES, NODES), EXCITATION)[:, 0]
+
+    def resonances(self, pairs, low_hz, high_hz):
+        """Resonance of every (code, corner) pair, all found together; raises for the first that has none."""
+        pairs = [(check_code(code), corner) for code, corner in pairs]
+        todo = [pair for pair in dict.fromkeys(pairs) if (*pair, low_hz, high_hz) not in self.roots]
+        if todo:
+            codes = [code for code, _ in todo]
+            corners = [corner for _, corner in todo]
+            ends = self.admittances(codes * 2, [low_hz] * len(todo) + [high_hz] * len(todo), corners * 2).imag
+            for index, (code, corner) in enumerate(todo):
+                if ends[index] * ends[len(todo) + index] > 0:
+                    raise TankError(f"{self.name} code {code} has no resonance between {low_hz / 1e9:g} and "
+                                    f"{high_hz / 1e9:g} GHz at {corner}")
+            searches = [brent_search(low_hz, high_hz, float(ends[index]), float(ends[len(todo) + index]),
+                                     RESONANCE_XTOL_HZ) for index in range(len(todo))]
+            for pair, root in zip(todo, run_searches(searches, lambda indices, points: self.admittances(
+                    [codes[index] for index in indices], points, [corners[index] for index in indices]).imag)):
+                self.roots[(*pair, low_hz, high_hz)] = root
+        return [self.roots[(*pair, low_hz, high_hz)] for pair in pairs]
+
+
+# root search
+
+RESONANCE_XTOL_HZ = 1e3
+BRENT_RTOL = 4 * float(np.finfo(float).eps)
+BRENT_ITERATIONS = 100
+
+
+def brent_search(low, high, f_low, f_high, xtol, rtol=BRENT_RTOL, iterations=BRENT_ITERATIONS):
+    """scipy's brentq as a generator: it yields each point to evaluate, takes the value sent back, and returns
+    the root. Run side by side, many searches share one batched evaluation per step and end exactly where
+    brentq would."""
+    xpre, xcur, fpre, fcur = float(low), float(high), f_low, f_high
+    xblk = fblk = spre = scur = 0.0
+    if fpre == 0:
+        return xpre
+    if fcur == 0:
+        return xcur
+    for _ in range(iterations):
+        if fpre != 0 and fcur != 0 and math.copysign(1.0, fpre) != math.copysign(1.0, fcur):
+            xblk, fblk = xpre, fpre
+            spre = scur = xcur - xpre
+        if abs(fblk) < abs(fcur):
+            xpre, xcur, xblk = xcur, xblk, xcur
+            fpre, fcur, fblk = fcur, fblk, fcur
+        delta = (xtol + rtol * abs(xcur)) / 2
+        sbis = (xblk - xcur) / 2
+        if fcur == 0 or abs(sbis) < delta:
+            return xcur
+        if abs(spre) > delta and abs(fcur) < abs(fpre):
+            if xpre == xblk:
+                stry = -fcur * (xcur - xpre) / (fcur - fpre)
+            else:
+                dpre = (fpre - fcur) / (xpre - xcur)
+                dblk = (fblk - fcur) / (xblk - xcur)
+                stry = -fcur * (fblk * dblk - fpre * dpre) / (dblk * dpre * (fblk - fpre))
+            limit = 3 * abs(sbis) - delta
+            if 2 * abs(stry) < (abs(spre) if abs(spre) < limit else limit):
+                spre, scur = scur, stry
+            else:
+                spre = scur = sbis
+        else:
+            spre = scur = sbis
+        xpre, fpre = xcur, fcur
+        if abs(scur) > delta:
+            xcur += scur
+        else:
+            xcur += delta if sbis > 0 else -delta
+        fcur = float((yield xcur))
+    raise RuntimeError(f"the root search did not converge in {iterations} steps, last at {xcur!r}")
+
+
+def run_searches(searches, evaluate):
+    """Drive brent_search generators together; evaluate(indices, points) returns the values at the points."""
+    roots = [None] * len(searches)
+    waiting = {}
+    for index, search in enumerate(searches):
+        try:
+            waiting[index] = next(search)
+        except StopIteration as stop:
+            roots[index] = stop.value
+    while waiting:
+        indices = list(waiting)
+        values = evaluate(indices, [waiting[index] for index in indices])
+        for index, value in zip(indices, values):
+            try:
+                waiting[index] = searches[index].send(value)
+            except StopIteration as stop:
+                del waiting[index]
+                roots[index] = stop.value
+    return roots
 
 
 def network_admittance(tank, request, code, frequency_hz, corner="tt", with_spiral=True, external=True):
@@ -240,77 +687,38 @@ def network_admittance(tank, request, code, frequency_hz, corner="tt", with_spir
     match that the tank was designed with.
     """
     code = check_code(code)
-    cap_scale, metal, temperature = CORNER_PASSIVES[corner]
-    omega = 2 * math.pi * frequency_hz
-    curve = unit_curve(tank, corner)
-    low_vgb, high_vgb = plateau_vgb(tank, request, corner)
-    states = {False: curve.at(low_vgb), True: curve.at(high_vgb)}
+    return bank_network(tank, request).admittances([code], [frequency_hz], corner, with_spiral, external)[0]
 
-    size = 2 + 2 * BITS
-    matrix = np.zeros((size, size), dtype=complex)
-    bias = 1 + 2 * BITS
 
-    def connect(a, b, admittance):
-        matrix[a, a] += admittance
-        if b is not None:
-            matrix[b, b] += admittance
-            matrix[a, b] -= admittance
-            matrix[b, a] -= admittance
-
-    def cmim(entry):
-        return entry["count"] / (CMIM_SERIES_OHM + 1 / (1j * omega * entry["c_pf"] * 1e-12 * cap_scale))
-
-    for bit, entry in enumerate(tank["bits"]):
-        gate = 1 + bit
-        well = 1 + BITS + bit
-        connect(0, gate, cmim(entry["coupling"]))
-        c_ff, quality = states[bool(code >> bit & 1)]
-        connect(gate, well, entry["devices"] * unit_admittance(c_ff, quality, frequency_hz))
-        connect(gate, bias, 1 / entry["bias"]["ohm"])
-        end = 1j * omega * rppd_end_capacitance_f(entry["bias"])
-        connect(gate, None, end)
-        connect(bias, None, end)
-
-        # the far end of the feed sits on the code line, which is AC ground
-        connect(well, None, cmim(entry["decoupling"]))
-        connect(well, None, 1 / entry["feed"]["ohm"] + 1j * omega * rppd_end_capacitance_f(entry["feed"]))
-    divider = tank["divider"]
-    connect(bias, None, 1 / divider["top"]["ohm"] + 1 / divider["bottom"]["ohm"]
-            + 1j * omega * (rppd_end_capacitance_f(divider["top"]) + rppd_end_capacitance_f(divider["bottom"])))
-
-    if with_spiral:
-        geometry = _geometry(tank["spiral"])
-        series = (spiral_model.resistance(geometry, frequency_hz, metal, temperature)
-                  + 1j * omega * spiral_model.inductance(geometry))
-        connect(0, None, 1 / series + 1j * omega * spiral_model.oxide_capacitance(geometry) / 2)
-        if tank.get("shunt"):
-            connect(0, None, 1 / tank["shunt"]["ohm"] + 1j * omega * rppd_end_capacitance_f(tank["shunt"]))
-    if external:
-        connect(0, None, 1j * omega * tank["fixed_pf"] * 1e-12)
-        if tank.get("load_ohm"):
-            connect(0, None, 1 / tank["load_ohm"])
-        if tank.get("output_match"):
-            from cestune.sizing import output_match
-            connect(0, None, output_match.tap_admittance(tank["output_match"], frequency_hz, cap_scale))
-
-    excitation = np.zeros(size, dtype=complex)
-    excitation[0] = 1.0
-    return 1 / np.linalg.solve(matrix, excitation)[0]
+def network_admittances(tank, request, codes, frequencies_hz, corners="tt", with_spiral=True, external=True):
+    """network_admittance at many codes and frequencies (and corners) in one batched solve."""
+    codes = [check_code(code) for code in codes]
+    network = bank_network(tank, request, with_spiral or external)
+    return network.admittances(codes, frequencies_hz, corners, with_spiral, external)
 
 
 def bank_capacitance_pf(tank, request, code, frequency_hz, corner="tt"):
-    admittance = network_admittance(tank, request, code, frequency_hz, corner, with_spiral=False, external=False)
-    return admittance.imag / (2 * math.pi * frequency_hz) * 1e12
+    return bank_capacitances_pf(tank, request, [code], frequency_hz, corner)[0]
+
+
+def bank_capacitances_pf(tank, request, codes, frequency_hz, corner="tt"):
+    """Capacitance of the bank and its bias alone (pF) at each code; kept, since every trial spiral asks again."""
+    codes = tuple(check_code(code) for code in codes)
+    network = bank_network(tank, request, whole=False)
+    key = (codes, frequency_hz, corner)
+    if key not in network.capacitances:
+        admittances = network.admittances(codes, [frequency_hz] * len(codes), corner, False, False)
+        network.capacitances[key] = admittances.imag / (2 * math.pi * frequency_hz) * 1e12
+    return network.capacitances[key].copy()
 
 
 def resonance_hz(tank, request, code, corner="tt", low_hz=0.8e9, high_hz=5e9):
-    def susceptance(frequency_hz):
-        return network_admittance(tank, request, code, frequency_hz, corner).imag
+    return resonances_hz(tank, request, [(code, corner)], low_hz, high_hz)[0]
 
-    if susceptance(low_hz) * susceptance(high_hz) > 0:
-        raise TankError(f"{tank['name']} code {code} has no resonance between {low_hz / 1e9:g} and "
-                        f"{high_hz / 1e9:g} GHz at {corner}")
-    return brentq(susceptance, low_hz, high_hz, xtol=1e3)
+
+def resonances_hz(tank, request, pairs, low_hz=0.8e9, high_hz=5e9):
+    """Resonance (Hz) of the loaded tank at each (code, corner) pair, by Brent's method as scipy's brentq runs it."""
+    return bank_network(tank, request).resonances(pairs, low_hz, high_hz)
 
 
 # public interface
@@ -393,6 +801,11 @@ def check_spiral(spiral):
 
 def coupling_caps(c_pf):
     """Equal cap_cmim devices in parallel, as few as the kit's largest device allows, of c_pf or more."""
+    return dict(_coupling_caps(c_pf))
+
+
+@functools.lru_cache(maxsize=1024)
+def _coupling_caps(c_pf):
     count = math.ceil(c_pf / COUPLING_LARGEST_PF)
     piece = passives.cmim(c_pf / count)
     while passives.cmim_capacitance(piece["w_um"], piece["l_um"]) * 1e12 * count < c_pf:
@@ -430,11 +843,15 @@ def _trial(name, unit, fixed_pf, load_ohm, supply, divider, output_match):
             "output_match": dict(output_match) if output_match else None}
 
 
+RANGE_PAIRS = tuple((code, corner) for corner in CORNERS for code in (0, CODES - 1))
+
+
 def _ranges(tank, request):
+    roots = iter(resonances_hz(tank, request, RANGE_PAIRS))
     result = {}
     for corner in CORNERS:
-        high = resonance_hz(tank, request, 0, corner) / 1e9
-        low = resonance_hz(tank, request, CODES - 1, corner) / 1e9
+        high = next(roots) / 1e9
+        low = next(roots) / 1e9
         result[corner] = [round(low, 4), round(high, 4)]
     return result
 
@@ -467,6 +884,12 @@ def coverage_misses(ranges, largest_step_ghz, request):
 
 
 def _covers(tank, request):
+    # most units miss at tt already, and a miss there is a miss of the whole check
+    low, high = resonances_hz(tank, request, ((CODES - 1, "tt"), (0, "tt")))
+    typical = {"tt": [round(low / 1e9, 4), round(high / 1e9, 4)]}
+    if coverage_misses(typical, 0.0, request):
+        return False, typical
+    resonances_hz(tank, request, RANGE_PAIRS + ((1, "tt"), (2, "tt")))
     ranges = _ranges(tank, request)
     largest = max(resonance_hz(tank, request, code) - resonance_hz(tank, request, code + 1)
                   for code in (0, 1)) / 1e9
@@ -483,8 +906,8 @@ def _centred_inductance(tank, request):
     if tank.get("output_match"):
         from cestune.sizing import output_match
         external_pf += output_match.tap_admittance(tank["output_match"], middle).imag / omega * 1e12
-    for code in (0, CODES - 1):
-        c_pf = bank_capacitance_pf(tank, request, code, middle) + external_pf
+    for bank_pf in bank_capacitances_pf(tank, request, (0, CODES - 1), middle):
+        c_pf = bank_pf + external_pf
         capacitance.append((c_pf + tank["spiral"]["c_end_pf"]) * 1e-12)
     return 1 / (omega ** 2 * math.sqrt(capacitance[0] * capacitance[1])) * 1e9
 
@@ -516,6 +939,7 @@ def design_tank(name, fixed_pf, load_ohm, request, target_ohm=None, output_match
     best = None
     candidates = sorted({key[1:] for key in _table() if key[0] == "tt" and key[1] in VARACTOR_LENGTHS_UM})
     for lsb_devices in LSB_DEVICES:
+        scored = []
         for l_um, finger_um, ng in candidates:
             if unit is not None and (l_um, finger_um, ng, lsb_devices) != tuple(unit):
                 continue
@@ -527,19 +951,26 @@ def design_tank(name, fixed_pf, load_ohm, request, target_ohm=None, output_match
                 for _ in range(3):
                     inductance = _centred_inductance(trial, request)
                     trial["spiral"] = spiral_for(inductance, middle_hz)
-                covered, _ = _covers(trial, request)
+                resistance = 1 / network_admittance(trial, request, CODES // 2, middle_hz).real
             except (TankError, ValueError):
                 continue
-            if not covered:
-                continue
-            resistance = 1 / network_admittance(trial, request, CODES // 2, middle_hz).real
             # with a target, a smaller spiral that still clears it by the headroom is worth more than Q
             if target_ohm is not None and resistance >= TARGET_HEADROOM * target_ohm:
                 score = (1, -trial["spiral"]["marker_um"])
             else:
                 score = (0, resistance)
-            if best is None or score > best[0]:
+            scored.append((score, trial))
+
+        # the coverage takes the most time, so it is checked from the best score down; the first unit that
+        # covers has the best score of all that do, and the stable sort keeps the earlier of equal scores
+        for score, trial in sorted(scored, key=lambda entry: entry[0], reverse=True):
+            try:
+                covered, _ = _covers(trial, request)
+            except (TankError, ValueError):
+                continue
+            if covered:
                 best = (score, trial)
+                break
         if best is not None:
             break
     if best is None:
@@ -568,8 +999,11 @@ def _shunt(tank, request, target_ohm):
     return passives.rppd(1 / (1 / target_ohm - 1 / own), passives.RPPD_MINIMUM_WIDTH_UM * 2)
 
 
+TT_PAIRS = tuple((code, "tt") for code in range(CODES))
+
+
 def nearest_code(tank, request, f_ghz):
-    resonances = [resonance_hz(tank, request, code) / 1e9 for code in range(CODES)]
+    resonances = [root / 1e9 for root in resonances_hz(tank, request, TT_PAIRS)]
     return int(np.argmin([abs(f0 - f_ghz) for f0 in resonances]))
 
 
@@ -577,9 +1011,10 @@ def finish(tank, request):
     """Fill in the figures of a designed tank: C and resonance per code, ranges, profiles, stress."""
     low_ghz, high_ghz = tuning_range(request)
     middle_hz = math.sqrt(low_ghz * high_ghz) * 1e9
-    resonances = [round(resonance_hz(tank, request, code) / 1e9, 5) for code in range(CODES)]
+    resonances_hz(tank, request, TT_PAIRS + RANGE_PAIRS)
+    resonances = [round(root / 1e9, 5) for root in resonances_hz(tank, request, TT_PAIRS)]
     tank["f0_ghz_per_code"] = resonances
-    tank["c_per_code_pf"] = [round(bank_capacitance_pf(tank, request, code, middle_hz), 5) for code in range(CODES)]
+    tank["c_per_code_pf"] = [round(value, 5) for value in bank_capacitances_pf(tank, request, range(CODES), middle_hz)]
     tank["range_ghz"] = _ranges(tank, request)
     steps = np.abs(np.diff(resonances)) * 1e3
     tank["step_mhz"] = {"mean": round(float(np.mean(steps)), 2), "largest": round(float(np.max(steps)), 2)}
