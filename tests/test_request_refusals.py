@@ -87,7 +87,9 @@ def test_a_budget_below_the_profiles_is_refused_after_sizing(earlier_build):
     before = snapshot(earlier_build)
     result = cestune("--build", earlier_build, "size", "--request", CASES / "request_budget_low.toml")
     assert result.returncode == 2
-    assert result.stderr.count("\n") == 1 and "supply.rf_rail_budget_ma" in result.stderr
+    # the progress lines of the sizing come first, the refusal is the last line
+    assert "supply.rf_rail_budget_ma" in result.stderr.splitlines()[-1]
+    assert "Traceback" not in result.stderr
     assert snapshot(earlier_build) == before
 
 
@@ -97,8 +99,9 @@ def test_a_current_outside_the_device_tables_is_refused(earlier_build, tmp_path)
     before = snapshot(earlier_build)
     result = cestune("--build", earlier_build, "size", "--request", path)
     assert result.returncode == 2
-    assert result.stderr == (f"cestune size: design request {path} cannot be sized: 0.0125 mA per Nx 4 instance "
-                             f"lies outside the table (0.08 to 2 mA)\n")
+    assert result.stderr.splitlines()[-1] == (f"cestune size: design request {path} cannot be sized: "
+                                              f"stage_one.current_ma = 0.05 mA is outside what Q1 can be sized for: "
+                                              f"0.0125 mA per Nx 4 instance lies outside the table (0.08 to 2 mA)")
     assert snapshot(earlier_build) == before
 
 

@@ -311,7 +311,10 @@ def size(request, table=None):
     table = hbt.read_table() if table is None else table
     stage = request.stage_current_ma
     centre = request.centre_ghz * 1e9
-    devices = {corner: hbt.operating(Q1, stage, corner, table) for corner in CORNERS}
+    try:
+        devices = {corner: hbt.operating(Q1, stage, corner, table) for corner in CORNERS}
+    except ValueError as error:
+        raise SizingError(f"stage_one.current_ma = {stage:g} mA is outside what Q1 can be sized for: {error}") from None
     typical = devices["tt"]
 
     cin = passives.cmim(bypass_pf(request))
