@@ -30,7 +30,11 @@ CAPACITORS = ("cin", "cex", "cdec")
 
 def devices(sizing):
     """Every distinct kit device that the cell needs, as (pcell, parameters)."""
-    netlist.devices(sizing)
+    context = netlist.devices(sizing)
+    repeated = [key for key in CAPACITORS if context[key]["count"] > 1]
+    if repeated:
+        raise netlist.SizingError(f"the layout of lna_input draws {', '.join(repeated)} as one cap_cmim each, and "
+                                  f"this sizing repeats {'it' if len(repeated) == 1 else 'them'}")
     wanted = [kitcells.npn13g2(sizing[key]["nx"]) for key in ("q1", "q2", "qref")]
     wanted += [kitcells.rppd(sizing[key]["w_um"], sizing[key]["l_um"]) for key in RESISTORS]
     wanted += [kitcells.cmim(sizing[key]["w_um"], sizing[key]["l_um"]) for key in CAPACITORS]

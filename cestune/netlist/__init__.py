@@ -17,6 +17,7 @@ INDUCTOR_TERMINALS = 3
 
 HBTS = ("q1", "q2", "qref")
 CAPACITORS = ("cin", "cex", "cdec")
+MOST_REPEATS = 16
 RESISTORS = ("rb", "rb_ref", "divider_top", "divider_bottom")
 
 
@@ -61,6 +62,14 @@ def _count(sizing, key, field, high):
     return value
 
 
+def repeats(entry):
+    """How many equal units draw a capacitor (one where the sizing gives no count)."""
+    count = entry.get("count", 1) if isinstance(entry, dict) else 1
+    if isinstance(count, bool) or not isinstance(count, int) or not 1 <= count <= MOST_REPEATS:
+        raise SizingError(f"a capacitor count of {count!r} is not a whole number from 1 to {MOST_REPEATS}")
+    return count
+
+
 def micron(value):
     return f"{round(value, 4):g}u"
 
@@ -74,6 +83,8 @@ def devices(sizing):
         context[key] = {"instances": _count(sizing, key, "instances", 64), "nx": _count(sizing, key, "nx", 10)}
     for key in CAPACITORS + RESISTORS:
         context[key] = {"w": micron(_number(sizing, key, "w_um")), "l": micron(_number(sizing, key, "l_um"))}
+    for key in CAPACITORS:
+        context[key]["count"] = repeats(sizing[key])
     context["ls"] = {
         "w": micron(_number(sizing, "ls", "w_um")),
         "s": micron(_number(sizing, "ls", "s_um")),

@@ -150,7 +150,8 @@ def stage_one_devices(document):
     stage_two = document.get("stage_two")
     if isinstance(stage_two, dict) and isinstance(stage_two.get("cref"), dict):
         devices["cref"] = {"w": netlist.micron(netlist._number(stage_two, "cref", "w_um")),
-                           "l": netlist.micron(netlist._number(stage_two, "cref", "l_um"))}
+                           "l": netlist.micron(netlist._number(stage_two, "cref", "l_um")),
+                           "count": netlist.repeats(stage_two["cref"])}
     return devices
 
 

@@ -317,8 +317,8 @@ def size(request, table=None):
         raise SizingError(f"stage_one.current_ma = {stage:g} mA is outside what Q1 can be sized for: {error}") from None
     typical = devices["tt"]
 
-    cin = passives.cmim(bypass_pf(request))
-    cdec = passives.cmim(bypass_pf(request))
+    cin = passives.cmim_repeated(bypass_pf(request))
+    cdec = passives.cmim_repeated(bypass_pf(request))
     chosen, target_ohm = choose_match(devices, cin["c_pf"], request)
     cex = passives.cmim(chosen.cex_pf)
 

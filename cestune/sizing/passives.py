@@ -44,6 +44,20 @@ def cmim(c_pf):
     return {"w_um": w_um, "l_um": w_um, "c_pf": round(cmim_capacitance(w_um, w_um) * 1e12, 5)}
 
 
+def cmim_repeated(c_pf):
+    """cmim(c_pf), or equal repeated units of it where one device cannot draw c_pf.
+
+    A repeated cap carries count, the w_um and l_um of one unit, and c_pf for all units together.
+    """
+    if not 0 < c_pf:
+        raise ValueError(f"cap_cmim of {c_pf} pF cannot be drawn")
+    if c_pf <= CMIM_MAXIMUM_PF:
+        return cmim(c_pf)
+    count = math.ceil(c_pf / CMIM_MAXIMUM_PF)
+    unit = cmim(c_pf / count)
+    return {"w_um": unit["w_um"], "l_um": unit["l_um"], "c_pf": round(unit["c_pf"] * count, 5), "count": count}
+
+
 def rppd_resistance(w_um, l_um, sheet_ohm=RPPD_SHEET_OHM):
     return sheet_ohm * l_um / (w_um + RPPD_WIDTH_DELTA_UM) + 2 * RPPD_HEAD_OHM_UM / w_um
 

@@ -151,9 +151,9 @@ def design(request, smallest_ma=SMALLEST_MA, largest_ma=LARGEST_MA, table=None, 
         rb_ref=passives.rppd(FEED_OHM * ratio, RPPD_FEED_WIDTH_UM),
         divider_top=passives.rppd(top_ohm, max(RPPD_DIVIDER_WIDTH_UM, short_width_um(top_ohm))),
         divider_bottom=passives.rppd(bottom_ohm, RPPD_DIVIDER_WIDTH_UM),
-        cc=passives.cmim(bypass_pf(request) if attenuator is None else attenuator[0]),
-        cdec=passives.cmim(bypass_pf(request)),
-        cref=passives.cmim(bypass_pf(request)),
+        cc=passives.cmim_repeated(bypass_pf(request)) if attenuator is None else passives.cmim(attenuator[0]),
+        cdec=passives.cmim_repeated(bypass_pf(request)),
+        cref=passives.cmim_repeated(bypass_pf(request)),
         cb=None if attenuator is None or attenuator[1] is None else passives.cmim(attenuator[1]),
     )
     for current in (smallest_ma, largest_ma):

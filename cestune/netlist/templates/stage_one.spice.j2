@@ -1,6 +1,6 @@
 * input dc block and base-emitter capacitor
-XCin rfin b1 cap_cmim w={{ cin.w }} l={{ cin.l }}
-XCex b1 e1 cap_cmim w={{ cex.w }} l={{ cex.l }}
+{% for k in range(cin.count) %}XCin{{ '' if k == 0 else '_' ~ (k + 1) }} rfin b1 cap_cmim w={{ cin.w }} l={{ cin.l }}
+{% endfor %}XCex b1 e1 cap_cmim w={{ cex.w }} l={{ cex.l }}
 
 * input device
 {% for i in range(q1.instances) -%}
@@ -23,4 +23,5 @@ XRbref ibias bref gnd rppd w={{ rb_ref.w }} l={{ rb_ref.l }} b=0 ps=0.18u
 * cascode base divider
 XRtop vcc b2 gnd rppd w={{ divider_top.w }} l={{ divider_top.l }} b=0 ps=0.18u
 XRbottom b2 gnd gnd rppd w={{ divider_bottom.w }} l={{ divider_bottom.l }} b=0 ps=0.18u
-XCdec b2 gnd cap_cmim w={{ cdec.w }} l={{ cdec.l }}
+{% for k in range(cdec.count) %}XCdec{{ '' if k == 0 else '_' ~ (k + 1) }} b2 gnd cap_cmim w={{ cdec.w }} l={{ cdec.l }}
+{% endfor %}
