@@ -38,9 +38,11 @@ CODES = tuple(range(2 ** BITS))
 # the extraction of lna_input found, and the equations take that out again
 WIRING_FF = (0.0, 0.0)
 
+# the Lg sweep for a band centred on LG_CENTRE_GHZ; it scales with the inverse square of the centre
 LG_RANGE_NH = (4.0, 12.0)
 LG_COARSE_STEP_NH = 0.5
 LG_STEP_NH = 0.1
+LG_CENTRE_GHZ = 2.165
 SMALLEST_UNIT_PF = 0.02
 
 
@@ -244,17 +246,19 @@ def design(request, first, profiles, stage_one_ma, table=None):
         return max(choice["worst_s11_db"] for choice in codes), bank, codes
 
     # a coarse sweep, then a fine one around its best
+    scale = (LG_CENTRE_GHZ / request.centre_ghz) ** 2
+    low, high = LG_RANGE_NH[0] * scale, LG_RANGE_NH[1] * scale
     best = None
     for grid in ("coarse", "fine"):
         if grid == "coarse":
-            values = np.arange(LG_RANGE_NH[0], LG_RANGE_NH[1] + 1e-9, LG_COARSE_STEP_NH)
+            values = np.arange(low, high + 1e-9 * scale, LG_COARSE_STEP_NH * scale)
         elif best is None:
             break
         else:
             centre = best[1].lg_nh
-            values = centre + np.arange(-LG_COARSE_STEP_NH, LG_COARSE_STEP_NH + 1e-9, LG_STEP_NH)
+            values = centre + np.arange(-LG_COARSE_STEP_NH * scale, (LG_COARSE_STEP_NH + 1e-9) * scale, LG_STEP_NH * scale)
         for lg_nh in values:
-            if not LG_RANGE_NH[0] - 1e-9 <= lg_nh <= LG_RANGE_NH[1] + 1e-9:
+            if not low - 1e-9 * scale <= lg_nh <= high + 1e-9 * scale:
                 continue
             found = trial(round(float(lg_nh), 4))
             if found is not None and (best is None or found[0] < best[0]):

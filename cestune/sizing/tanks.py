@@ -712,12 +712,26 @@ def bank_capacitances_pf(tank, request, codes, frequency_hz, corner="tt"):
     return network.capacitances[key].copy()
 
 
-def resonance_hz(tank, request, code, corner="tt", low_hz=0.8e9, high_hz=5e9):
+# the resonance search spans at least 0.8 to 5 GHz, and half the tuning range's low end to twice its high end
+SEARCH_HZ = (0.8e9, 5e9)
+
+
+def search_span_hz(request):
+    if not getattr(request, "tuning_ghz", ()) and not hasattr(request, "low_ghz"):
+        return SEARCH_HZ
+    low_ghz, high_ghz = tuning_range(request)
+    return min(SEARCH_HZ[0], low_ghz / 2 * 1e9), max(SEARCH_HZ[1], high_ghz * 2 * 1e9)
+
+
+def resonance_hz(tank, request, code, corner="tt", low_hz=None, high_hz=None):
     return resonances_hz(tank, request, [(code, corner)], low_hz, high_hz)[0]
 
 
-def resonances_hz(tank, request, pairs, low_hz=0.8e9, high_hz=5e9):
+def resonances_hz(tank, request, pairs, low_hz=None, high_hz=None):
     """Resonance (Hz) of the loaded tank at each (code, corner) pair, by Brent's method as scipy's brentq runs it."""
+    span = search_span_hz(request)
+    low_hz = span[0] if low_hz is None else low_hz
+    high_hz = span[1] if high_hz is None else high_hz
     return bank_network(tank, request).resonances(pairs, low_hz, high_hz)
 
 
@@ -729,9 +743,11 @@ SUPPLY_FIELDS = ("vcc_v", "vcc_tolerance", "vbias_v", "vbias_tolerance")
 def supply_of(tank):
     """The supply figures that the tank's bias needs, as the tank entry keeps them."""
     try:
-        return types.SimpleNamespace(**{name: float(tank["supply"][name]) for name in SUPPLY_FIELDS})
+        supply = types.SimpleNamespace(**{name: float(tank["supply"][name]) for name in SUPPLY_FIELDS})
     except (KeyError, TypeError, ValueError) as error:
         raise TankError(f"tank entry has no supply figures ({error})") from None
+    supply.tuning_ghz = tuple(tank.get("tuning_ghz", ()))
+    return supply
 
 
 def tank_impedance(tank, code, f_ghz, corner="tt"):
@@ -948,6 +964,7 @@ def design_tank(name, fixed_pf, load_ohm, request, target_ohm=None, output_match
                      "c_on_max_pf": round(_largest_on_ff(l_um, finger_um, ng, high) * 1e-3, 7)}
             try:
                 trial = _trial(name, entry, float(fixed_pf), load_ohm, supply, divider, output_match)
+                trial["tuning_ghz"] = [low_ghz, high_ghz]
                 for _ in range(3):
                     inductance = _centred_inductance(trial, request)
                     trial["spiral"] = spiral_for(inductance, middle_hz)
@@ -1175,7 +1192,8 @@ def spice_deck(tank, request, code, corner="tt", subcircuit=None):
                   f"rmatchload out 0 {values['load_ohm']:.6g}"]
     lines += ["idrive 0 t dc 0 ac 1",
               "xtank t vcc 0 " + " ".join(f"code{bit}" for bit in reversed(range(BITS))) + f" {tank['name']}",
-              ".control", "set num_threads=1", "ac lin 1201 0.8g 5g", "let reactance = imag(v(t))",
+              ".control", "set num_threads=1", "ac lin 1201 {:g}g {:g}g".format(*(hz / 1e9 for hz in search_span_hz(request))),
+              "let reactance = imag(v(t))",
               "meas ac f0 when reactance=0 fall=1", "let f0_ghz = f0 / 1e9", "print f0_ghz", ".endc", ".end", ""]
     return "\n".join(lines)
 
