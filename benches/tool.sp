@@ -64,16 +64,19 @@ vport2 rfout 0 dc 0 ac 0 portnum 2 z0 {rload}
 .csparam rload={rload}
 .csparam rezin_predicted={rezin_predicted}
 .csparam f0_predicted={f0_predicted}
+.csparam fsweep_low={fsweep_low}
+.csparam fsweep_high={fsweep_high}
 
 .control
 set num_threads=1
-* 1 MHz steps from 1.5 to 3 GHz, so that every band centre is a point of the sweep
-sp lin 1501 1.5g 3g
+* 1 MHz steps over the sweep of the profile include, so that every band centre is a point of the sweep
+let points = floor((fsweep_high - fsweep_low) / 1e6 + 0.5) + 1
+sp lin $&points $&fsweep_low $&fsweep_high
 let zin = rsource * (1 + s_1_1) / (1 - s_1_1)
 let resistance = real(zin)
 let gain = db(s_2_1)
 meas sp rezin_sim find resistance at=$&fcentre
-meas sp f0_sim max_at gain from=1.5g to=3g
+meas sp f0_sim max_at gain from=$&fsweep_low to=$&fsweep_high
 let rezin_sim_ohm = rezin_sim
 let f0_sim_ghz = f0_sim / 1e9
 let rezin_predicted_ohm = rezin_predicted

@@ -62,7 +62,7 @@ def bench_lines():
     lines = [line.strip() for line in simulation.BENCH.read_text().splitlines()]
     csparams = [line for line in lines if line.lower().startswith(".csparam")]
     control = control_lines(simulation.BENCH.read_text())
-    sweep = next(index for index, line in enumerate(control) if line.startswith("sp "))
+    sweep = next(index for index, line in enumerate(control) if line.startswith(("let points", "sp ")))
     last_echo = max(index for index, line in enumerate(control) if line.startswith("echo"))
     return csparams, control[sweep:last_echo + 1]
 
@@ -72,7 +72,7 @@ def circuit(title):
     return [
         title,
         f".param rsource={RSOURCE} rload={RLOAD}",
-        f".param flow={FLOW} fhigh={FHIGH} fcentre={FCENTRE}",
+        f".param flow={FLOW} fhigh={FHIGH} fcentre={FCENTRE} fsweep_low=1.5g fsweep_high=3g",
         ".param rezin_predicted=44 f0_predicted=2.1g",
         ".subckt stageone a",
         "ebase b1 0 a 0 1",

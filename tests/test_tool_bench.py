@@ -60,7 +60,7 @@ def bench_lines():
     start = lines.index(".control")
     end = lines.index(".endc", start)
     control = lines[start + 1:end]
-    sweep = next(index for index, line in enumerate(control) if line.startswith("sp "))
+    sweep = next(index for index, line in enumerate(control) if line.startswith(("let points", "sp ")))
     last_echo = max(index for index, line in enumerate(control) if line.startswith("echo"))
     return csparams, control[sweep:last_echo + 1]
 
@@ -70,7 +70,7 @@ def deck():
     return "\n".join([
         "tool bench measurements on a series RLC of known resonance",
         f".param rsource={RSOURCE} rload={RLOAD}",
-        f".param flow=1.5g fhigh=3g fcentre={FCENTRE}",
+        f".param flow=1.5g fhigh=3g fcentre={FCENTRE} fsweep_low=1.5g fsweep_high=3g",
         f".param rezin_predicted={REZIN_PREDICTED} f0_predicted={F0_PREDICTED}",
         "vport1 in 0 dc 0 ac 1 portnum 1 z0 {rsource}",
         f"rshunt in 0 {RSHUNT}",

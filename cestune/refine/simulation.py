@@ -23,7 +23,8 @@ PARALLEL_RUNS = 2
 # driven alone.
 MEASURES = """.control
 set num_threads=1
-ac lin 1501 1.5g 3g
+let points = floor((fsweep_high - fsweep_low) / 1e6 + 0.5) + 1
+ac lin $&points $&fsweep_low $&fsweep_high
 let current = (1 - v(package)) / rsource
 let zin = v(package) / current
 let resistance = real(zin)
@@ -35,10 +36,10 @@ let tanktwo = db(v(xdut.t2) / v(xdut.t1))
 meas ac rezin_ohm find resistance at=$&fcentre
 meas ac s11_low_db find reflection at=$&flow
 meas ac s11_high_db find reflection at=$&fhigh
-meas ac s21_peak_db max gain from=1.5g to=3g
-meas ac f0_hz max_at gain from=1.5g to=3g
-meas ac tank1_peak_hz max_at tankone from=1.5g to=3g
-meas ac tank2_peak_hz max_at tanktwo from=1.5g to=3g
+meas ac s21_peak_db max gain from=$&fsweep_low to=$&fsweep_high
+meas ac f0_hz max_at gain from=$&fsweep_low to=$&fsweep_high
+meas ac tank1_peak_hz max_at tankone from=$&fsweep_low to=$&fsweep_high
+meas ac tank2_peak_hz max_at tanktwo from=$&fsweep_low to=$&fsweep_high
 meas ac input_resonance_hz when reactance=0 rise=1
 echo "rezin_ohm = $&rezin_ohm"
 echo "s11_low_db = $&s11_low_db"
@@ -51,7 +52,8 @@ echo "input_resonance_hz = $&input_resonance_hz"
 * output reflection
 alter vport1 acmag=0
 alter vport2 acmag=1
-ac lin 1501 1.5g 3g
+let points = floor((fsweep_high - fsweep_low) / 1e6 + 0.5) + 1
+ac lin $&points $&fsweep_low $&fsweep_high
 let zout = v(rfout) * rload / (1 - v(rfout))
 let outreflection = db((zout - rload) / (zout + rload))
 meas ac s22_low_db find outreflection at=$&flow

@@ -32,6 +32,8 @@ STAGE_TWO_STEP_MA = 0.5
 BAND_POINTS = 7
 PEAK_SPAN_GHZ = (1.5, 3.0)
 PEAK_POINTS = 301
+# a tuning range that reaches within this share of the span's ends moves the span out to it
+PEAK_SPAN_CLEARANCE = 0.1
 IIP3_SPACING_HZ = 40e6
 
 
@@ -526,6 +528,19 @@ class Model:
         return float(frequencies[index] + offset * step) / 1e9
 
 
+def sweep_span_ghz(low_ghz, high_ghz):
+    """The sweep in which the S21 peak of every profile of a tuning range is found, by the model and by ngspice.
+
+    It is PEAK_SPAN_GHZ where the range lies well inside it, else 0.8 times the range's low end to 1.2 times
+    its high end.
+    """
+    clear = PEAK_SPAN_GHZ[0] <= (1 - PEAK_SPAN_CLEARANCE) * low_ghz
+    clear = clear and (1 + PEAK_SPAN_CLEARANCE) * high_ghz <= PEAK_SPAN_GHZ[1]
+    if clear:
+        return PEAK_SPAN_GHZ
+    return round(0.8 * low_ghz, 3), round(1.2 * high_ghz, 3)
+
+
 def cascade_iip3(intercepts_dbm):
     """Input-referred IIP3 of devices whose intercepts are each referred to the same input."""
     values = list(intercepts_dbm)
@@ -595,14 +610,21 @@ def stage_two_options(stage):
     return [round(stage.smallest_ma + k * STAGE_TWO_STEP_MA, 4) for k in range(count)]
 
 
-def split(design, profile, cex_code, tank1_code, tank2_code):
-    """The gain split of one profile, with every candidate's estimates at tt."""
+def split(design, profile, cex_code, tank1_code, tank2_code, most_ma=None):
+    """The gain split of one profile, with every candidate's estimates at tt.
+
+    most_ma caps the sum of the two stage currents, as the RF-rail budget allows it.
+    """
     model = Model(design, profile)
     candidates = []
     for first in stage_one_options(design.request.stage_current_ma):
         for second in stage_two_options(design.stage):
+            if most_ma is not None and first + second > most_ma:
+                continue
             figures = model.band_figures(Setting(first, second, cex_code, tank1_code, tank2_code))
             candidates.append((first, second, figures))
+    if not candidates:
+        raise ProfileError(f"profile {profile.name}: no gain split keeps the two stages within {most_ma:.3f} mA")
     return choose_split(candidates)
 
 
@@ -622,7 +644,7 @@ def predict(design, profile, setting):
     figures = model.band_figures(setting)
     return {
         "rezin_ohm": round(centre.real, 3),
-        "f0_ghz": round(model.peak_ghz(setting), 4),
+        "f0_ghz": round(model.peak_ghz(setting, span=sweep_span_ghz(*tanks.tuning_range(design.request))), 4),
         "s21_db": round(figures["s21_db"], 3),
         "nf_db": round(figures["nf_db"], 3),
         "iip3_dbm": round(figures["iip3_dbm"], 3),
