@@ -73,26 +73,15 @@ def test_rail_current_within_the_budget(written):
         parts = entry["rf_rail_ma"]
         assert parts["total_ma"] == pytest.approx(sum(value for key, value in parts.items() if key != "total_ma"),
                                                   abs=1e-3)
-        assert parts["total_ma"] <= demand.rf_rail_budget_ma
+        assert entry["rf_rail_corners_ma"]["tt"] == parts["total_ma"]
+        assert entry["rf_rail_corners_ma"]["fast_hot"] <= demand.rf_rail_budget_ma * (1 - sizing.RAIL_GUARD)
 
 
-def test_budget_just_above_the_greatest_profile_passes(written):
-    document, _, _ = written
-    rails = {entry["name"]: entry["rf_rail_ma"]["total_ma"] for entry in document["profiles"]}
-    greatest = max(rails.values())
-    demand = request.read(None)
-    import dataclasses
-    assert request.check_budget(dataclasses.replace(demand, rf_rail_budget_ma=greatest + 0.01), rails)[0] == greatest
-
-
-def test_budget_below_the_profiles_fails_and_writes_nothing(written, tmp_path):
-    document, _, _ = written
-    greatest = max(entry["rf_rail_ma"]["total_ma"] for entry in document["profiles"])
+def test_budget_below_the_held_current_fails_and_writes_nothing(tmp_path):
     path = tmp_path / "request.toml"
-    path.write_text(request.DEFAULT.read_text().replace("rf_rail_budget_ma = 8.0",
-                                                        f"rf_rail_budget_ma = {greatest - 0.01:.4f}"))
+    path.write_text(request.DEFAULT.read_text().replace("rf_rail_budget_ma = 8.0", "rf_rail_budget_ma = 4.5"))
     build = tmp_path / "build"
-    with pytest.raises(request.RequestError, match="supply.rf_rail_budget_ma"):
+    with pytest.raises(sizing.BudgetError, match="stage_one.current_ma = 3 mA is held.*least budget found"):
         sizing.run(build, path)
     assert not (build / "sizing" / "sizing.json").exists()
     assert not (build / "sizing" / "profiles.inc").exists()

@@ -35,7 +35,7 @@ def test_bad_request_raises(case, message):
     ("current_ma = 3.0", "current_ma = -3.0", "stage_one.current_ma must be positive"),
     ("current_ma = 3.0", "current_ma = 8.5", "exceeds supply.rf_rail_budget_ma"),
     ("vcc_tolerance = 0.1", "vcc_tolerance = 0.6", "vcc_tolerance"),
-    ("[stage_one]\ncurrent_ma = 3.0", "", "no \\[stage_one\\] table"),
+    ("[stage_one]\ncurrent_ma = 3.0", "[stage_one]", "lacks stage_one.current_ma"),
     ("high_ghz = 2.48\n", "high_ghz = 1.85\n", "band.low_ghz"),
     ("source_ohm = 50.0", "source_ohm = true", "ports.source_ohm must be a number"),
 ])
@@ -196,48 +196,8 @@ def test_profile_band_at_the_tunable_edges(tmp_path, low, high, accepted):
             request.read(path)
 
 
-def test_budget_case_fails_on_the_profiles_currents():
-    demand = request.read(CASES / "request_budget_low.toml")
-    with pytest.raises(request.RequestError, match="profile pcs1900 draws 6.600 mA.*supply.rf_rail_budget_ma"):
-        request.check_budget(demand, {"pcs1900": 6.6, "wcdma": 5.9, "bluetooth": 4.1, "wlan": 5.2})
-
-
-@pytest.mark.parametrize("currents, accepted", [
-    ([8.0, 4.0, 4.0, 4.0], True),
-    ([8.0001, 4.0, 4.0, 4.0], False),
-    ([4.0, 4.0, 4.0, 8.0001], False),
-    ([7.0, 4.0, 4.0, 7.5], True),
-])
-def test_budget_at_its_limit(currents, accepted):
-    demand = request.read(None)
-    if accepted:
-        assert request.check_budget(demand, currents)[0] == max(currents)
-    else:
-        with pytest.raises(request.RequestError, match="supply.rf_rail_budget_ma"):
-            request.check_budget(demand, currents)
-
-
-@pytest.mark.parametrize("currents, expected", [
-    ({"pcs1900": 6.6, "wcdma": 5.9, "bluetooth": 4.1, "wlan": 5.2}, (6.6, "pcs1900")),
-    ({"pcs1900": 5.2, "wcdma": 5.9, "bluetooth": 4.1, "wlan": 6.6}, (6.6, "wlan")),
-])
-def test_budget_names_the_greatest_profile(currents, expected):
-    assert request.check_budget(request.read(None), currents) == expected
-
-
-@pytest.mark.parametrize("currents, message", [
-    ({"pcs1900": 6.6, "wcdma": 5.9, "bluetooth": 4.1}, "no RF-rail current given for profile wlan"),
-    ({"pcs1900": 6.6, "wcdma": "5.9", "bluetooth": 4.1, "wlan": 5.2}, "profile wcdma is '5.9'"),
-    ({"pcs1900": 6.6, "wcdma": float("nan"), "bluetooth": 4.1, "wlan": 5.2}, "profile wcdma is nan"),
-    ([6.6, 5.9, 4.1, -1.0], "profile wlan is -1.0"),
-])
-def test_budget_refuses_bad_currents(currents, message):
-    with pytest.raises(request.RequestError, match=message):
-        request.check_budget(request.read(None), currents)
-
-
 def test_budget_case_writes_nothing(tmp_path):
-    with pytest.raises(request.RequestError, match="supply.rf_rail_budget_ma"):
+    with pytest.raises(sizing.BudgetError, match="supply.rf_rail_budget_ma"):
         sizing.run(tmp_path / "build", CASES / "request_budget_low.toml")
     assert not (tmp_path / "build").exists()
 
@@ -282,3 +242,10 @@ def test_an_unknown_key_is_refused(tmp_path, old, new, message):
     path.write_text(DEFAULT_TEXT.replace(old, new))
     with pytest.raises(request.RequestError, match=message):
         request.read(path)
+
+
+def test_a_request_without_stage_one_leaves_the_current_to_the_budget(tmp_path):
+    path = tmp_path / "request.toml"
+    path.write_text(DEFAULT_TEXT.replace("[stage_one]\ncurrent_ma = 3.0\n", ""))
+    assert request.read(path).stage_current_ma is None
+    assert request.read(None).stage_current_ma == 3.0

@@ -219,7 +219,7 @@ def read(path=None):
 
     _unknown_tables(path, data)
     values = {}
-    for table in ("band", "ports", "supply", "stage_one", "tuning"):
+    for table in ("band", "ports", "supply", "tuning"):
         values.update(_table(path, data, table))
         if table in ("band", "tuning"):
             _band(path, table, values[f"{table}.low_ghz"], values[f"{table}.high_ghz"])
@@ -236,8 +236,12 @@ def read(path=None):
             VCC_LOWEST_V, VCC_HIGHEST_V)
     _within(path, "supply.vbias_v", values["supply.vbias_v"], "supply.vbias_tolerance",
             values["supply.vbias_tolerance"], VBIAS_LOWEST_V, VBIAS_HIGHEST_V)
-    if values["stage_one.current_ma"] >= values["supply.rf_rail_budget_ma"]:
-        raise RequestError(f"design request {path}: stage_one.current_ma exceeds supply.rf_rail_budget_ma")
+    # without [stage_one] the sizing chooses the stage-one current within the budget
+    stage_current_ma = None
+    if "stage_one" in data:
+        stage_current_ma = _table(path, data, "stage_one")["stage_one.current_ma"]
+        if stage_current_ma >= values["supply.rf_rail_budget_ma"]:
+            raise RequestError(f"design request {path}: stage_one.current_ma exceeds supply.rf_rail_budget_ma")
     profiles = _profiles(path, data, values["tuning.low_ghz"], values["tuning.high_ghz"])
 
     return Request(
@@ -252,36 +256,7 @@ def read(path=None):
         iref_ua=values["supply.iref_ua"],
         rf_rail_budget_ma=values["supply.rf_rail_budget_ma"],
         tuning_ghz=(values["tuning.low_ghz"], values["tuning.high_ghz"]),
-        stage_current_ma=values["stage_one.current_ma"],
+        stage_current_ma=stage_current_ma,
         profiles=profiles,
         path=str(path),
     )
-
-
-def check_budget(request, rail_ma_by_profile):
-    """Raise a RequestError naming supply.rf_rail_budget_ma if any profile draws more than the budget.
-
-    rail_ma_by_profile maps each profile's name (or its index) to its RF-rail current in mA. Every profile of
-    the request must be given. Returns the greatest current and the profile that draws it.
-    """
-    budget = request.rf_rail_budget_ma
-    if not isinstance(rail_ma_by_profile, dict):
-        rail_ma_by_profile = dict(enumerate(rail_ma_by_profile))
-    drawn = []
-    for profile in request.profiles:
-        keys = [key for key in (profile.name, profile.index) if key in rail_ma_by_profile]
-        if not keys:
-            raise RequestError(f"no RF-rail current given for profile {profile.name}, so "
-                               f"supply.rf_rail_budget_ma cannot be checked")
-        value = rail_ma_by_profile[keys[0]]
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
-            raise RequestError(f"RF-rail current of profile {profile.name} is {value!r}, so "
-                               f"supply.rf_rail_budget_ma cannot be checked")
-        drawn.append((float(value), profile.name))
-    if not drawn:
-        raise RequestError("the request holds no profile, so supply.rf_rail_budget_ma cannot be checked")
-    greatest = max(drawn)
-    if greatest[0] > budget:
-        raise RequestError(f"design request {request.path}: profile {greatest[1]} draws {greatest[0]:.3f} mA on "
-                           f"the RF rail, above supply.rf_rail_budget_ma ({budget:g} mA)")
-    return greatest
