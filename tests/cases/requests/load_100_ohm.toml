@@ -1,0 +1,39 @@
+[band]
+low_ghz = 1.85
+high_ghz = 2.48
+
+[tuning]
+low_ghz = 1.85
+high_ghz = 2.4835
+
+[ports]
+source_ohm = 50.0
+load_ohm = 100.0
+
+[supply]
+vcc_v = 1.5
+vcc_tolerance = 0.1
+vbias_v = 1.2
+vbias_tolerance = 0.1
+iref_ua = 10.0
+rf_rail_budget_ma = 8.0
+
+[[profile]]
+name = "pcs1900"
+low_ghz = 1.85
+high_ghz = 1.99
+
+[[profile]]
+name = "wcdma"
+low_ghz = 1.92
+high_ghz = 2.17
+
+[[profile]]
+name = "bluetooth"
+low_ghz = 2.4
+high_ghz = 2.4835
+
+[[profile]]
+name = "wlan"
+low_ghz = 2.4
+high_ghz = 2.4835
