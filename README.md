@@ -54,8 +54,11 @@ traceback means a fault of cestune itself. Each step writes its outputs through 
 so a step that stops never leaves a half-written file. Once the LVS deck has started, a failed extract removes
 the earlier extracted/lna_input.spice, so that sign-off never judges the extraction of an older layout.
 
-A design request names the band, the tuning range, the four profiles and their bands, the source and load
-resistance, the supplies, iref and the RF-rail budget. The reader refuses a request with an unknown key (and
+A design request names the band, the tuning range, one to four profiles and their bands, the source and load
+resistance, the supplies, iref and the RF-rail budget, and may hold the stage-one current. The requests in
+`tests/cases/requests/` size, netlist and refine from 0.88 to 5.35 GHz, with one, two or four profiles and a
+100 ohm load, or stop with their one-line messages (`tests/test_request_cases.py`). The reader refuses a
+request with an unknown key (and
 names the nearest known one), a missing field, an inverted or empty band, a band or profile outside the tuning
 range, a port resistance of zero or less, or a budget below what the profiles need. It also refuses a supply
 that the kit's devices cannot take at its tolerance:
@@ -66,6 +69,18 @@ that the kit's devices cannot take at its tolerance:
 | vbias | 1.04 to 1.32 V | the saturation of the DAC unit sinks under their switches and cascodes below; the sg13_lv 1.32 V limit of the DAC switches, cascodes and the iref input above |
 
 At the default tolerance of 10 percent, vcc_v may lie from 1.467 to 1.781 V and vbias_v from 1.156 to 1.200 V.
+
+The budget sets the currents. The sizing predicts the RF-rail current of every profile at the four corners
+(stages, references, PMOS diodes and bleeds, dividers and tank bias), and holds the highest profile at
+fast_hot, the hottest corner at the highest supply, to the budget less a guard of 6 percent, because the
+prediction reads up to 5 percent below kit-model operating points there (`tests/test_rail.py`). A profile over
+it has the sum of its stage currents capped, and the gain split is chosen again under the cap. Where
+`[stage_one] current_ma` is given it is held, and refused with the least budget found if the budget cannot
+carry it; without it, the sizing tries 2.0, 2.5, 3.0 and 3.5 mA and keeps the one whose profiles keep the best
+least margins. A budget below what the request needs is refused with the least budget that the sizing found.
+A candidate that one device cannot draw, or that a block cannot serve, is dropped with its reason in the
+`log` of sizing.json. A bypass cap above the largest cap_cmim is built from repeated equal units, which the
+layout of lna_input does not draw yet.
 
 The refine step records the sha256 of the sizing.json that it refined. The profile table names that hash and
 the hash of the current sizing.json, and refuses a refined.json of another sizing, so it never mixes two runs.
