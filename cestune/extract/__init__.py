@@ -1,9 +1,9 @@
 import math
-import os
 import pathlib
 import shutil
 import sys
 
+from cestune import files
 from cestune.extract import deck, wiring, writer
 
 CELL = "lna_input"
@@ -65,12 +65,8 @@ def extract(gds, schematic, output, folder, cell=CELL, spirals=None):
 
     capacitors = wiring_capacitors(geometry, names)
     output.parent.mkdir(parents=True, exist_ok=True)
-    temporary = output.with_name(f".{output.name}.partial")
-    try:
+    with files.replacing(output) as temporary:
         writer.write_netlist(temporary, gds.as_posix(), cell, ports, lines, capacitors, GROUND)
-        os.replace(temporary, output)
-    finally:
-        temporary.unlink(missing_ok=True)
     total = sum(farads for _, farads in capacitors)
     print(f"cestune extract: {len(lines)} devices, {len(capacitors)} wiring capacitors, "
           f"{total * 1e15:.1f} fF, into {output}", file=sys.stderr)

@@ -1,10 +1,10 @@
 """Layout of lna_input: kit PCells, the project's spiral, placement, routing and the guard ring."""
 
-import os
 import pathlib
 
 import gdstk
 
+from cestune import files
 from cestune.layout import kitcells
 from cestune.layout.lna_input import Builder, devices
 from cestune.netlist import load_sizing
@@ -24,10 +24,6 @@ def run(build):
     library = build_library(sizing, build / "layout" / "kitcells")
     target = build / "gds" / "lna_input.gds"
     target.parent.mkdir(parents=True, exist_ok=True)
-    temporary = target.with_name(f".{target.name}.partial")
-    try:
+    with files.replacing(target) as temporary:
         library.write_gds(temporary)
-        os.replace(temporary, target)
-    finally:
-        temporary.unlink(missing_ok=True)
     return target

@@ -2,10 +2,11 @@
 
 import json
 import math
-import os
 import pathlib
 
 import jinja2
+
+from cestune import files
 
 TEMPLATES = pathlib.Path(__file__).parent / "templates"
 
@@ -112,15 +113,6 @@ def render(sizing, source="build/sizing/sizing.json"):
     )
 
 
-def write(path, text):
-    temporary = path.with_name(f".{path.name}.partial")
-    try:
-        temporary.write_text(text)
-        os.replace(temporary, path)
-    finally:
-        temporary.unlink(missing_ok=True)
-
-
 def run(build):
     build = pathlib.Path(build)
     sizing_path = build / "sizing" / "sizing.json"
@@ -138,8 +130,8 @@ def run(build):
 
     target = build / "netlist" / "lna_input.spice"
     target.parent.mkdir(parents=True, exist_ok=True)
-    write(target, cell)
-    write(target.parent / "lna.spice", text)
+    files.write_text(target, cell)
+    files.write_text(target.parent / "lna.spice", text)
     if absent:
         print(f"cestune netlist: lna.spice has no {', '.join(absent)} yet", flush=True)
     return target

@@ -2,10 +2,10 @@
 
 import hashlib
 import json
-import os
 import pathlib
 import shutil
 
+from cestune import files
 from cestune.refine import loop, simulation
 from cestune.sizing import characterise
 
@@ -167,11 +167,6 @@ def run(build):
     result = refine(document, simulate, lg_nh=simulation.nanohenry(simulate.parameters["lg"]))
     result = {"sizing_sha256": hashlib.sha256(content).hexdigest(), **result}
     target = build / "sizing" / "refined.json"
-    temporary = target.with_name(f".{target.name}.partial")
-    try:
-        temporary.write_text(json.dumps(result, indent=2) + "\n")
-        os.replace(temporary, target)
-    finally:
-        temporary.unlink(missing_ok=True)
+    files.write_text(target, json.dumps(result, indent=2) + "\n")
     print(report(result), flush=True)
     return result

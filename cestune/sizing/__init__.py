@@ -3,10 +3,10 @@
 import dataclasses
 import json
 import math
-import os
 import pathlib
 import sys
 
+from cestune import files
 from cestune.sizing import bias as bias_design
 from cestune.sizing import cex_bank, hbt, input_stage, output_match, profiles, rail, stage_two, tanks
 from cestune.sizing import request as request_reader
@@ -342,11 +342,7 @@ def budgeted(demand, first, table):
 
 
 def write(folder, name, text):
-    """Write through a temporary file, so that a failed run leaves no half-written file."""
-    path = folder / name
-    temporary = folder / f".{name}.partial"
-    temporary.write_text(text)
-    os.replace(temporary, path)
+    files.write_text(folder / name, text)
 
 
 def size_at(demand, table, whole):

@@ -11,9 +11,10 @@ import hashlib
 import io
 import json
 import math
-import os
 import pathlib
 import sys
+
+from cestune import files
 
 GENERATOR = "cestune views (cestune/views/profile_table.py)"
 # digits of the sizing's sha256 that the table shows
@@ -183,15 +184,6 @@ def to_rst(table, sources, refined, sizing_sha256):
     return "\n".join(parts)
 
 
-def replace(path, text):
-    temporary = path.with_name(f".{path.name}.partial")
-    try:
-        temporary.write_text(text)
-        os.replace(temporary, path)
-    finally:
-        temporary.unlink(missing_ok=True)
-
-
 def write(build):
     build = pathlib.Path(build)
     sizing_path = build / "sizing" / "sizing.json"
@@ -218,8 +210,8 @@ def write(build):
     csv_text = to_csv(table, sources)
     rst_text = to_rst(table, sources, refined is not None, sizing_sha256)
     folder.mkdir(parents=True, exist_ok=True)
-    replace(folder / "profile_table.csv", csv_text)
-    replace(folder / "profile_table.rst", rst_text)
+    files.write_text(folder / "profile_table.csv", csv_text)
+    files.write_text(folder / "profile_table.rst", rst_text)
     return folder / "profile_table.csv", folder / "profile_table.rst"
 
 
