@@ -348,7 +348,8 @@ def write(folder, name, text):
 def size_at(demand, table, whole):
     """The input stage and, with whole, the rest of lna at the request's stage-one current.
 
-    Returns the input stage, the rest (None where the budget or a block refuses it) and a log line.
+    Returns the input stage, the rest (the BudgetError where the budget refuses it, None without whole) and a
+    log line.
     """
     current = demand.stage_current_ma
     progress(f"input stage at {current:g} mA")
@@ -359,8 +360,8 @@ def size_at(demand, table, whole):
         rest = budgeted(demand, first, table)
     except BudgetError as error:
         return first, error, [f"stage one at {current:g} mA: {error}"]
-    return first, rest, [f"stage one at {current:g} mA: sized, the highest profile draws {greatest_rail_ma(rest):.3f} mA at "
-                         f"{rail.BUDGET_CORNER}"]
+    return first, rest, [f"stage one at {current:g} mA: sized, the highest profile draws "
+                         f"{greatest_rail_ma(rest):.3f} mA at {rail.BUDGET_CORNER}"]
 
 
 def choose_stage_one(demand, table, whole):
