@@ -94,6 +94,7 @@ def sized_profile(name, low, high):
 def sized(count):
     bands = [("pcs1900", 1.85, 1.99), ("bluetooth", 2.4, 2.4835), ("wcdma", 1.92, 2.17)][:count]
     return {"request": {"source_ohm": 50.0, "load_ohm": 100.0, "iref_ua": 10.0}, "cex_bank": {"lg_nh": 7.4},
+            "input": {"q1": {"instances": 4, "nx": 4}}, "stage_two": {"q3": {"instances": 3, "nx": 4}},
             "profiles": [sized_profile(*band) for band in bands]}
 
 
@@ -108,6 +109,11 @@ def test_every_slot_of_the_include_is_written(count):
                      "rezin", "f0"):
             assert parameters[f"{name}_{index}"] == parameters[f"{name}_{source}"], f"{name}_{index}"
     assert parameters["flow_0"] == "1.85g"
+
+
+def test_the_include_counts_the_units_of_q1_and_q3():
+    parameters = simulation.read_parameters(sizing.profile_parameters(sized(2), "request.toml"))
+    assert (parameters["q1_units"], parameters["q3_units"]) == ("4", "3")
 
 
 def test_the_unused_slots_say_so():

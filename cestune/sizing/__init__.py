@@ -59,8 +59,9 @@ def profile_parameters(sizing, source):
 
     A bench picks its profile with the parameter profile, for example
     {profile == 0 ? nf_code_0 : profile == 1 ? nf_code_1 : ...}. Frequencies carry the g suffix (Hz), currents
-    are in mA, Re(Zin) in ohm. Every slot of the decoder is written, since a bench's pick reads all of them; a slot
-    without a profile repeats the last profile, and profile_count tells how many slots are real.
+    are in mA, Re(Zin) in ohm. q1_units and q3_units count the repeated npn13G2 instances of Q1 and Q3, whose
+    collector currents the dc bench sums. Every slot of the decoder is written, since a bench's pick reads all of
+    them; a slot without a profile repeats the last profile, and profile_count tells how many slots are real.
     """
     request = sizing["request"]
     bank = sizing["cex_bank"]
@@ -72,6 +73,7 @@ def profile_parameters(sizing, source):
         f".param profile_count={count}",
         f".param lg={bank['lg_nh']:.6g}n lg_q={input_stage.LG_Q:g} cpad={input_stage.PAD_FF:g}f",
         f".param rsource={request['source_ohm']:g} rload={request['load_ohm']:g} iref={request['iref_ua']:g}u",
+        f".param q1_units={sizing['input']['q1']['instances']} q3_units={sizing['stage_two']['q3']['instances']}",
         ".param fsweep_low={:g}g fsweep_high={:g}g".format(*profiles.sweep_span_ghz(*tuning)),
     ]
     for index in range(max(count, request_reader.MOST_PROFILES)):
