@@ -1,0 +1,3 @@
+* series resistor between the ports, whose mu is exactly 1
+vthrough package rfin dc 0
+rseries rfin rfout 30
