@@ -125,3 +125,14 @@ def test_input_stage_alone(tmp_path):
     assert json.loads((tmp_path / "sizing" / "sizing.json").read_text()) == json.loads(json.dumps(written))
     assert (tmp_path / "sizing" / "input_bench.inc").is_file()
     assert not (tmp_path / "sizing" / "profiles.inc").exists()
+
+
+def test_rounding_hides_the_last_bits_of_a_float():
+    nearby = {"lg_nh": [0.1 + 0.2, 0.3], "codes": (3, 4), "name": "wcdma", "current_ma": 6.000000000000001}
+    assert sizing.rounded(nearby) == {"lg_nh": [0.3, 0.3], "codes": [3, 4], "name": "wcdma", "current_ma": 6.0}
+
+
+def test_rounding_keeps_ten_significant_digits():
+    assert sizing.rounded(1.234567890123) == 1.23456789
+    assert sizing.rounded(1.2345678912e-12) == 1.234567891e-12
+    assert sizing.rounded(float("inf")) == float("inf")

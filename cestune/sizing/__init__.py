@@ -25,6 +25,9 @@ RAIL_GUARD = 0.06
 BUDGET_PASSES = 4
 # each cap is set this much below the scaled current, because the DAC codes round the stage currents
 CAP_SHRINK = 0.98
+# sizing.json keeps ten significant digits, so that the last bits of a float, which differ between machines,
+# do not change the file or the sha256 that the profile table records
+SIGNIFICANT_DIGITS = 10
 # errors of one candidate that drop it, with its reason in the sizing log, rather than stop the sizing
 CANDIDATE_ERRORS = (ValueError, input_stage.SizingError, stage_two.SizingError, tanks.TankError, profiles.ProfileError)
 
@@ -343,6 +346,17 @@ def budgeted(demand, first, table):
                       f"less its {RAIL_GUARD:.0%} guard; the least budget found is {least:.2f} mA", least)
 
 
+def rounded(value):
+    """value with every float rounded to SIGNIFICANT_DIGITS significant digits, through dicts and lists."""
+    if isinstance(value, float):
+        return float(f"{value:.{SIGNIFICANT_DIGITS}g}") if math.isfinite(value) else value
+    if isinstance(value, dict):
+        return {key: rounded(item) for key, item in value.items()}
+    if isinstance(value, (list, tuple)):
+        return [rounded(item) for item in value]
+    return value
+
+
 def write(folder, name, text):
     files.write_text(folder / name, text)
 
@@ -420,6 +434,7 @@ def run(build, request=None, whole=True):
         sizing.update(rest)
         sizing["log"] = log + rest["log"]
 
+    sizing = rounded(sizing)
     folder = pathlib.Path(build) / "sizing"
     folder.mkdir(parents=True, exist_ok=True)
     write(folder, "sizing.json", json.dumps(sizing, indent=2) + "\n")
