@@ -28,8 +28,10 @@ Findings of the first review
        ``tests/test_bias_kit.py::test_mirror_equations_against_slow_hot`` compares the mirror's DC
        equations, base currents included, with a kit-model operating point at slow_hot, and
        ``tests/test_stage_two.py::test_stage_current_from_the_matched_feed`` does the same for stage
-       two at the four corners. Not built yet: the dc bench (rows dac_nf_current and
-       dac_gain_current).
+       two at the four corners. The dc bench (``benches/dc.sp``) sums the collector currents of the
+       Q1 and Q3 units against the profile table in every corner and profile. In the full ``signoff run signoff/lna.toml`` at commit 99b846f the rows
+       dac_nf_current and dac_gain_current read at most 9.70 percent (fast_hot) and 7.50 percent
+       (slow_hot) on the schematic.
    * - R2
      - high
      - Re(Zin) follows the stage-one current and 1/T, and one fixed Lg leaves Bluetooth at slow_hot with
@@ -40,8 +42,9 @@ Findings of the first review
        bank of the whole LNA is covered by ``tests/test_cex_bank.py`` (capacitance per code against
        ngspice, and each profile's code chosen by its worst edge reflection over the corners), and
        ``tests/test_refine_bench.py`` compares the predicted Re(Zin) and the S11 at the low band edge
-       with one ngspice run of the whole LNA. Not built yet: the sp bench over the four profiles and
-       corners (row s11).
+       with one ngspice run of the whole LNA. The sp bench (``benches/sp.sp``) runs the whole LNA with
+       the package Lg and the pad after the tank calibration, and in the full ``signoff run signoff/lna.toml`` at commit 99b846f the row s11 reads
+       -21.56 to -11.67 dB over the four corners and profiles, worst at slow_hot in Bluetooth and WLAN.
    * - R3
      - high
      - The kit's LVS deck counts spiral turns as separate TopMetal2 pieces. Spirals are drawn in the
@@ -61,15 +64,19 @@ Findings of the first review
        (``tests/test_stage_two.py::test_current_below_the_floor_raises`` and
        ``test_current_at_the_floor_passes``) and chooses the gain split from its S21, NF and IIP3
        estimates (``tests/test_profiles.py``, ``tests/test_sizing_orchestration.py::test_currents_and_codes``).
-       Not built yet: the ip3 and sp benches, so the Bluetooth profile at slow_hot is not simulated.
+       In the full ``signoff run signoff/lna.toml`` at commit 99b846f, Bluetooth at slow_hot reads S21 of 7.93 dB (row s21 missed, as in every profile at
+       slow_hot) and IIP3 of -6.43 dBm (met), with both tanks calibrated to code 0.
    * - R5
      - medium
      - Q1 was planned at a VCE of 0.3 V at slow_cold, below the model's range. Every npn13G2 keeps VCE
        at 0.4 V or more, with Q2 at a low current density and the divider set for slow_cold.
      - In lna_input: the divider is set for slow_cold, and
        ``tests/test_sizing_kit.py::test_vce_window_at_every_corner`` holds VCE of Q1 and Q2 between 0.4
-       and 1.6 V in kit-model operating points at the four corners. Not built yet: the stress bench and
-       its rows vce_min_v and vce_max_v for all four npn13G2 devices.
+       and 1.6 V in kit-model operating points at the four corners. The stress figures
+       (``benches/stress.inc`` and ``benches/stress_figures.py``, run after the ip3 bench) take VCE of
+       every npn13G2 of the whole LNA over the two-tone swing and three operating points. In the full ``signoff run signoff/lna.toml`` at commit 99b846f
+       vce_max_v reads at most 1.20 V (met) and vce_min_v 0.392 V at slow_cold in WCDMA, Q3 in the swing
+       (missed in every profile at slow_cold, met at the other corners).
    * - R6
      - medium
      - Two planted faults could not fail the named item. The emitter fault is planted drawn and sized,
@@ -93,13 +100,20 @@ Findings of the first review
      - The off DAC switches carry about 1.5 V at code 0 or without iref. An sg13_lv_nmos cascode with its
        gate on vbias is placed at each DAC output.
      - The cascodes are in the bias chain, and ``tests/test_bias_kit.py`` checks the terminal
-       voltages at fast_hot at code 0 and with iref absent. Not built yet: the stress bench.
+       voltages at fast_hot at code 0 and with iref absent. The stress figures of the ip3 bench also run
+       the whole LNA at code 0, with iref absent and with vcc up before vbias, and add the two-tone swing.
+       In the full ``signoff run signoff/lna.toml`` at commit 99b846f vterm_max_v reads exactly 1.320 V in those operating points at fast_hot (the
+       sg13_lv_nmos devices with their gate on vbias) and 1.341 V in the swing in WCDMA (tank-one
+       varactors, gate to well), so the row is missed at fast_hot in PCS1900 and WCDMA.
    * - R8
      - medium
      - The two-tone transients alone would take about 51 minutes of CI. The tones are placed 40 to 50 MHz
        apart, stress is read from the same transient and CI prints the time of each stage.
-     - ``.ci/run`` prints the time of each stage. The two-tone bench is not built yet, so its share of the
-       CI time is not measured.
+     - ``.ci/run`` prints the time of each stage. The ip3 bench uses tones about 20 MHz apart (the
+       choice and its comparison with a 10 MHz run are in ``doc/ip3_window.rst``). The whole
+       ``signoff run signoff/lna.toml`` at commit bd841b1 took 4 min 5 s on eight cores and 29 min of
+       CPU time, all benches at four corners and profiles, the 40 mismatch samples and the faults
+       included.
 
 Findings of the review of the revision
 --------------------------------------
@@ -118,38 +132,47 @@ Findings of the review of the revision
        slow_hot. The gain comes first from the interstage and from spirals of higher Q, a current that
        follows temperature is used only within the budget, and the sizing states the ratio of the
        fast_hot to the slow_hot current.
-     - Not built yet: the dc bench (row rf_current at fast_hot), the sp bench (row s21 at slow_hot) and
-       the sizing's current ratio (pending row ``todo:review:r9_current_ratio``).
+     - Measured by the dc bench (row rf_current, 6.95 mA at fast_hot and 5.98 mA at slow_hot in
+       WCDMA) and the sp bench (row s21, 6.03 to 7.93 dB at slow_hot) in the full ``signoff run signoff/lna.toml`` at commit 99b846f. Not built yet: the
+       sizing's current ratio (pending row ``todo:review:r9_current_ratio``).
    * - R10
      - high
      - An rppd across each tank costs far more gain than it narrows the corner spread. The rppd is a trim
        only, and the IIP3 budget uses each corner's own gain.
-     - Not built yet: the ip3 bench at fast_hot (row iip3) and the per-stage table of the design note
-       (pending row ``todo:review:r10_stage_table``).
+     - Measured by the ip3 bench (row iip3, -10.26 to -9.03 dBm at fast_hot) in the full ``signoff run signoff/lna.toml`` at commit 99b846f. Not built
+       yet: the per-stage table of the design note (pending row ``todo:review:r10_stage_table``).
    * - R11
      - high
      - With a temperature-following current, slow_cold becomes the worst IIP3 corner, the IM3 slope can
        read far from 3 and the tone spacing moves the output IP3. The IIP3 budget and the least Bluetooth
        current are judged at every corner, the ip3 bench measures at two levels and accepts a slope of 3
        within 0.3, and the short window is compared with a fine run.
-     - Not built yet: the ip3 bench, its post script with the slope check and the recorded comparison
-       of the short window with a fine run (pending row ``todo:review:r11_fine_window``).
+     - The ip3 bench measures at -40 and -34 dBm per tone, and its post script fails a run whose IM3
+       slope lies outside 3 within 0.3 (``tests/test_ip3_figures.py``). In the full ``signoff run signoff/lna.toml`` at commit 99b846f slow_cold is the worst
+       corner (-14.05 dBm in WCDMA). The 20 MHz form agrees with a 10 MHz run within 0.34 dB at tt in
+       WCDMA, but reads 1.38 dB high at slow_hot in Bluetooth (``doc/ip3_window.rst``), which stays in
+       the pending row ``todo:review:r11_spacing``.
    * - R12
      - high
      - The tank banks cannot reach the Bluetooth centre at slow_hot with codes to spare, and the sizing
        places the bare tank's peak well above the loaded amplifier's. The tuning range is widened, the
        sizing predicts the loaded peak at every corner, and the sp bench prints the codes to spare.
      - ``tests/test_tanks.py::test_every_corner_reaches_every_profile_centre`` holds the bare tank's
-       range around every profile centre at the four corners. Not built yet: the sp bench with the
-       codes to spare (rows peak_*), the prediction of the loaded peak and its test against an .sp run
-       at a hot corner (pending row ``todo:review:r12_loaded_peak``).
+       range around every profile centre at the four corners. The sp bench's calibration
+       (``benches/calibrate.inc``, tested by ``tests/test_calibration.py``) prints the codes found and
+       the codes left on each side. In the full ``signoff run signoff/lna.toml`` at commit 99b846f it ends at code 0 of both tanks in Bluetooth and WLAN at
+       slow_hot with the peak at 2.423 GHz, which shows the case. Not built yet: the prediction of the
+       loaded peak and its test against an .sp run at a hot corner (pending row
+       ``todo:review:r12_loaded_peak``).
    * - R13
      - high
      - mu is below 1.05 below about 1.3 GHz because the capacitive-tap output is almost lossless, and
        the junction capacitance of the Cex bank's switches at the emitter makes Re(Zin) negative near
        14 GHz. The output network gets loss out of band and the switches go to the base side of the
        bank.
-     - Not built yet: the stability bench and the project row mu_min at every corner and profile, and
+     - The stability bench (``benches/stability.sp`` with ``benches/package_wideband.inc``) shows both
+       cases in the full ``signoff run signoff/lna.toml`` at commit 99b846f: mu of 1.004 at 0.1 GHz in every corner and profile, and with the Cex bank on
+       Re(Zin) at rfin of -9.7 ohm near 14 GHz at tt in PCS1900 and mu down to -1.12. Not built yet:
        the fix itself (pending row ``todo:review:r13_cex_switch_side``).
 
 Cases of the second review
@@ -175,8 +198,9 @@ Cases of the second review
      - The ip3 bench would take the typical-corner tank codes from the decoder while the sp bench
        calibrates, which flatters IIP3 at the corners. The ip3, noise, stability and stress benches must
        run with the codes that the sp search found for the same corner and profile.
-     - Not built yet: those benches do not exist. The rule stands in the pending row
-       ``todo:review5:ip3_codes``.
+     - Every bench of the whole LNA except dc includes ``benches/calibrate.inc`` and runs on the codes
+       that its own search finds at the same corner and profile, and the stress figures read the ip3
+       bench's transient.
    * - 3
      - Calibrated tank codes had no path through the profile decoder. The decoder must hold a stored,
        calibrated tank code per profile with the table as its reset value, and the sp bench must load its
@@ -189,5 +213,6 @@ Cases of the second review
        stress bench must include bulk terminals and the state of vcc without vbias.
      - Fixed in the bias chain: each PMOS diode node has a permanent rppd bleed to gnd, and
        ``tests/test_bias_kit.py`` holds every sg13_lv device of the bias chain to 1.32 V at fast_hot at
-       code 0, with iref absent and with vcc applied before vbias. Not built yet: the stress bench over
-       the whole block, which stays in the pending row ``todo:review5:cascode_bleed``.
+       code 0, with iref absent and with vcc applied before vbias. The stress figures of the ip3 bench
+       cover the whole block with bulk terminals and the three operating points, and the misses at
+       fast_hot stand in the row vterm_max_v (see R7).

@@ -97,6 +97,9 @@ The committed profile table (`views/profile_table.csv`, `doc/profile_table.rst`)
 | Magic and Netgen | run by `signoff` |
 | the IHP SG13G2 PDK in `$PDK_ROOT` | models, PCells, rule decks |
 
+The testbenches of the whole LNA (sp, noise, dc, stability, ip3 with the stress figures) and their tank
+calibration are described in `doc/benches.rst`.
+
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/lna.toml` is signed off. `SIGNOFF OPEN` means that
 everything that failed stands in `signoff/pending` with its reason.
 
@@ -108,7 +111,7 @@ everything that failed stands in `signoff/pending` with its reason.
 | benches/ | ngspice testbenches and their post scripts |
 | signoff/ | lna.toml, the locked lna.limits.toml, pending |
 | views/ | committed small views: the profile table |
-| doc/ | design review table, the profile table for the datasheet |
+| doc/ | design review table, the profile table for the datasheet, the testbenches and the ip3 window |
 | tests/ | tests with their own cases, fixtures from elsewhere and fault patches |
 | .ci/run | CI: installs, builds, tests, signs off and prints the open items |
 
