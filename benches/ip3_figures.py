@@ -1,13 +1,14 @@
 """Prints the IIP3 and the IM3 slope of an ip3 bench run from the two-tone samples that its deck writes."""
 
 import math
-import os
 import pathlib
 import re
 import sys
 
 import numpy as np
 from scipy.interpolate import CubicSpline
+
+from run_folder import run_folder
 
 TONES_FILE = "ip3_tones.txt"
 LEVEL_FILES = ("ip3_low.txt", "ip3_high.txt")
@@ -164,13 +165,8 @@ def figures(folder):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if argv:
-        folder = pathlib.Path(argv[0])
-    elif os.environ.get("SIGNOFF_DIR"):
-        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    else:
-        print("ip3_figures: give the run's folder or set SIGNOFF_DIR", file=sys.stderr)
+    folder = run_folder("ip3_figures", sys.argv[1:] if argv is None else argv)
+    if folder is None:
         return 2
     try:
         result = figures(folder)

@@ -2,12 +2,13 @@
 
 import dataclasses
 import itertools
-import os
 import pathlib
 import re
 import sys
 
 import numpy
+
+from run_folder import run_folder
 
 DEVICE_LIST = "stress_devices.txt"
 SWING = "swing"
@@ -198,13 +199,8 @@ def read(folder):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if argv:
-        folder = argv[0]
-    elif os.environ.get("SIGNOFF_DIR"):
-        folder = os.environ["SIGNOFF_DIR"]
-    else:
-        print("stress_figures: give the run folder or set SIGNOFF_DIR", file=sys.stderr)
+    folder = run_folder("stress_figures", sys.argv[1:] if argv is None else argv)
+    if folder is None:
         return 2
     try:
         result = read(folder)

@@ -1,9 +1,10 @@
 """Reader of the sweeps that the noise and stability benches write with wrdata, shared by their post scripts."""
 
 import math
-import os
 import pathlib
 import sys
+
+from run_folder import run_folder
 
 
 class SweepError(ValueError):
@@ -64,13 +65,8 @@ def pick(columns, name, choose, span=None):
 
 def main(program, figures, argv=None):
     """Print the figures of the run folder given as the argument or in SIGNOFF_DIR, or one line of what is wrong."""
-    argv = sys.argv[1:] if argv is None else argv
-    if argv:
-        folder = pathlib.Path(argv[0])
-    elif os.environ.get("SIGNOFF_DIR"):
-        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    else:
-        print(f"{program}: give the run folder or set SIGNOFF_DIR", file=sys.stderr)
+    folder = run_folder(program, sys.argv[1:] if argv is None else argv)
+    if folder is None:
         return 2
     try:
         result = figures(folder)

@@ -11,14 +11,14 @@ import sys
 import numpy as np
 import pytest
 
+from bench_runs import bench_script
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "ip3.sp"
 SCRIPT = ROOT / "benches" / "ip3_figures.py"
 CASES = ROOT / "tests" / "cases" / "ip3"
 
-specification = importlib.util.spec_from_file_location("ip3_figures", SCRIPT)
-ip3_figures = importlib.util.module_from_spec(specification)
-specification.loader.exec_module(ip3_figures)
+ip3_figures = bench_script("ip3_figures")
 
 # the bench's grid at the WCDMA centre, with one spacing period in the window
 RSOURCE = 50.0

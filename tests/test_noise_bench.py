@@ -7,16 +7,15 @@ import sys
 
 import pytest
 
+from bench_runs import bench_script, printed, run_ngspice, run_script
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 BENCH = BENCHES / "noise.sp"
 SCRIPT = BENCHES / "noise_figures.py"
 CASES = pathlib.Path(__file__).parent / "cases" / "noise"
 
-sys.path.insert(0, str(BENCHES))
-specification = importlib.util.spec_from_file_location("noise_figures", SCRIPT)
-noise_figures = importlib.util.module_from_spec(specification)
-specification.loader.exec_module(noise_figures)
+noise_figures = bench_script("noise_figures")
 
 RSOURCE = 50.0
 BAND_HZ = (1e9, 3e9)
@@ -52,22 +51,9 @@ def deck(case, celsius):
     ])
 
 
-def printed(text):
-    found = {}
-    for line in text.splitlines():
-        name, _, value = line.partition(" = ")
-        found[name.strip()] = float(value)
-    return found
-
-
 def run_bench(folder, case, celsius):
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    (folder / "noise.sp").write_text(deck(case, celsius))
-    simulation = subprocess.run(["ngspice", "-b", "noise.sp"], cwd=folder, capture_output=True, text=True)
-    assert simulation.returncode == 0, simulation.stderr
-    post = subprocess.run([sys.executable, str(SCRIPT), str(folder)], capture_output=True, text=True)
-    assert post.returncode == 0, post.stderr
-    return printed(post.stdout)
+    run_ngspice(folder, "noise.sp", deck(case, celsius))
+    return run_script(SCRIPT, folder)
 
 
 def pad_factor(loss, celsius):

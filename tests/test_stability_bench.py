@@ -7,6 +7,8 @@ import sys
 
 import pytest
 
+from bench_runs import bench_script, printed, run_ngspice, run_script
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 BENCH = BENCHES / "stability.sp"
@@ -14,10 +16,7 @@ PACKAGE = BENCHES / "package_wideband.inc"
 SCRIPT = BENCHES / "stability_figures.py"
 CASES = pathlib.Path(__file__).parent / "cases" / "stability"
 
-sys.path.insert(0, str(BENCHES))
-specification = importlib.util.spec_from_file_location("stability_figures", SCRIPT)
-stability_figures = importlib.util.module_from_spec(specification)
-specification.loader.exec_module(stability_figures)
+stability_figures = bench_script("stability_figures")
 
 RPORT = 50.0
 
@@ -44,27 +43,9 @@ def deck(case):
     ])
 
 
-def printed(text):
-    found = {}
-    for line in text.splitlines():
-        name, _, value = line.partition(" = ")
-        found[name.strip()] = float(value)
-    return found
-
-
-def run_ngspice(folder, name, text):
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    (folder / name).write_text(text)
-    result = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True)
-    assert result.returncode == 0, result.stderr
-    return result
-
-
 def run_bench(folder, case):
     run_ngspice(folder, "stability.sp", deck(case))
-    post = subprocess.run([sys.executable, str(SCRIPT), str(folder)], capture_output=True, text=True)
-    assert post.returncode == 0, post.stderr
-    return printed(post.stdout)
+    return run_script(SCRIPT, folder)
 
 
 def pi_pad_loss(shunt, series):

@@ -9,14 +9,14 @@ import sys
 import numpy
 import pytest
 
+from bench_runs import bench_script
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = pathlib.Path(__file__).parent / "cases" / "stress"
 SCRIPT = ROOT / "benches" / "stress_figures.py"
 INCLUDE = ROOT / "benches" / "stress.inc"
 
-specification = importlib.util.spec_from_file_location("stress_figures", SCRIPT)
-stress_figures = importlib.util.module_from_spec(specification)
-specification.loader.exec_module(stress_figures)
+stress_figures = bench_script("stress_figures")
 
 SWING_TIME = [0.0, 0.25e-9, 0.5e-9, 0.75e-9, 1e-9]
 
