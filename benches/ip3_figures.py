@@ -9,6 +9,7 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 
 from run_folder import run_folder
+from sweep_figures import SweepError, read_sweep
 
 TONES_FILE = "ip3_tones.txt"
 LEVEL_FILES = ("ip3_low.txt", "ip3_high.txt")
@@ -69,31 +70,9 @@ def read_tones(path):
 
 
 def read_samples(path):
-    """Time, source and output columns of a wrdata file that names them in its header."""
-    lines = [line for line in pathlib.Path(path).read_text().splitlines() if line.strip()]
-    if not lines:
-        raise Ip3Error("it is empty")
-    header = tuple(word.lower() for word in lines[0].split())
-    if header != COLUMNS:
-        raise Ip3Error(f"its header is {' '.join(header)!r}, not {' '.join(COLUMNS)!r}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(COLUMNS):
-            raise Ip3Error(f"line {number} has {len(fields)} columns, not {len(COLUMNS)}")
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise Ip3Error(f"line {number} holds something other than numbers: {line.strip()!r}") from None
-        if not all(map(math.isfinite, row)):
-            raise Ip3Error(f"line {number} holds a value that is not finite: {line.strip()!r}")
-        rows.append(row)
-    if len(rows) < 4:
-        raise Ip3Error(f"it holds {len(rows)} samples, too few to interpolate")
-    samples = np.array(rows)
-    if np.any(np.diff(samples[:, 0]) <= 0):
-        raise Ip3Error("its time column does not rise at every line")
-    return samples
+    """Time, source and output columns of a wrdata file that names them in its header, as rows."""
+    columns = read_sweep(path, COLUMNS[1:], scale=COLUMNS[0], least=4)
+    return np.column_stack([columns[name] for name in COLUMNS])
 
 
 def window_spectra(samples, tones):
@@ -141,6 +120,8 @@ def checked(path, reader, *arguments):
         raise Ip3Error(f"{path.name}: it is not text") from None
     except Ip3Error as error:
         raise Ip3Error(f"{path.name}: {error}") from None
+    except SweepError as error:
+        raise Ip3Error(str(error)) from None
 
 
 def level_file(path, tones):

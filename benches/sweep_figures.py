@@ -11,8 +11,8 @@ class SweepError(ValueError):
     pass
 
 
-def read_sweep(path, names):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, frequency first, keyed by name."""
+def read_sweep(path, names, scale="frequency", least=2):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, the scale first, keyed by name."""
     path = pathlib.Path(path)
     try:
         text = path.read_text()
@@ -23,10 +23,10 @@ def read_sweep(path, names):
         raise SweepError(f"{path.name} is empty")
 
     header, rows = lines[0], lines[1:]
-    expected = ["frequency", *names]
+    expected = [scale, *names]
     if header != expected:
         raise SweepError(f"{path.name} has the columns {' '.join(header)}, not {' '.join(expected)}")
-    if len(rows) < 2:
+    if len(rows) < least:
         raise SweepError(f"{path.name} holds {len(rows)} points, too few for a sweep")
 
     columns = {name: [] for name in expected}
@@ -42,9 +42,9 @@ def read_sweep(path, names):
                 raise SweepError(f"{name} on line {number} of {path.name} is not finite: {field!r}")
             columns[name].append(value)
 
-    frequencies = columns["frequency"]
-    if any(later <= earlier for earlier, later in zip(frequencies, frequencies[1:])):
-        raise SweepError(f"the frequencies of {path.name} do not rise")
+    steps = columns[scale]
+    if any(later <= earlier for earlier, later in zip(steps, steps[1:])):
+        raise SweepError(f"the {scale} column of {path.name} does not rise")
     return columns
 
 

@@ -206,21 +206,22 @@ def test_the_program_exits_non_zero_on_a_missing_file(tmp_path):
     refused(result, "ip3_tones.txt", "No such file")
 
 
-@pytest.mark.parametrize("name", ["ip3_tones.txt", "ip3_low.txt", "ip3_high.txt"])
-def test_a_missing_file_fails(tmp_path, cubic_run, name):
+@pytest.mark.parametrize("name, says", [("ip3_tones.txt", "No such file"), ("ip3_low.txt", "was not written"),
+                                        ("ip3_high.txt", "was not written")])
+def test_a_missing_file_fails(tmp_path, cubic_run, name, says):
     shutil.copytree(cubic_run, tmp_path / "run")
     (tmp_path / "run" / name).unlink()
-    refused(run(tmp_path / "run"), name, "No such file")
+    refused(run(tmp_path / "run"), name, says)
 
 
 @pytest.mark.parametrize("case, words", [
     ("samples_empty.txt", ["is empty"]),
-    ("samples_header_alone.txt", ["0 samples"]),
-    ("samples_wrong_header.txt", ["header", "v(package)"]),
-    ("samples_text.txt", ["line 4", "numbers"]),
-    ("samples_short_line.txt", ["line 4", "2 columns"]),
+    ("samples_header_alone.txt", ["0 points"]),
+    ("samples_wrong_header.txt", ["has the columns", "v(package)"]),
+    ("samples_text.txt", ["line 4", "not a number"]),
+    ("samples_short_line.txt", ["line 4", "2 fields"]),
     ("samples_not_finite.txt", ["line 4", "not finite"]),
-    ("samples_time_falls.txt", ["does not rise"]),
+    ("samples_time_falls.txt", ["time column", "does not rise"]),
     ("samples_short_span.txt", ["less than the window"]),
 ])
 @pytest.mark.parametrize("name", ["ip3_low.txt", "ip3_high.txt"])

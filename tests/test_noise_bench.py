@@ -154,7 +154,7 @@ def test_post_picks_the_worst_in_either_order(tmp_path, capsys, case, worst, fre
     ("spectrum_complex.txt", "has the columns frequency nf nf, not frequency nf"),
     ("spectrum_one_point.txt", "holds 1 points, too few for a sweep"),
     ("spectrum_short_line.txt", "line 3 of noise_figure.txt has 1 fields, not 2"),
-    ("spectrum_unsorted.txt", "the frequencies of noise_figure.txt do not rise"),
+    ("spectrum_unsorted.txt", "the frequency column of noise_figure.txt does not rise"),
 ])
 def test_post_refuses_bad_output_in_one_line(tmp_path, capsys, case, words):
     status, out, err = run_post(tmp_path, case, capsys)
