@@ -97,5 +97,5 @@ Run times
 ---------
 
 The whole ``signoff run signoff/lna.toml`` at commit bd841b1 took 4 min 5 s on eight cores and 29 min of CPU
-time. A calibration takes about 12 probes. One run of the ip3 bench, with its calibration and the stress
-part, takes 73 to 89 s of CPU time at tt, and is the largest share.
+time. One run of the ip3 bench, with its calibration and the stress part, takes 73 to 89 s of CPU time at tt
+(the runs of ``doc/ip3_window.rst``), and is the largest share.

@@ -25,26 +25,27 @@ Findings of the first review
      - In lna_input: Rb and Rb_ref are sized in the ratio 1 to N, and
        ``tests/test_sizing_kit.py::test_stage_current_from_the_matched_feed`` holds the stage-one current
        within 5 percent of 3.0 mA in kit-model operating points at the four corners. In the whole LNA,
-       ``tests/test_bias_kit.py::test_mirror_equations_against_slow_hot`` compares the mirror's DC
-       equations, base currents included, with a kit-model operating point at slow_hot, and
-       ``tests/test_stage_two.py::test_stage_current_from_the_matched_feed`` does the same for stage
-       two at the four corners. The dc bench (``benches/dc.sp``) sums the collector currents of the
-       Q1 and Q3 units against the profile table in every corner and profile. In the full ``signoff run signoff/lna.toml`` at commit 99b846f the rows
-       dac_nf_current and dac_gain_current read at most 9.70 percent (fast_hot) and 7.50 percent
-       (slow_hot) on the schematic.
+       ``tests/test_bias_kit.py::test_mirror_equations_against_slow_hot`` compares the mirror's DC equations,
+       base currents included, with a kit-model operating point at slow_hot, and
+       ``tests/test_stage_two.py::test_stage_current_from_the_matched_feed`` does the same for stage two at
+       the four corners. The dc bench (``benches/dc.sp``) sums the collector currents of the Q1 and Q3 units
+       against the profile table in every corner and profile. In the full ``signoff run signoff/lna.toml`` at
+       commit 99b846f the rows dac_nf_current and dac_gain_current read at most 9.70 percent (fast_hot) and
+       7.50 percent (slow_hot) on the schematic.
    * - R2
      - high
      - Re(Zin) follows the stage-one current and 1/T, and one fixed Lg leaves Bluetooth at slow_hot with
        S11 of -5.9 dB. Cex becomes a switched bank set per profile, the stage-one current ratio stays
        within 1.3, and the sizing predicts S11 at both band edges.
      - In lna_input: the sizing predicts S11 at both band edges at the four corners, and the project rows
-       input_s11 and input_rezin of the input bench judge the extracted cell at every corner. The Cex
-       bank of the whole LNA is covered by ``tests/test_cex_bank.py`` (capacitance per code against
-       ngspice, and each profile's code chosen by its worst edge reflection over the corners), and
-       ``tests/test_refine_bench.py`` compares the predicted Re(Zin) and the S11 at the low band edge
-       with one ngspice run of the whole LNA. The sp bench (``benches/sp.sp``) runs the whole LNA with
-       the package Lg and the pad after the tank calibration, and in the full ``signoff run signoff/lna.toml`` at commit 99b846f the row s11 reads
-       -21.56 to -11.67 dB over the four corners and profiles, worst at slow_hot in Bluetooth and WLAN.
+       input_s11 and input_rezin of the input bench judge the extracted cell at every corner. The Cex bank of
+       the whole LNA is covered by ``tests/test_cex_bank.py`` (capacitance per code against ngspice, and each
+       profile's code chosen by its worst edge reflection over the corners), and
+       ``tests/test_refine_bench.py`` compares the predicted Re(Zin) and the S11 at the low band edge with one
+       ngspice run of the whole LNA. The sp bench (``benches/sp.sp``) runs the whole LNA with the package Lg
+       and the pad after the tank calibration, and in the full ``signoff run signoff/lna.toml`` at commit
+       99b846f the row s11 reads -21.56 to -11.67 dB over the four corners and profiles, worst at slow_hot in
+       Bluetooth and WLAN.
    * - R3
      - high
      - The kit's LVS deck counts spiral turns as separate TopMetal2 pieces. Spirals are drawn in the
@@ -62,21 +63,22 @@ Findings of the first review
        in every profile, and the gain split is chosen from S21, NF and IIP3 together.
      - The sizing holds the stage-two current at 1.5 mA or more
        (``tests/test_stage_two.py::test_current_below_the_floor_raises`` and
-       ``test_current_at_the_floor_passes``) and chooses the gain split from its S21, NF and IIP3
-       estimates (``tests/test_profiles.py``, ``tests/test_sizing_orchestration.py::test_currents_and_codes``).
-       In the full ``signoff run signoff/lna.toml`` at commit 99b846f, Bluetooth at slow_hot reads S21 of 7.93 dB (row s21 missed, as in every profile at
-       slow_hot) and IIP3 of -6.43 dBm (met), with both tanks calibrated to code 0.
+       ``test_current_at_the_floor_passes``) and chooses the gain split from its S21, NF and IIP3 estimates
+       (``tests/test_profiles.py``, ``tests/test_sizing_orchestration.py::test_currents_and_codes``). In the
+       full ``signoff run signoff/lna.toml`` at commit 99b846f, Bluetooth at slow_hot reads S21 of 7.93 dB
+       (row s21 missed, as in every profile at slow_hot) and IIP3 of -6.43 dBm (met), with both tanks
+       calibrated to code 0.
    * - R5
      - medium
      - Q1 was planned at a VCE of 0.3 V at slow_cold, below the model's range. Every npn13G2 keeps VCE
        at 0.4 V or more, with Q2 at a low current density and the divider set for slow_cold.
      - In lna_input: the divider is set for slow_cold, and
-       ``tests/test_sizing_kit.py::test_vce_window_at_every_corner`` holds VCE of Q1 and Q2 between 0.4
-       and 1.6 V in kit-model operating points at the four corners. The stress figures
-       (``benches/stress.inc`` and ``benches/stress_figures.py``, run after the ip3 bench) take VCE of
-       every npn13G2 of the whole LNA over the two-tone swing and three operating points. In the full ``signoff run signoff/lna.toml`` at commit 99b846f
-       vce_max_v reads at most 1.20 V (met) and vce_min_v 0.392 V at slow_cold in WCDMA, Q3 in the swing
-       (missed in every profile at slow_cold, met at the other corners).
+       ``tests/test_sizing_kit.py::test_vce_window_at_every_corner`` holds VCE of Q1 and Q2 between 0.4 and
+       1.6 V in kit-model operating points at the four corners. The stress figures (``benches/stress.inc`` and
+       ``benches/stress_figures.py``, run after the ip3 bench) take VCE of every npn13G2 of the whole LNA over
+       the two-tone swing and three operating points. In the full ``signoff run signoff/lna.toml`` at commit
+       99b846f vce_max_v reads at most 1.20 V (met) and vce_min_v 0.392 V at slow_cold in WCDMA, Q3 in the
+       swing (missed in every profile at slow_cold, met at the other corners).
    * - R6
      - medium
      - Two planted faults could not fail the named item. The emitter fault is planted drawn and sized,
@@ -99,12 +101,12 @@ Findings of the first review
      - medium
      - The off DAC switches carry about 1.5 V at code 0 or without iref. An sg13_lv_nmos cascode with its
        gate on vbias is placed at each DAC output.
-     - The cascodes are in the bias chain, and ``tests/test_bias_kit.py`` checks the terminal
-       voltages at fast_hot at code 0 and with iref absent. The stress figures of the ip3 bench also run
-       the whole LNA at code 0, with iref absent and with vcc up before vbias, and add the two-tone swing.
-       In the full ``signoff run signoff/lna.toml`` at commit 99b846f vterm_max_v reads exactly 1.320 V in those operating points at fast_hot (the
-       sg13_lv_nmos devices with their gate on vbias) and 1.341 V in the swing in WCDMA (tank-one
-       varactors, gate to well), so the row is missed at fast_hot in PCS1900 and WCDMA.
+     - The cascodes are in the bias chain, and ``tests/test_bias_kit.py`` checks the terminal voltages at
+       fast_hot at code 0 and with iref absent. The stress figures of the ip3 bench also run the whole LNA at
+       code 0, with iref absent and with vcc up before vbias, and add the two-tone swing. In the full
+       ``signoff run signoff/lna.toml`` at commit 99b846f vterm_max_v reads exactly 1.320 V in those operating
+       points at fast_hot (the sg13_lv_nmos devices with their gate on vbias) and 1.341 V in the swing in
+       WCDMA (tank-one varactors, gate to well), so the row is missed at fast_hot in PCS1900 and WCDMA.
    * - R8
      - medium
      - The two-tone transients alone would take about 51 minutes of CI. The tones are placed 40 to 50 MHz
@@ -133,36 +135,39 @@ Findings of the review of the revision
        follows temperature is used only within the budget, and the sizing states the ratio of the
        fast_hot to the slow_hot current.
      - Measured by the dc bench (row rf_current, 6.95 mA at fast_hot and 5.98 mA at slow_hot in
-       WCDMA) and the sp bench (row s21, 6.03 to 7.93 dB at slow_hot) in the full ``signoff run signoff/lna.toml`` at commit 99b846f. Not built yet: the
-       sizing's current ratio (pending row ``todo:review:r9_current_ratio``).
+       WCDMA, a ratio of 1.164) and the sp bench (row s21, 6.03 to 7.93 dB at slow_hot) in the full
+       ``signoff run signoff/lna.toml`` at commit 99b846f. The sizing states the ratio
+       (``rf_rail_fast_over_slow_hot`` in sizing.json, 1.080 in WCDMA), but its rail model is not held
+       against the bench yet (pending row ``todo:review:r9_current_ratio``).
    * - R10
      - high
      - An rppd across each tank costs far more gain than it narrows the corner spread. The rppd is a trim
        only, and the IIP3 budget uses each corner's own gain.
-     - Measured by the ip3 bench (row iip3, -10.26 to -9.03 dBm at fast_hot) in the full ``signoff run signoff/lna.toml`` at commit 99b846f. Not built
-       yet: the per-stage table of the design note (pending row ``todo:review:r10_stage_table``).
+     - Measured by the ip3 bench (row iip3, -10.26 to -9.03 dBm at fast_hot) in the full ``signoff run
+       signoff/lna.toml`` at commit 99b846f. Not built yet: the per-stage table of the design note (pending
+       row ``todo:review:r10_stage_table``).
    * - R11
      - high
      - With a temperature-following current, slow_cold becomes the worst IIP3 corner, the IM3 slope can
        read far from 3 and the tone spacing moves the output IP3. The IIP3 budget and the least Bluetooth
        current are judged at every corner, the ip3 bench measures at two levels and accepts a slope of 3
        within 0.3, and the short window is compared with a fine run.
-     - The ip3 bench measures at -40 and -34 dBm per tone, and its post script fails a run whose IM3
-       slope lies outside 3 within 0.3 (``tests/test_ip3_figures.py``). In the full ``signoff run signoff/lna.toml`` at commit 99b846f slow_cold is the worst
-       corner (-14.05 dBm in WCDMA). The 20 MHz form agrees with a 10 MHz run within 0.34 dB at tt in
-       WCDMA, but reads 1.38 dB high at slow_hot in Bluetooth (``doc/ip3_window.rst``), which stays in
-       the pending row ``todo:review:r11_spacing``.
+     - The ip3 bench measures at -40 and -34 dBm per tone, and its post script fails a run whose IM3 slope
+       lies outside 3 within 0.3 (``tests/test_ip3_figures.py``). In the full ``signoff run signoff/lna.toml``
+       at commit 99b846f slow_cold is the worst corner (-14.05 dBm in WCDMA). The 20 MHz form agrees with a 10
+       MHz run within 0.34 dB at tt in WCDMA, but reads 1.38 dB high at slow_hot in Bluetooth
+       (``doc/ip3_window.rst``), which stays in the pending row ``todo:review:r11_spacing``.
    * - R12
      - high
      - The tank banks cannot reach the Bluetooth centre at slow_hot with codes to spare, and the sizing
        places the bare tank's peak well above the loaded amplifier's. The tuning range is widened, the
        sizing predicts the loaded peak at every corner, and the sp bench prints the codes to spare.
-     - ``tests/test_tanks.py::test_every_corner_reaches_every_profile_centre`` holds the bare tank's
-       range around every profile centre at the four corners. The sp bench's calibration
-       (``benches/calibrate.inc``, tested by ``tests/test_calibration.py``) prints the codes found and
-       the codes left on each side. In the full ``signoff run signoff/lna.toml`` at commit 99b846f it ends at code 0 of both tanks in Bluetooth and WLAN at
-       slow_hot with the peak at 2.423 GHz, which shows the case. Not built yet: the prediction of the
-       loaded peak and its test against an .sp run at a hot corner (pending row
+     - ``tests/test_tanks.py::test_every_corner_reaches_every_profile_centre`` holds the bare tank's range
+       around every profile centre at the four corners. The sp bench's calibration (``benches/calibrate.inc``,
+       tested by ``tests/test_calibration.py``) prints the codes found and the codes left on each side. In the
+       full ``signoff run signoff/lna.toml`` at commit 99b846f it ends at code 0 of both tanks in Bluetooth
+       and WLAN at slow_hot with the peak at 2.423 GHz, which shows the case. Not built yet: the prediction of
+       the loaded peak and its test against an .sp run at a hot corner (pending row
        ``todo:review:r12_loaded_peak``).
    * - R13
      - high
@@ -170,10 +175,10 @@ Findings of the review of the revision
        the junction capacitance of the Cex bank's switches at the emitter makes Re(Zin) negative near
        14 GHz. The output network gets loss out of band and the switches go to the base side of the
        bank.
-     - The stability bench (``benches/stability.sp`` with ``benches/package_wideband.inc``) shows both
-       cases in the full ``signoff run signoff/lna.toml`` at commit 99b846f: mu of 1.004 at 0.1 GHz in every corner and profile, and with the Cex bank on
-       Re(Zin) at rfin of -9.7 ohm near 14 GHz at tt in PCS1900 and mu down to -1.12. Not built yet:
-       the fix itself (pending row ``todo:review:r13_cex_switch_side``).
+     - The stability bench (``benches/stability.sp`` with ``benches/package_wideband.inc``) shows both cases
+       in the full ``signoff run signoff/lna.toml`` at commit 99b846f: mu of 1.004 at 0.1 GHz in every corner
+       and profile, and with the Cex bank on Re(Zin) at rfin of -9.7 ohm near 14 GHz at tt in PCS1900 and mu
+       down to -1.12. Not built yet: the fix itself (pending row ``todo:review:r13_cex_switch_side``).
 
 Cases of the second review
 --------------------------

@@ -216,7 +216,7 @@ Results
 -------
 
 The figures below are from ``signoff sim signoff/lna.toml ip3 --corner tt --schematic`` and the same command
-with ``--corner slow_hot``, with the bench as it stands. Both products are given as intercepts at the low level,
+with ``--corner slow_hot``, with the bench as committed in bd841b1. Both products are given as intercepts at the low level,
 and ``iip3_dbm`` is the lower one. WLAN runs at the Bluetooth codes and reads the same figures.
 
 .. list-table:: Intercept per corner and profile, in dBm
