@@ -3,7 +3,8 @@ import shutil
 
 import pytest
 
-from cestune.sizing import output_match, request, tanks
+from cestune.netlist import tank_check
+from cestune.sizing import output_match, request, tank_model
 
 FREQUENCY_HZ = 2.0e9
 
@@ -131,8 +132,8 @@ def test_tank_two_with_the_match_agrees_with_ngspice(designed, demand, tmp_path)
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on the PATH")
     tank, _ = designed
-    predicted = tanks.resonance_hz(tank, demand, 11) / 1e9
-    simulated = tanks.spice_resonance_ghz(tank, demand, 11, tmp_path)
+    predicted = tank_model.resonance_hz(tank, demand, 11) / 1e9
+    simulated = tank_check.spice_resonance_ghz(tank, demand, 11, tmp_path)
     assert predicted == pytest.approx(simulated, rel=0.03)
 
 

@@ -4,7 +4,7 @@ import pathlib
 
 import pytest
 
-from cestune import netlist
+from cestune import netlist, spice_format
 from cestune.layout import lna_input
 from cestune.sizing import passives
 
@@ -35,7 +35,7 @@ def repeated_sizing():
 def test_the_schematic_repeats_the_units():
     text = netlist.render(repeated_sizing())
     unit = repeated_sizing()["cin"]
-    assert text.count(f"rfin b1 cap_cmim w={netlist.micron(unit['w_um'])} l={netlist.micron(unit['l_um'])}") == 2
+    assert text.count(f"rfin b1 cap_cmim w={spice_format.micron(unit['w_um'])} l={spice_format.micron(unit['l_um'])}") == 2
     assert "XCin rfin b1" in text and "XCin_2 rfin b1" in text
     assert " m=" not in text
 

@@ -10,7 +10,8 @@ from scipy.optimize import brentq
 
 from cestune import sizing
 from cestune import spiral as spiral_model
-from cestune.sizing import cex_bank, equations, hbt, input_stage, output_match, profiles, request, stage_two, tanks
+from cestune.sizing import (cex_bank, equations, hbt, input_stage, output_match, passives, profiles, request, stage_two,
+                            tank_model, tank_spiral, tanks, varactor)
 
 MATCH = {"c_top_pf": 0.83, "c_bottom_pf": 0.41, "c_series_pf": 3.1, "bleed_ohm": 20000.0, "load_ohm": 50.0}
 FREQUENCIES_HZ = (0.9e9, 1.93e9, 2.165e9, 2.4417e9, 4.8e9)
@@ -41,11 +42,11 @@ def subjects(tank, demand):
 # the nodal solve at one code and frequency, in Python's complex numbers
 
 def nodal_admittance(tank, demand, code, frequency_hz, corner="tt", with_spiral=True, external=True):
-    cap_scale, metal, temperature = tanks.CORNER_PASSIVES[corner]
+    cap_scale, metal, temperature = tank_model.CORNER_PASSIVES[corner]
     omega = 2 * math.pi * frequency_hz
-    curve = tanks.unit_curve(tank, corner)
-    states = [curve.at(vgb) for vgb in tanks.plateau_vgb(tank, demand, corner)]
-    size = 2 + 2 * tanks.BITS
+    curve = tank_model.unit_curve(tank, corner)
+    states = [curve.at(vgb) for vgb in tank_model.plateau_vgb(tank, demand, corner)]
+    size = 2 + 2 * tank_model.BITS
     bias = size - 1
     matrix = np.zeros((size, size), dtype=complex)
 
@@ -57,22 +58,22 @@ def nodal_admittance(tank, demand, code, frequency_hz, corner="tt", with_spiral=
             matrix[b, a] -= admittance
 
     def mim(entry):
-        return entry["count"] / (tanks.CMIM_SERIES_OHM + 1 / (1j * omega * entry["c_pf"] * 1e-12 * cap_scale))
+        return entry["count"] / (tank_model.CMIM_SERIES_OHM + 1 / (1j * omega * entry["c_pf"] * 1e-12 * cap_scale))
 
     for bit, entry in enumerate(tank["bits"]):
-        gate, well = 1 + bit, 1 + tanks.BITS + bit
+        gate, well = 1 + bit, 1 + tank_model.BITS + bit
         connect(0, gate, mim(entry["coupling"]))
         c_ff, quality = states[code >> bit & 1]
-        connect(gate, well, entry["devices"] * tanks.unit_admittance(c_ff, quality, frequency_hz))
+        connect(gate, well, entry["devices"] * tank_model.unit_admittance(c_ff, quality, frequency_hz))
         connect(gate, bias, 1 / entry["bias"]["ohm"])
-        end = 1j * omega * tanks.rppd_end_capacitance_f(entry["bias"])
+        end = 1j * omega * tank_model.rppd_end_capacitance_f(entry["bias"])
         connect(gate, None, end)
         connect(bias, None, end)
         connect(well, None, mim(entry["decoupling"]))
-        connect(well, None, 1 / entry["feed"]["ohm"] + 1j * omega * tanks.rppd_end_capacitance_f(entry["feed"]))
+        connect(well, None, 1 / entry["feed"]["ohm"] + 1j * omega * tank_model.rppd_end_capacitance_f(entry["feed"]))
     top, bottom = tank["divider"]["top"], tank["divider"]["bottom"]
     connect(bias, None, 1 / top["ohm"] + 1 / bottom["ohm"]
-            + 1j * omega * (tanks.rppd_end_capacitance_f(top) + tanks.rppd_end_capacitance_f(bottom)))
+            + 1j * omega * (tank_model.rppd_end_capacitance_f(top) + tank_model.rppd_end_capacitance_f(bottom)))
     if with_spiral:
         spiral = tank["spiral"]
         geometry = spiral_model.from_micrometres(spiral["w_um"], spiral["s_um"], spiral["d_um"], spiral["turns"])
@@ -80,7 +81,7 @@ def nodal_admittance(tank, demand, code, frequency_hz, corner="tt", with_spiral=
                   + 1j * omega * spiral_model.inductance(geometry))
         connect(0, None, 1 / series + 1j * omega * spiral_model.oxide_capacitance(geometry) / 2)
         if tank.get("shunt"):
-            connect(0, None, 1 / tank["shunt"]["ohm"] + 1j * omega * tanks.rppd_end_capacitance_f(tank["shunt"]))
+            connect(0, None, 1 / tank["shunt"]["ohm"] + 1j * omega * tank_model.rppd_end_capacitance_f(tank["shunt"]))
     if external:
         connect(0, None, 1j * omega * tank["fixed_pf"] * 1e-12)
         if tank.get("load_ohm"):
@@ -100,34 +101,34 @@ def nodal_resonance_hz(tank, demand, code, corner="tt"):
 # the tank's batched solve
 
 @pytest.mark.parametrize("name", ["plain", "shunted", "matched"])
-@pytest.mark.parametrize("corner", tanks.CORNERS)
+@pytest.mark.parametrize("corner", tank_model.CORNERS)
 @pytest.mark.parametrize("parts", [(True, True), (True, False), (False, False)])
 def test_batched_solve_gives_the_bits_of_the_solve_at_one_point(subjects, demand, name, corner, parts):
     subject = subjects[name]
     codes = [code for code in CODES for _ in FREQUENCIES_HZ]
     frequencies = [frequency for _ in CODES for frequency in FREQUENCIES_HZ]
-    batched = tanks.network_admittances(subject, demand, codes, frequencies, corner, *parts)
+    batched = tank_model.network_admittances(subject, demand, codes, frequencies, corner, *parts)
     for code, frequency, found in zip(codes, frequencies, batched):
         assert found == nodal_admittance(subject, demand, code, frequency, corner, *parts)
-        assert tanks.network_admittance(subject, demand, code, frequency, corner, *parts) == found
+        assert tank_model.network_admittance(subject, demand, code, frequency, corner, *parts) == found
 
 
 def test_batched_solve_takes_a_corner_for_every_point(subjects, demand):
     subject = subjects["matched"]
     generator = random.Random(5)
-    points = [(generator.randrange(tanks.CODES), generator.uniform(0.8e9, 5e9), generator.choice(tanks.CORNERS))
-              for _ in range(40)]
-    batched = tanks.network_admittances(subject, demand, *zip(*points))
+    points = [(generator.randrange(tank_model.CODES), generator.uniform(0.8e9, 5e9),
+               generator.choice(tank_model.CORNERS)) for _ in range(40)]
+    batched = tank_model.network_admittances(subject, demand, *zip(*points))
     for (code, frequency, corner), found in zip(points, batched):
         assert found == nodal_admittance(subject, demand, code, frequency, corner)
 
 
 def test_bank_capacitance_is_that_of_the_solve_at_one_point(tank, demand):
-    found = tanks.bank_capacitances_pf(tank, demand, range(tanks.CODES), 2.165e9)
+    found = tank_model.bank_capacitances_pf(tank, demand, range(tank_model.CODES), 2.165e9)
     for code, value in enumerate(found):
         admittance = nodal_admittance(tank, demand, code, 2.165e9, with_spiral=False, external=False)
         assert value == admittance.imag / (2 * math.pi * 2.165e9) * 1e12
-    assert tanks.bank_capacitance_pf(tank, demand, 7, 2.165e9) == found[7]
+    assert tank_model.bank_capacitance_pf(tank, demand, 7, 2.165e9) == found[7]
 
 
 @pytest.mark.parametrize("scale", [1.0, 1.1, 0.9])
@@ -142,8 +143,8 @@ def test_tap_pairs_give_the_bits_of_the_tap_admittance(scale):
 
 @pytest.mark.parametrize("name", ["plain", "shunted", "matched"])
 def test_resonances_found_together_are_those_of_brentq(subjects, demand, name):
-    pairs = [(code, corner) for corner in tanks.CORNERS for code in CODES]
-    found = tanks.resonances_hz(copy.deepcopy(subjects[name]), demand, pairs)
+    pairs = [(code, corner) for corner in tank_model.CORNERS for code in CODES]
+    found = tank_model.resonances_hz(copy.deepcopy(subjects[name]), demand, pairs)
     for (code, corner), root in zip(pairs, found):
         assert type(root) is float
         assert root == nodal_resonance_hz(subjects[name], demand, code, corner)
@@ -156,51 +157,52 @@ def test_resonances_found_together_are_those_of_brentq(subjects, demand, name):
     (lambda x: x, 0.0, 1.0, 2e-12),
 ])
 def test_brent_search_ends_where_brentq_does(function, low, high, xtol):
-    search = tanks.brent_search(low, high, function(low), function(high), xtol)
-    [root] = tanks.run_searches([search], lambda indices, points: [function(point) for point in points])
+    search = tank_model.brent_search(low, high, function(low), function(high), xtol)
+    [root] = tank_model.run_searches([search], lambda indices, points: [function(point) for point in points])
     assert root == brentq(function, low, high, xtol=xtol)
 
 
 def test_a_code_without_resonance_raises_for_the_first_in_order(tank, demand):
-    with pytest.raises(tanks.TankError, match="code 3 has no resonance between 3 and 5 GHz at tt"):
-        tanks.resonances_hz(tank, demand, [(3, "tt"), (30, "tt")], low_hz=3e9, high_hz=5e9)
+    with pytest.raises(tank_model.TankError, match="code 3 has no resonance between 3 and 5 GHz at tt"):
+        tank_model.resonances_hz(tank, demand, [(3, "tt"), (30, "tt")], low_hz=3e9, high_hz=5e9)
 
 
 # caches and a changed tank
 
 def test_a_changed_tank_gets_a_model_of_its_own(tank, demand):
     changed = copy.deepcopy(tank)
-    before = tanks.network_admittance(changed, demand, 11, 2.1e9)
-    root = tanks.resonance_hz(changed, demand, 11)
-    capacitance = tanks.bank_capacitance_pf(changed, demand, 11, 2.1e9)
+    before = tank_model.network_admittance(changed, demand, 11, 2.1e9)
+    root = tank_model.resonance_hz(changed, demand, 11)
+    capacitance = tank_model.bank_capacitance_pf(changed, demand, 11, 2.1e9)
 
     changed["bits"][2]["coupling"]["c_pf"] *= 0.8
     changed["fixed_pf"] += 0.05
-    after = tanks.network_admittance(changed, demand, 11, 2.1e9)
+    after = tank_model.network_admittance(changed, demand, 11, 2.1e9)
     assert after != before
     assert after == nodal_admittance(changed, demand, 11, 2.1e9)
-    assert tanks.resonance_hz(changed, demand, 11) == nodal_resonance_hz(changed, demand, 11) != root
-    assert tanks.bank_capacitance_pf(changed, demand, 11, 2.1e9) != capacitance
+    assert tank_model.resonance_hz(changed, demand, 11) == nodal_resonance_hz(changed, demand, 11) != root
+    assert tank_model.bank_capacitance_pf(changed, demand, 11, 2.1e9) != capacitance
 
     changed["spiral"] = dict(changed["spiral"], d_um=changed["spiral"]["d_um"] + 1.0)
-    assert tanks.network_admittance(changed, demand, 11, 2.1e9) == nodal_admittance(changed, demand, 11, 2.1e9)
+    assert tank_model.network_admittance(changed, demand, 11, 2.1e9) == nodal_admittance(changed, demand, 11, 2.1e9)
 
 
 def test_a_changed_supply_gets_a_model_of_its_own(tank, demand):
     lower = dataclasses.replace(demand, vbias_v=demand.vbias_v * 0.97)
-    assert tanks.network_admittance(tank, lower, 21, 2.1e9) == nodal_admittance(tank, lower, 21, 2.1e9)
-    assert tanks.network_admittance(tank, lower, 21, 2.1e9) != tanks.network_admittance(tank, demand, 21, 2.1e9)
+    assert tank_model.network_admittance(tank, lower, 21, 2.1e9) == nodal_admittance(tank, lower, 21, 2.1e9)
+    assert (tank_model.network_admittance(tank, lower, 21, 2.1e9)
+            != tank_model.network_admittance(tank, demand, 21, 2.1e9))
 
 
 # spiral search on the diameter grid
 
 def grid_shapes():
-    for w_um in tanks.SPIRAL_WIDTHS_UM:
-        s_um = tanks.spiral_space(w_um)
-        for turns in tanks.SPIRAL_TURNS:
-            smallest = tanks.minimum_diameter_um(w_um, s_um, turns)
-            outer = tanks.outer_diameter_um(w_um, s_um, 0.0, turns)
-            largest = tanks.MARKER_LIMIT_UM - 2 * tanks.MARKER_MARGIN_UM - outer
+    for w_um in tank_spiral.SPIRAL_WIDTHS_UM:
+        s_um = tank_spiral.spiral_space(w_um)
+        for turns in tank_spiral.SPIRAL_TURNS:
+            smallest = tank_spiral.minimum_diameter_um(w_um, s_um, turns)
+            outer = tank_spiral.outer_diameter_um(w_um, s_um, 0.0, turns)
+            largest = tank_spiral.MARKER_LIMIT_UM - 2 * tank_spiral.MARKER_MARGIN_UM - outer
             if largest > smallest:
                 yield w_um, s_um, turns, smallest, largest
 
@@ -215,7 +217,7 @@ def test_inductance_rises_with_the_diameter_within_the_slope_bound():
         values = np.array([inductance_nh(w_um, s_um, d_um, turns) for d_um in diameters])
         slopes = np.diff(values) / np.diff(diameters)
         assert np.all(slopes > 0)
-        assert np.max(slopes) < tanks.SPIRAL_SLOPE_NH_PER_UM / 10
+        assert np.max(slopes) < tank_spiral.SPIRAL_SLOPE_NH_PER_UM / 10
 
 
 def test_grid_cell_is_the_rounded_root_of_brentq():
@@ -231,8 +233,8 @@ def test_grid_cell_is_the_rounded_root_of_brentq():
             target = generator.uniform(inductance_nh(w_um, s_um, smallest, turns),
                                        inductance_nh(w_um, s_um, largest, turns))
         expected = round(brentq(lambda d_um: inductance_nh(w_um, s_um, d_um, turns) - target, smallest, largest)
-                         / tanks.SPIRAL_GRID_UM)
-        assert tanks.grid_cell(w_um, s_um, turns, smallest, largest, target) == expected
+                         / tank_spiral.SPIRAL_GRID_UM)
+        assert tank_spiral.grid_cell(w_um, s_um, turns, smallest, largest, target) == expected
 
 
 def spiral_search(inductance, frequency_hz):
@@ -243,26 +245,26 @@ def spiral_search(inductance, frequency_hz):
 
         if error(smallest) > 0 or error(largest) < 0:
             continue
-        d_um = max(round(round(brentq(error, smallest, largest) / tanks.SPIRAL_GRID_UM) * tanks.SPIRAL_GRID_UM, 2),
-                   smallest)
+        grid = tank_spiral.SPIRAL_GRID_UM
+        d_um = max(round(round(brentq(error, smallest, largest) / grid) * grid, 2), smallest)
         try:
-            tanks.check_spiral({"w_um": w_um, "s_um": s_um, "d_um": d_um, "turns": turns})
-        except tanks.TankError:
+            tank_spiral.check_spiral({"w_um": w_um, "s_um": s_um, "d_um": d_um, "turns": turns})
+        except tank_model.TankError:
             continue
         geometry = spiral_model.from_micrometres(w_um, s_um, d_um, turns)
         quality = (2 * math.pi * frequency_hz * spiral_model.inductance(geometry)
                    / spiral_model.resistance(geometry, frequency_hz))
         if best is None or quality > best[0]:
             best = (quality, w_um, s_um, d_um, turns)
-    return tanks.spiral_entry(*best[1:], frequency_hz)
+    return tank_spiral.spiral_entry(*best[1:], frequency_hz)
 
 
 @pytest.mark.parametrize("inductance", [0.9, 1.7, 2.4315, 3.0, 5.5])
 def test_spiral_search_picks_the_spiral_of_the_full_search(inductance):
-    found = tanks.spiral_for(inductance, 2.165e9)
+    found = tank_spiral.spiral_for(inductance, 2.165e9)
     assert found == spiral_search(inductance, 2.165e9)
     found["d_um"] = 0.0
-    assert tanks.spiral_for(inductance, 2.165e9) == spiral_search(inductance, 2.165e9)
+    assert tank_spiral.spiral_for(inductance, 2.165e9) == spiral_search(inductance, 2.165e9)
 
 
 # the output match's cost
@@ -302,11 +304,11 @@ def test_worst_reflection_of_a_band_at_the_end_of_the_bank(tank_two, demand):
 
 
 def test_impedances_from_stored_admittances_are_those_of_output_impedance(tank_two):
-    supply = tanks.supply_of(tank_two)
+    supply = tank_model.supply_of(tank_two)
     own = dict(tank_two, output_match=None)
     codes = [3, 11, 19]
     frequencies = [1.9e9, 2.2e9, 2.45e9]
-    admittances = np.array([tanks.network_admittance(own, supply, code, frequency)
+    admittances = np.array([tank_model.network_admittance(own, supply, code, frequency)
                             for code, frequency in zip(codes, frequencies)])
     found = output_match.impedance_from(admittances, MATCH, frequencies)
     for code, frequency, impedance in zip(codes, frequencies, found):
@@ -367,7 +369,7 @@ def test_prefetched_tank_admittances_are_those_of_tank_impedance(model):
     model.prefetch(SETTING, frequencies)
     for frequency in frequencies:
         for node, code in (("t1", SETTING.tank1_code), ("t2", SETTING.tank2_code)):
-            expected = 1 / tanks.tank_impedance(model.tanks[node], code, frequency / 1e9, model.corner)
+            expected = 1 / tank_model.tank_impedance(model.tanks[node], code, frequency / 1e9, model.corner)
             assert model.tank_admittance(node, code, frequency) == expected
 
 
@@ -442,9 +444,9 @@ def test_a_front_shared_by_the_stage_two_currents_solves_as_one_network(model):
 @pytest.mark.parametrize("c_pf", [0.35, 2.8, 7.5, 11.2, 30.1])
 def test_kept_coupling_caps_are_those_worked_out_afresh(c_pf):
     count = math.ceil(c_pf / tanks.COUPLING_LARGEST_PF)
-    piece = tanks.passives.cmim(c_pf / count)
-    while tanks.passives.cmim_capacitance(piece["w_um"], piece["l_um"]) * 1e12 * count < c_pf:
-        piece = tanks.passives.cmim(piece["c_pf"] + 0.002)
+    piece = passives.cmim(c_pf / count)
+    while passives.cmim_capacitance(piece["w_um"], piece["l_um"]) * 1e12 * count < c_pf:
+        piece = passives.cmim(piece["c_pf"] + 0.002)
     found = tanks.coupling_caps(c_pf)
     assert found == dict(piece, count=count)
     found["count"] = 0
@@ -453,8 +455,8 @@ def test_kept_coupling_caps_are_those_worked_out_afresh(c_pf):
 
 def full_coverage(tank, demand):
     ranges = {}
-    for corner in tanks.CORNERS:
-        high, low = (nodal_resonance_hz(tank, demand, code, corner) / 1e9 for code in (0, tanks.CODES - 1))
+    for corner in tank_model.CORNERS:
+        high, low = (nodal_resonance_hz(tank, demand, code, corner) / 1e9 for code in (0, tank_model.CODES - 1))
         ranges[corner] = [round(low, 4), round(high, 4)]
     roots = [nodal_resonance_hz(tank, demand, code) for code in (0, 1, 2)]
     largest = max(roots[0] - roots[1], roots[1] - roots[2]) / 1e9
@@ -464,33 +466,34 @@ def full_coverage(tank, demand):
 @pytest.mark.parametrize("extra_pf", [0.0, 0.05, 0.4])
 def test_coverage_checked_at_tt_first_is_the_full_check(tank, demand, extra_pf):
     changed = dict(tank, fixed_pf=tank["fixed_pf"] + extra_pf)
-    assert tanks._covers(changed, demand)[0] == full_coverage(changed, demand)
+    assert tanks.coverage(changed, demand)[0] == full_coverage(changed, demand)
 
 
 def first_covering(name, fixed_pf, load_ohm, demand, target_ohm):
     """The unit of the best score that covers, with every unit checked in turn as the search first did it."""
-    low_ghz, high_ghz = tanks.tuning_range(demand)
+    low_ghz, high_ghz = tank_model.tuning_range(demand)
     middle_hz = math.sqrt(low_ghz * high_ghz) * 1e9
-    divider = tanks._divider(demand)
-    high = [tanks.bias_node_v({"divider": divider}, tanks.supplies(demand, corner)[0])
-            - tanks.supplies(demand, corner)[1] for corner in tanks.CORNERS]
-    supply = {name: getattr(demand, name) for name in tanks.SUPPLY_FIELDS}
-    candidates = sorted({key[1:] for key in tanks._table() if key[0] == "tt" and key[1] in tanks.VARACTOR_LENGTHS_UM})
+    divider = tanks.gate_divider(demand)
+    high = [tank_model.bias_node_v({"divider": divider}, tank_model.supplies(demand, corner)[0])
+            - tank_model.supplies(demand, corner)[1] for corner in tank_model.CORNERS]
+    supply = {name: getattr(demand, name) for name in tank_model.SUPPLY_FIELDS}
+    candidates = sorted({key[1:] for key in tank_model.varactor_table()
+                         if key[0] == "tt" and key[1] in tanks.VARACTOR_LENGTHS_UM})
     for lsb_devices in tanks.LSB_DEVICES:
         best = None
         for l_um, finger_um, ng in candidates:
             entry = {"l_um": l_um, "finger_um": finger_um, "ng": ng, "w_um": round(finger_um * ng, 4),
-                     "rf_mode": tanks.varactor.RF_MODE, "lsb_devices": lsb_devices,
-                     "c_on_max_pf": round(tanks._largest_on_ff(l_um, finger_um, ng, high) * 1e-3, 7)}
+                     "rf_mode": varactor.RF_MODE, "lsb_devices": lsb_devices,
+                     "c_on_max_pf": round(tanks.largest_on_capacitance_ff(l_um, finger_um, ng, high) * 1e-3, 7)}
             try:
-                trial = tanks._trial(name, entry, float(fixed_pf), load_ohm, supply, divider, None)
+                trial = tanks.trial_tank(name, entry, float(fixed_pf), load_ohm, supply, divider, None)
                 for _ in range(3):
-                    trial["spiral"] = spiral_search(tanks._centred_inductance(trial, demand), middle_hz)
+                    trial["spiral"] = spiral_search(tanks.centred_inductance_nh(trial, demand), middle_hz)
                 if not full_coverage(trial, demand):
                     continue
-            except (tanks.TankError, ValueError):
+            except (tank_model.TankError, ValueError):
                 continue
-            resistance = 1 / nodal_admittance(trial, demand, tanks.CODES // 2, middle_hz).real
+            resistance = 1 / nodal_admittance(trial, demand, tank_model.CODES // 2, middle_hz).real
             if target_ohm is not None and resistance >= tanks.TARGET_HEADROOM * target_ohm:
                 score = (1, -trial["spiral"]["marker_um"])
             else:

@@ -8,8 +8,8 @@ import pytest
 from scipy.optimize import brentq
 
 from cestune import netlist
-from cestune.netlist import lna
-from cestune.sizing import output_match, passives, request, tanks
+from cestune.netlist import lna, tank_check
+from cestune.sizing import output_match, passives, request, tank_model, tanks
 
 CASES = pathlib.Path(__file__).parent / "cases"
 
@@ -24,7 +24,7 @@ def body(text):
 
 
 def test_tank_ports_in_order(tank):
-    text = tanks.render(tank, name="tank_two")
+    text = tank_check.render(tank, name="tank_two")
     assert ".subckt tank_two t vcc gnd code[4] code[3] code[2] code[1] code[0]" in text
     assert text.rstrip().endswith(".ends tank_two")
 
@@ -33,11 +33,11 @@ def test_spiral_line_runs_from_vcc_to_the_tank_node(tank):
     spiral = tank["spiral"]
     line = (f"XL vcc t gnd inductor2 w={spiral['w_um']:g}u s={spiral['s_um']:g}u d={spiral['d_um']:g}u "
             f"nr_r={spiral['turns']}")
-    assert line in body(tanks.render(tank))
+    assert line in body(tank_check.render(tank))
 
 
 def test_every_bit_has_its_devices_on_its_own_code_line(tank):
-    lines = body(tanks.render(tank))
+    lines = body(tank_check.render(tank))
     for bit in tank["bits"]:
         devices = [line for line in lines if line.startswith(f"XV{bit['bit']}_")]
         assert len(devices) == bit["devices"]
@@ -54,7 +54,7 @@ def test_every_bit_has_its_devices_on_its_own_code_line(tank):
 
 
 def test_every_code_line_reaches_its_bit_through_the_feed_alone(tank):
-    lines = body(tanks.render(tank))[1:-1]
+    lines = body(tank_check.render(tank))[1:-1]
     for bit in tank["bits"]:
         port = f"code[{bit['bit']}]"
         assert [line.split()[0] for line in lines if port in line.split()] == [f"XRf{bit['bit']}"]
@@ -63,7 +63,7 @@ def test_every_code_line_reaches_its_bit_through_the_feed_alone(tank):
 
 
 def test_rendered_tank_passes_the_decoupling_check(tank):
-    assert tanks.decoupling_misses(tank, tanks.render(tank)) == []
+    assert tank_check.decoupling_misses(tank, tank_check.render(tank)) == []
 
 
 def side_um(c_pf):
@@ -74,7 +74,7 @@ def with_decoupling(tank, bit, pieces_pf):
     changed = copy.deepcopy(tank)
     entry = changed["bits"][bit]
     entry["decoupling"] = {"w_um": 1.0, "l_um": 1.0, "c_pf": 0.0, "count": 0}
-    text = tanks.render(changed)
+    text = tank_check.render(changed)
     lines = [f"XCd{bit}_{k + 1} well{bit} gnd cap_cmim w={side_um(c_pf):.6f}u l={side_um(c_pf):.6f}u"
              for k, c_pf in enumerate(pieces_pf)]
     feed = next(line for line in text.splitlines() if line.startswith(f"XRf{bit} "))
@@ -89,14 +89,14 @@ def required_pf(tank, bit):
 def test_decoupling_just_above_ten_times_passes(tank, bit):
     total = 1.001 * required_pf(tank, bit)
     pieces = [total / 2] * 2 if bit else [total]
-    assert tanks.decoupling_misses(tank, with_decoupling(tank, bit, pieces)) == []
+    assert tank_check.decoupling_misses(tank, with_decoupling(tank, bit, pieces)) == []
 
 
 @pytest.mark.parametrize("bit", [0, 4])
 def test_decoupling_just_below_ten_times_fails(tank, bit):
     total = 0.999 * required_pf(tank, bit)
     pieces = [total / 2] * 2 if bit else [total]
-    misses = tanks.decoupling_misses(tank, with_decoupling(tank, bit, pieces))
+    misses = tank_check.decoupling_misses(tank, with_decoupling(tank, bit, pieces))
     assert len(misses) == 1 and misses[0].startswith(f"bit {bit} has") and "of decoupling" in misses[0]
 
 
@@ -107,7 +107,7 @@ def test_decoupling_just_below_ten_times_fails(tank, bit):
     ([2.6, 7.51], False),
 ])
 def test_decoupling_pieces_either_side_of_the_largest(tank, pieces, passes):
-    misses = tanks.decoupling_misses(tank, with_decoupling(tank, 4, pieces))
+    misses = tank_check.decoupling_misses(tank, with_decoupling(tank, 4, pieces))
     assert (misses == []) is passes
     if not passes:
         assert misses == ["bit 4 has a decoupling piece of 7.510 pF, above 7.5 pF"]
@@ -116,31 +116,31 @@ def test_decoupling_pieces_either_side_of_the_largest(tank, pieces, passes):
 def with_feed(tank, bit, ohm):
     changed = copy.deepcopy(tank)
     changed["bits"][bit]["feed"] = passives.rppd(ohm)
-    return tanks.render(changed), changed["bits"][bit]["feed"]["ohm"]
+    return tank_check.render(changed), changed["bits"][bit]["feed"]["ohm"]
 
 
 def test_feed_either_side_of_its_least_resistance(tank):
     text, ohm = with_feed(tank, 2, 10.05e3)
-    assert ohm >= tanks.FEED_MINIMUM_OHM and tanks.decoupling_misses(tank, text) == []
+    assert ohm >= tanks.FEED_MINIMUM_OHM and tank_check.decoupling_misses(tank, text) == []
     text, ohm = with_feed(tank, 2, 9.95e3)
     assert ohm < tanks.FEED_MINIMUM_OHM
-    assert tanks.decoupling_misses(tank, text) == [f"bit 2 is fed through {ohm:.0f} ohm, below 10000 ohm"]
+    assert tank_check.decoupling_misses(tank, text) == [f"bit 2 is fed through {ohm:.0f} ohm, below 10000 ohm"]
 
 
 def test_missing_feed_fails(tank):
-    text = "\n".join(line for line in tanks.render(tank).splitlines() if not line.startswith("XRf3 "))
-    assert tanks.decoupling_misses(tank, text) == ["bit 3 has 0 rppd from code[3] to well3, not one"]
+    text = "\n".join(line for line in tank_check.render(tank).splitlines() if not line.startswith("XRf3 "))
+    assert tank_check.decoupling_misses(tank, text) == ["bit 3 has 0 rppd from code[3] to well3, not one"]
 
 
 def test_varactors_on_the_code_line_fail(tank):
     text = "\n".join(line.replace("well1", "code[1]") if line.startswith("XV1_") else line
-                     for line in tanks.render(tank).splitlines())
-    assert tanks.decoupling_misses(tank, text) == ["bit 1 has its varactors on the port code[1]"]
+                     for line in tank_check.render(tank).splitlines())
+    assert tank_check.decoupling_misses(tank, text) == ["bit 1 has its varactors on the port code[1]"]
 
 
 def test_decoupling_to_the_wrong_node_fails(tank):
-    text = tanks.render(tank).replace("XCd0_1 well0 gnd", "XCd0_1 well0 vcc")
-    assert tanks.decoupling_misses(tank, text) == [
+    text = tank_check.render(tank).replace("XCd0_1 well0 gnd", "XCd0_1 well0 vcc")
+    assert tank_check.decoupling_misses(tank, text) == [
         f"bit 0 has 0.0000 pF of decoupling at well0, below {required_pf(tank, 0):.4f} pF"]
 
 
@@ -154,9 +154,9 @@ def test_decoupling_to_the_wrong_node_fails(tank):
     lambda tank, text: (tank, text.replace(".ends tank_one", "")),
 ])
 def test_garbled_input_to_the_decoupling_check_raises(tank, garble):
-    changed, text = garble(tank, tanks.render(tank))
-    with pytest.raises(tanks.TankError):
-        tanks.decoupling_misses(changed, text)
+    changed, text = garble(tank, tank_check.render(tank))
+    with pytest.raises(tank_model.TankError):
+        tank_check.decoupling_misses(changed, text)
 
 
 def test_netlist_step_refuses_a_tank_without_its_decoupling(tank, tmp_path, monkeypatch):
@@ -172,7 +172,7 @@ def test_netlist_step_refuses_a_tank_without_its_decoupling(tank, tmp_path, monk
 
 
 def test_no_ideal_element_and_no_m(tank):
-    for line in body(tanks.render(tank))[1:-1]:
+    for line in body(tank_check.render(tank))[1:-1]:
         assert line[0] == "X"
         assert " m=" not in line
 
@@ -188,12 +188,12 @@ def test_tank_blocks_pass_the_lna_port_check(tank):
 def test_tank_without_its_bits_fails_to_render(tank):
     garbled = {key: value for key, value in tank.items() if key != "bits"}
     with pytest.raises(jinja2.UndefinedError):
-        tanks.render(garbled)
+        tank_check.render(garbled)
 
 
 def test_output_match_renders_the_tap_and_the_series_cap():
     values = {"c_top_pf": 1.0, "c_bottom_pf": 0.3, "c_series_pf": 5.0, "bleed_ohm": 2e4, "load_ohm": 50.0}
-    devices, bleed, _ = output_match._drawn(values)
+    devices, bleed, _ = output_match.as_drawn(values)
     match = {"c_top": devices["c_top"], "c_bottom": devices["c_bottom"], "c_series": devices["c_series"],
              "bleed": bleed}
     block = next(block for block in lna.BLOCKS if block.name == "output_match")
@@ -207,7 +207,7 @@ def test_output_match_renders_the_tap_and_the_series_cap():
 
 
 def test_check_deck_drives_the_bits_of_the_code(tank):
-    deck = tanks.spice_deck(tank, request.read(None), 11, "fast_hot")
+    deck = tank_check.spice_deck(tank, request.read(None), 11, "fast_hot")
     levels = dict(re.findall(r"^vcode(\d) code\d 0 (\S+)$", deck, re.MULTILINE))
     assert levels == {"0": "1.32", "1": "1.32", "2": "0", "3": "1.32", "4": "0"}
     assert "xtank t vcc 0 code4 code3 code2 code1 code0 tank_one" in deck

@@ -7,6 +7,7 @@ import pathlib
 import jinja2
 
 from cestune import files
+from cestune.spice_format import micron
 
 TEMPLATES = pathlib.Path(__file__).parent / "templates"
 
@@ -43,7 +44,7 @@ def load_sizing(path):
     return load_document(path)["input"]
 
 
-def _number(sizing, key, field, low=0.0):
+def checked_number(sizing, key, field, low=0.0):
     try:
         value = sizing[key][field]
     except (KeyError, TypeError) as error:
@@ -71,10 +72,6 @@ def repeats(entry):
     return count
 
 
-def micron(value):
-    return f"{round(value, 4):g}u"
-
-
 def devices(sizing):
     """Checked device sizes in the template's form (lengths as SPICE strings)."""
     if not isinstance(sizing, dict):
@@ -83,13 +80,14 @@ def devices(sizing):
     for key in HBTS:
         context[key] = {"instances": _count(sizing, key, "instances", 64), "nx": _count(sizing, key, "nx", 10)}
     for key in CAPACITORS + RESISTORS:
-        context[key] = {"w": micron(_number(sizing, key, "w_um")), "l": micron(_number(sizing, key, "l_um"))}
+        context[key] = {"w": micron(checked_number(sizing, key, "w_um")),
+                        "l": micron(checked_number(sizing, key, "l_um"))}
     for key in CAPACITORS:
         context[key]["count"] = repeats(sizing[key])
     context["ls"] = {
-        "w": micron(_number(sizing, "ls", "w_um")),
-        "s": micron(_number(sizing, "ls", "s_um")),
-        "d": micron(_number(sizing, "ls", "d_um")),
+        "w": micron(checked_number(sizing, "ls", "w_um")),
+        "s": micron(checked_number(sizing, "ls", "s_um")),
+        "d": micron(checked_number(sizing, "ls", "d_um")),
         "turns": _count(sizing, "ls", "turns", 16),
     }
     return context
@@ -121,10 +119,10 @@ def run(build):
 
     from cestune.netlist import lna
     text, absent = lna.render(document, source=sizing_path.as_posix())
-    from cestune.sizing import tanks
+    from cestune.netlist import tank_check
     for name in ("tank_one", "tank_two"):
         if name in document:
-            misses = tanks.decoupling_misses(document[name], text)
+            misses = tank_check.decoupling_misses(document[name], text)
             if misses:
                 raise SizingError(f"{name} in lna.spice: {'; '.join(misses)}")
 

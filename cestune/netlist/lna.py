@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 import jinja2
 
-from cestune import netlist
+from cestune import netlist, spice_format
 
 
 def bus(name, width):
@@ -121,7 +121,7 @@ def check(text):
 
 def block_context(document, block, source):
     return {**document, "sizing": document, "name": block.name, "block": document[block.name], "source": source,
-            "micron": netlist.micron, "emitter": netlist.EMITTER, "inductor_terminals": netlist.INDUCTOR_TERMINALS}
+            "micron": spice_format.micron, "emitter": netlist.EMITTER, "inductor_terminals": netlist.INDUCTOR_TERMINALS}
 
 
 def render_block(environment, document, block, source):
@@ -145,12 +145,12 @@ def stage_one_devices(document):
     devices = netlist.devices(document["input"])
     bank = document.get("cex_bank")
     if isinstance(bank, dict) and isinstance(bank.get("fixed"), dict):
-        devices["cex"] = {"w": netlist.micron(netlist._number(bank, "fixed", "w_um")),
-                          "l": netlist.micron(netlist._number(bank, "fixed", "l_um"))}
+        devices["cex"] = {"w": spice_format.micron(netlist.checked_number(bank, "fixed", "w_um")),
+                          "l": spice_format.micron(netlist.checked_number(bank, "fixed", "l_um"))}
     stage_two = document.get("stage_two")
     if isinstance(stage_two, dict) and isinstance(stage_two.get("cref"), dict):
-        devices["cref"] = {"w": netlist.micron(netlist._number(stage_two, "cref", "w_um")),
-                           "l": netlist.micron(netlist._number(stage_two, "cref", "l_um")),
+        devices["cref"] = {"w": spice_format.micron(netlist.checked_number(stage_two, "cref", "w_um")),
+                           "l": spice_format.micron(netlist.checked_number(stage_two, "cref", "l_um")),
                            "count": netlist.repeats(stage_two["cref"])}
     return devices
 

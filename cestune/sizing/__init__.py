@@ -8,7 +8,7 @@ import sys
 
 from cestune import files
 from cestune.sizing import bias as bias_design
-from cestune.sizing import cex_bank, hbt, input_stage, output_match, profiles, rail, stage_two, tanks
+from cestune.sizing import cex_bank, hbt, input_stage, output_match, profiles, rail, stage_two, tank_model, tanks
 from cestune.sizing import request as request_reader
 
 # parallel resistance at tank one at the middle profile, tried in turn for the gain split; None leaves the
@@ -29,7 +29,8 @@ CAP_SHRINK = 0.98
 # do not change the file or the sha256 that the profile table records
 SIGNIFICANT_DIGITS = 10
 # errors of one candidate that drop it, with its reason in the sizing log, rather than stop the sizing
-CANDIDATE_ERRORS = (ValueError, input_stage.SizingError, stage_two.SizingError, tanks.TankError, profiles.ProfileError)
+CANDIDATE_ERRORS = (ValueError, input_stage.SizingError, stage_two.SizingError, tank_model.TankError,
+                    profiles.ProfileError)
 
 
 class BudgetError(input_stage.SizingError):
@@ -154,7 +155,7 @@ def tank_one_pass(demand, first, stage, bank, codes, tank_two, match, typical, m
     for target in targets:
         try:
             tank_one = tanks.design_tank("tank_one", fixed_one, load_one, demand, target_ohm=target)
-        except (tanks.TankError, ValueError):
+        except (tank_model.TankError, ValueError):
             continue
         design = profiles.Design(demand, first, stage, bank, tank_one, tank_two, match, table)
         chosen = splits(design, demand, codes, caps)

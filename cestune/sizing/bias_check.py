@@ -14,9 +14,9 @@ from dataclasses import dataclass
 
 import jinja2
 
-from cestune.netlist import micron
 from cestune.sizing import bias as bias_design
 from cestune.sizing import characterise, passives
+from cestune.spice_format import micron
 
 TEMPLATES = pathlib.Path(__file__).resolve().parent.parent / "netlist" / "templates"
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")

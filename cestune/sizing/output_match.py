@@ -8,7 +8,7 @@ import math
 import numpy as np
 from scipy.optimize import minimize
 
-from cestune.sizing import passives, tanks
+from cestune.sizing import passives, tank_model, tanks
 
 BLEED_OHM = 20e3
 BLEED_WIDTH_UM = 0.5
@@ -66,11 +66,12 @@ def tap_pairs(values, frequencies_hz, cap_scales=1.0):
         return omega * c_pf * 1e-12 * cap_scales
 
     # a capacitor is (0.0, b) and its impedance (0.0, -1.0 / b) in CPython's complex arithmetic
-    one = tanks.real(1.0)
-    series = tanks.over(one, (values["load_ohm"], -1.0 / susceptance(values["c_series_pf"])))
-    tap = tanks.plus(tanks.plus(series, (0.0, susceptance(values["c_bottom_pf"]))),
-                     tanks.real(1 / values["bleed_ohm"]))
-    return tanks.over(one, tanks.plus(tanks.over(one, tap), (0.0, -1.0 / susceptance(values["c_top_pf"]))))
+    one = tank_model.real(1.0)
+    series = tank_model.over(one, (values["load_ohm"], -1.0 / susceptance(values["c_series_pf"])))
+    tap = tank_model.plus(tank_model.plus(series, (0.0, susceptance(values["c_bottom_pf"]))),
+                          tank_model.real(1 / values["bleed_ohm"]))
+    return tank_model.over(one, tank_model.plus(tank_model.over(one, tap),
+                                                (0.0, -1.0 / susceptance(values["c_top_pf"]))))
 
 
 def transfer(values, frequency_hz, cap_scale=1.0):
@@ -84,10 +85,10 @@ def transfer(values, frequency_hz, cap_scale=1.0):
 def output_impedance(tank, values, code, frequency_hz, corner="tt"):
     """Impedance into rfout, with tank two at the code and the load taken away."""
     _check(values)
-    cap_scale = tanks.CORNER_PASSIVES[corner][0]
+    cap_scale = tank_model.CORNER_PASSIVES[corner][0]
     omega = 2 * math.pi * frequency_hz
     own = dict(tank, output_match=None)
-    tank_admittance = tanks.network_admittance(own, tanks.supply_of(tank), code, frequency_hz, corner)
+    tank_admittance = tank_model.network_admittance(own, tank_model.supply_of(tank), code, frequency_hz, corner)
 
     def capacitor(c_pf):
         return 1j * omega * c_pf * 1e-12 * cap_scale
@@ -109,10 +110,10 @@ def best_code(tank, values, frequency_hz, corner="tt"):
     either side of the tank's own code for the frequency, as the calibration's S21 peak would pick it.
     """
     start = tanks.tank_code(tank, frequency_hz / 1e9)
-    codes = range(max(0, start - CODE_WINDOW), min(tanks.CODES, start + CODE_WINDOW + 1))
+    codes = range(max(0, start - CODE_WINDOW), min(tank_model.CODES, start + CODE_WINDOW + 1))
     loaded = dict(tank, output_match=values)
-    supply = tanks.supply_of(tank)
-    code = min(codes, key=lambda k: abs(tanks.network_admittance(loaded, supply, k, frequency_hz, corner).imag))
+    supply = tank_model.supply_of(tank)
+    code = min(codes, key=lambda k: abs(tank_model.network_admittance(loaded, supply, k, frequency_hz, corner).imag))
     impedance = output_impedance(tank, values, code, frequency_hz, corner)
     return code, reflection_db(impedance, values["load_ohm"])
 
@@ -140,20 +141,20 @@ class WorstReflection:
 
     def __init__(self, tank, bands):
         self.tank = tank
-        self.supply = tanks.supply_of(tank)
+        self.supply = tank_model.supply_of(tank)
         bands = list(dict.fromkeys(bands))
         windows = []
         for _, centre, _ in bands:
             start = tanks.tank_code(tank, centre * 1e9 / 1e9)
-            windows.append(list(range(max(0, start - CODE_WINDOW), min(tanks.CODES, start + CODE_WINDOW + 1))))
+            windows.append(list(range(max(0, start - CODE_WINDOW), min(tank_model.CODES, start + CODE_WINDOW + 1))))
         self.windows = windows
         self.frequencies = np.array([[centre * 1e9, low * 1e9, high * 1e9] for low, centre, high in bands])
         width = 2 * CODE_WINDOW + 1
         points = [frequency for window, row in zip(windows, self.frequencies) for frequency in row
                   for _ in window]
-        admittances = tanks.network_admittances(dict(tank, output_match=None), self.supply,
-                                                [code for window in windows for _ in range(3) for code in window],
-                                                points)
+        admittances = tank_model.network_admittances(dict(tank, output_match=None), self.supply,
+                                                     [code for window in windows for _ in range(3) for code in window],
+                                                     points)
 
         # own[band, point, code]; a window cut short by the end of the bank is padded with codes that never win
         self.own = np.ones((len(bands), 3, width), dtype=complex)
@@ -167,7 +168,7 @@ class WorstReflection:
 
     def codes(self, values):
         """Index into each band's window of the least loaded susceptance at the centre."""
-        tap = tanks.packed(tap_pairs(values, self.frequencies[:, 0]))[:, None]
+        tap = tank_model.packed(tap_pairs(values, self.frequencies[:, 0]))[:, None]
         own = self.own[:, 0, :]
         approximate = np.abs((own + tap).imag)
         approximate[self.padding] = np.inf
@@ -181,8 +182,8 @@ class WorstReflection:
         for band in np.flatnonzero(~settled):
             window = self.windows[band]
             loaded = dict(self.tank, output_match=values)
-            exact = tanks.network_admittances(loaded, self.supply, window,
-                                              [self.frequencies[band, 0]] * len(window))
+            exact = tank_model.network_admittances(loaded, self.supply, window,
+                                                   [self.frequencies[band, 0]] * len(window))
             best[band] = min(range(len(window)), key=lambda index: abs(exact[index].imag))
         return best
 
@@ -202,10 +203,10 @@ def impedance_from(admittances, values, frequencies_hz):
     omega = 2 * math.pi * np.asarray(frequencies_hz, dtype=float)
 
     def reactance(c_pf):
-        return tanks.packed((0.0, -1.0 / (omega * c_pf * 1e-12 * 1.0)))
+        return tank_model.packed((0.0, -1.0 / (omega * c_pf * 1e-12 * 1.0)))
 
     behind_top = 1 / (1 / admittances + reactance(values["c_top_pf"]))
-    tap = behind_top + tanks.packed((0.0, omega * values["c_bottom_pf"] * 1e-12 * 1.0)) + 1 / values["bleed_ohm"]
+    tap = behind_top + tank_model.packed((0.0, omega * values["c_bottom_pf"] * 1e-12 * 1.0)) + 1 / values["bleed_ohm"]
     return 1 / tap + reactance(values["c_series_pf"])
 
 
@@ -219,8 +220,8 @@ def profile_bands(request):
 def starting_values(tank, request, centre_ghz):
     """A series C1 alone that lifts the load to the tank's own resistance at the centre."""
     own = dict(tank, output_match=None)
-    code = tanks.nearest_code(own, tanks.supply_of(tank), centre_ghz)
-    resistance = 1 / tanks.network_admittance(own, tanks.supply_of(tank), code, centre_ghz * 1e9).real
+    code = tanks.nearest_code(own, tank_model.supply_of(tank), centre_ghz)
+    resistance = 1 / tank_model.network_admittance(own, tank_model.supply_of(tank), code, centre_ghz * 1e9).real
     quality = math.sqrt(max(resistance / request.load_ohm - 1, 0.25))
     c_top = 1 / (2 * math.pi * centre_ghz * 1e9 * request.load_ohm * quality) * 1e12
     return {"c_top_pf": c_top, "c_bottom_pf": BOTTOM_START_PF, "c_series_pf": SERIES_START_PF,
@@ -233,7 +234,7 @@ def _bounded(vector, request):
             "bleed_ohm": BLEED_OHM, "load_ohm": request.load_ohm}
 
 
-def _drawn(values):
+def as_drawn(values):
     """The three caps and the bleed as drawn, with the values that the drawn sizes give."""
     devices = {name: passives.cmim(values[f"{name}_pf"]) for name in ("c_top", "c_bottom", "c_series")}
     bleed = passives.rppd(values["bleed_ohm"], BLEED_WIDTH_UM)
@@ -244,7 +245,7 @@ def _drawn(values):
 
 def evaluate(tank_two, values, request):
     """The match entry of drawn caps near the given values, with its figures at every profile centre."""
-    devices, bleed, drawn = _drawn(values)
+    devices, bleed, drawn = as_drawn(values)
     profiles = []
     edges = {profile.name: (profile.low_ghz, profile.high_ghz) for profile in request.profiles}
     for name, centre in tanks.profile_centres(request):
@@ -306,7 +307,7 @@ def design_tank_two(fixed_pf, load_ohm, request, report=None):
             report(f"output match, pass {number + 1} of {PASSES}")
         try:
             tank = tanks.design_tank("tank_two", fixed_pf, load_ohm, request, output_match=values, unit=unit)
-        except tanks.TankError:
+        except tank_model.TankError:
             tank = tanks.design_tank("tank_two", fixed_pf, load_ohm, request, output_match=values)
         if number >= 1:
             unit = unit_key(tank)
@@ -316,9 +317,9 @@ def design_tank_two(fixed_pf, load_ohm, request, report=None):
                                  for key in ("c_top_pf", "c_bottom_pf", "c_series_pf")})
         if change < CONVERGED:
             break
-    values = _drawn(values)[2]
+    values = as_drawn(values)[2]
     try:
         tank = tanks.design_tank("tank_two", fixed_pf, load_ohm, request, output_match=values, unit=unit)
-    except tanks.TankError:
+    except tank_model.TankError:
         tank = tanks.design_tank("tank_two", fixed_pf, load_ohm, request, output_match=values)
     return tank, evaluate(tank, values, request)

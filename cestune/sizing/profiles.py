@@ -12,7 +12,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from cestune.sizing import cex_bank, equations, hbt, input_stage, stage_two, tanks
+from cestune.sizing import cex_bank, equations, hbt, input_stage, stage_two, tank_model
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -218,8 +218,8 @@ def bank_charge(tank, code, request, corner="tt", step_v=0.05):
     series pass a fraction k of the tank voltage to the unit and the same fraction of its current back, so
     the node sees k^3 q2 and k^4 q3.
     """
-    curve = tanks.unit_curve(tank, corner)
-    states = tanks.plateau_vgb(tank, request, corner)
+    curve = tank_model.unit_curve(tank, corner)
+    states = tank_model.plateau_vgb(tank, request, corner)
     second = third = 0.0
     for bit, entry in enumerate(tank["bits"]):
         vgb = states[code >> bit & 1]
@@ -295,7 +295,8 @@ class Model:
         """Admittance of a tank's own subcircuit, which the currents of a setting leave alone."""
         key = (node, code, frequency_hz)
         if key not in self.impedances:
-            self.impedances[key] = 1 / tanks.tank_impedance(self.tanks[node], code, frequency_hz / 1e9, self.corner)
+            self.impedances[key] = 1 / tank_model.tank_impedance(self.tanks[node], code, frequency_hz / 1e9,
+                                                                 self.corner)
         return self.impedances[key]
 
     def prefetch(self, setting, frequencies_hz):
@@ -307,8 +308,8 @@ class Model:
             if tank is None or not missing:
                 continue
             frequencies = np.asarray(missing, dtype=float) / 1e9 * 1e9
-            admittances = tanks.network_admittances(tank, tanks.supply_of(tank), [code] * len(missing), frequencies,
-                                                    self.corner, external=False)
+            admittances = tank_model.network_admittances(tank, tank_model.supply_of(tank), [code] * len(missing),
+                                                         frequencies, self.corner, external=False)
             for frequency, impedance in zip(missing, 1 / admittances):
                 self.impedances[(node, code, frequency)] = 1 / complex(impedance)
 
@@ -644,7 +645,7 @@ def predict(design, profile, setting):
     figures = model.band_figures(setting)
     return {
         "rezin_ohm": round(centre.real, 3),
-        "f0_ghz": round(model.peak_ghz(setting, span=sweep_span_ghz(*tanks.tuning_range(design.request))), 4),
+        "f0_ghz": round(model.peak_ghz(setting, span=sweep_span_ghz(*tank_model.tuning_range(design.request))), 4),
         "s21_db": round(figures["s21_db"], 3),
         "nf_db": round(figures["nf_db"], 3),
         "iip3_dbm": round(figures["iip3_dbm"], 3),
