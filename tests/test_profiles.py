@@ -13,24 +13,28 @@ def figures(s21=20.0, nf=2.0, iip3=-5.0):
     return {"s21_db": s21, "nf_db": nf, "iip3_dbm": iip3}
 
 
+def split_of(stage_one_ma, stage_two_ma, found):
+    return profiles.SplitCandidate(stage_one_ma, stage_two_ma, found)
+
+
 # gain split
 
 def test_split_takes_the_least_current_that_keeps_the_margins():
-    cheap, dear = (2.4, 1.5, figures()), (3.0, 2.0, figures(s21=25.0))
-    assert profiles.choose_split([cheap, dear]) == (cheap, True)
-    assert profiles.choose_split([dear, cheap]) == (cheap, True)
+    cheap, dear = split_of(2.4, 1.5, figures()), split_of(3.0, 2.0, figures(s21=25.0))
+    assert profiles.choose_split([cheap, dear]) == profiles.ChosenSplit(cheap, True)
+    assert profiles.choose_split([dear, cheap]) == profiles.ChosenSplit(cheap, True)
 
 
 def test_split_of_equal_currents_takes_the_greater_margin():
-    narrow, wide = (2.4, 2.0, figures(s21=17.0, nf=1.5)), (3.0, 1.4, figures(s21=19.0, nf=1.5))
-    assert profiles.choose_split([narrow, wide])[0] == wide
-    assert profiles.choose_split([wide, narrow])[0] == wide
+    narrow, wide = split_of(2.4, 2.0, figures(s21=17.0, nf=1.5)), split_of(3.0, 1.4, figures(s21=19.0, nf=1.5))
+    assert profiles.choose_split([narrow, wide]).candidate == wide
+    assert profiles.choose_split([wide, narrow]).candidate == wide
 
 
 def test_split_skips_a_cheaper_candidate_that_misses_a_margin():
-    noisy, quiet = (2.0, 1.5, figures(nf=LIMITS["nf_db"] + 0.01)), (3.0, 1.5, figures())
-    assert profiles.choose_split([noisy, quiet]) == (quiet, True)
-    assert profiles.choose_split([quiet, noisy]) == (quiet, True)
+    noisy, quiet = split_of(2.0, 1.5, figures(nf=LIMITS["nf_db"] + 0.01)), split_of(3.0, 1.5, figures())
+    assert profiles.choose_split([noisy, quiet]) == profiles.ChosenSplit(quiet, True)
+    assert profiles.choose_split([quiet, noisy]) == profiles.ChosenSplit(quiet, True)
 
 
 @pytest.mark.parametrize("name, inside, outside", [
@@ -39,30 +43,31 @@ def test_split_skips_a_cheaper_candidate_that_misses_a_margin():
     ("iip3_dbm", LIMITS["iip3_dbm"] + 0.01, LIMITS["iip3_dbm"] - 0.01),
 ])
 def test_each_margin_either_side(name, inside, outside):
-    assert profiles.choose_split([(3.0, 1.5, dict(figures(), **{name: inside}))])[1] is True
-    assert profiles.choose_split([(3.0, 1.5, dict(figures(), **{name: outside}))])[1] is False
+    assert profiles.choose_split([split_of(3.0, 1.5, dict(figures(), **{name: inside}))]).keeps_margins is True
+    assert profiles.choose_split([split_of(3.0, 1.5, dict(figures(), **{name: outside}))]).keeps_margins is False
 
 
 def test_split_without_a_feasible_candidate_takes_the_least_miss():
-    worse, better = (2.4, 1.5, figures(iip3=-14.0)), (3.0, 3.0, figures(iip3=-12.0))
-    assert profiles.choose_split([worse, better]) == (better, False)
-    assert profiles.choose_split([better, worse]) == (better, False)
+    worse, better = split_of(2.4, 1.5, figures(iip3=-14.0)), split_of(3.0, 3.0, figures(iip3=-12.0))
+    assert profiles.choose_split([worse, better]) == profiles.ChosenSplit(better, False)
+    assert profiles.choose_split([better, worse]) == profiles.ChosenSplit(better, False)
 
 
 def test_split_of_equal_least_misses_takes_the_smaller_total_miss():
     # both miss IIP3 by the same; one also misses S21
-    both, one = (2.4, 1.5, figures(s21=16.0, iip3=-12.0)), (2.4, 2.0, figures(s21=20.0, iip3=-12.0))
-    assert profiles.choose_split([both, one]) == (one, False)
-    assert profiles.choose_split([one, both]) == (one, False)
+    both, one = split_of(2.4, 1.5, figures(s21=16.0, iip3=-12.0)), split_of(2.4, 2.0, figures(s21=20.0, iip3=-12.0))
+    assert profiles.choose_split([both, one]) == profiles.ChosenSplit(one, False)
+    assert profiles.choose_split([one, both]) == profiles.ChosenSplit(one, False)
 
 
 @pytest.mark.parametrize("candidate", [
-    (3.0, 1.5, figures(s21=math.nan)), (3.0, 1.5, figures(nf=None)), (3.0, "1.5", figures()),
-    (3.0, 1.5, {"s21_db": 20.0}), (True, 1.5, figures()),
+    split_of(3.0, 1.5, figures(s21=math.nan)), split_of(3.0, 1.5, figures(nf=None)),
+    split_of(3.0, "1.5", figures()),
+    split_of(3.0, 1.5, {"s21_db": 20.0}), split_of(True, 1.5, figures()),
 ])
 def test_garbled_split_candidate_raises(candidate):
     with pytest.raises(profiles.ProfileError):
-        profiles.choose_split([(2.4, 1.5, figures()), candidate])
+        profiles.choose_split([split_of(2.4, 1.5, figures()), candidate])
 
 
 def test_no_split_candidate_raises():

@@ -116,24 +116,23 @@ def fake_result(least_margins):
 def test_the_stage_one_current_with_the_better_margins_is_chosen(monkeypatch, better):
     def size_at(demand, table, whole):
         margins = [0.5, 0.2] if demand.stage_current_ma == better else [0.5, -0.4]
-        return {"stage_current_ma": demand.stage_current_ma}, fake_result(margins), ["sized"]
+        return sizing.StageOneSizing({"stage_current_ma": demand.stage_current_ma}, fake_result(margins), ["sized"])
 
     monkeypatch.setattr(sizing, "size_at", size_at)
     monkeypatch.setattr(sizing, "STAGE_ONE_CHOICES_MA", (2.0, 3.0))
-    first, _, _ = sizing.choose_stage_one(BUDGET, None, True)
-    assert first["stage_current_ma"] == better
+    assert sizing.choose_stage_one(BUDGET, None, True).input_stage["stage_current_ma"] == better
 
 
 def test_equal_margins_take_the_smaller_current(monkeypatch):
-    monkeypatch.setattr(sizing, "size_at", lambda demand, table, whole: (
+    monkeypatch.setattr(sizing, "size_at", lambda demand, table, whole: sizing.StageOneSizing(
         {"stage_current_ma": demand.stage_current_ma}, fake_result([0.3]), ["sized"]))
     monkeypatch.setattr(sizing, "STAGE_ONE_CHOICES_MA", (2.0, 3.0))
-    assert sizing.choose_stage_one(BUDGET, None, True)[0]["stage_current_ma"] == 2.0
+    assert sizing.choose_stage_one(BUDGET, None, True).input_stage["stage_current_ma"] == 2.0
 
 
 def test_no_current_within_the_budget_names_the_least_budget(monkeypatch):
     errors = {2.0: sizing.BudgetError("over", 6.5), 3.0: sizing.BudgetError("over", 7.2)}
-    monkeypatch.setattr(sizing, "size_at", lambda demand, table, whole: (
+    monkeypatch.setattr(sizing, "size_at", lambda demand, table, whole: sizing.StageOneSizing(
         {}, errors[demand.stage_current_ma], ["over"]))
     monkeypatch.setattr(sizing, "STAGE_ONE_CHOICES_MA", (2.0, 3.0))
     with pytest.raises(sizing.BudgetError, match="the least budget found is 6.50 mA"):

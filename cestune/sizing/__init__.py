@@ -39,6 +39,42 @@ class BudgetError(input_stage.SizingError):
         self.least_ma = least_ma
 
 
+@dataclasses.dataclass(frozen=True)
+class TankOnePass:
+    """The best tank one of a pass, its ranking and every profile's gain split (profiles.ChosenSplit)."""
+
+    score: tuple
+    design: profiles.Design
+    splits: list
+
+
+@dataclasses.dataclass(frozen=True)
+class DividerPass:
+    """The best tank one for one loss of the Cc divider, and stage two with that divider."""
+
+    tank_one: TankOnePass
+    stage: stage_two.Design
+
+
+@dataclasses.dataclass(frozen=True)
+class BiasCodes:
+    """The DAC codes of one profile and the currents that they give, as bias.codes returns them."""
+
+    nf_code: int
+    gain_code: int
+    figures: dict
+
+
+@dataclasses.dataclass(frozen=True)
+class StageOneSizing:
+    """The input stage at one stage-one current, the rest of lna or the BudgetError that refused it (None when
+    only the input stage was sized), and the log lines."""
+
+    input_stage: dict
+    rest: object
+    log: list
+
+
 def progress(message):
     """One line on stderr as a long step starts."""
     print(f"cestune size: {message}", file=sys.stderr, flush=True)
@@ -142,7 +178,7 @@ def splits(design, demand, codes, caps=None):
 def ranking(chosen):
     """The least margin of every profile, worst first and to 0.1 dB, so that a profile that no choice can help
     leaves the choice to the others."""
-    return tuple(sorted(round(min(profiles.margins(candidate[2]).values()), 1) for candidate, _ in chosen))
+    return tuple(sorted(round(min(profiles.margins(split.candidate.figures).values()), 1) for split in chosen))
 
 
 def tank_one_pass(demand, first, stage, bank, codes, tank_two, match, typical, middle, table,
@@ -160,8 +196,8 @@ def tank_one_pass(demand, first, stage, bank, codes, tank_two, match, typical, m
         design = profiles.Design(demand, first, stage, bank, tank_one, tank_two, match, table)
         chosen = splits(design, demand, codes, caps)
         score = ranking(chosen)
-        if best is None or score > best[0]:
-            best = (score, design, chosen)
+        if best is None or score > best.score:
+            best = TankOnePass(score, design, chosen)
     if best is None:
         raise input_stage.SizingError("no tank one could be designed for any of its target resistances")
     return best
@@ -199,8 +235,9 @@ def size_lna(demand, first, table, caps=None):
                 if loss_db > 0:
                     attenuator = stage_two.coupling_for(stage, stage.smallest_ma, 10 ** (-loss_db / 20), table)
                 trial = stage_two.design(demand, table=table, attenuator=attenuator)
-                divided[loss_db] = (*tank_one_pass(demand, first, trial, bank, codes, tank_two, match, typical,
-                                                   middle, table, targets=(None,), caps=caps), trial)
+                divided[loss_db] = DividerPass(tank_one_pass(demand, first, trial, bank, codes, tank_two, match,
+                                                             typical, middle, table, targets=(None,), caps=caps),
+                                               trial)
             except CANDIDATE_ERRORS as error:
                 # a cap that leaves no split holds for every divider, so the budget pass decides
                 if caps and isinstance(error, profiles.ProfileError):
@@ -211,7 +248,7 @@ def size_lna(demand, first, table, caps=None):
 
     def score_of(loss_db):
         found = attempt(loss_db)
-        return (0,) if found is None else (1, found[0])
+        return (0,) if found is None else (1, found.tank_one.score)
 
     loss_db = max(DIVIDER_COARSE_DB, key=score_of)
     for step in DIVIDER_FINE_DB:
@@ -221,23 +258,23 @@ def size_lna(demand, first, table, caps=None):
         loss_db = max(divided, key=score_of)
     if divided[loss_db] is None:
         raise input_stage.SizingError(f"no Cc divider gives a gain split: {'; '.join(dropped)}")
-    stage = divided[loss_db][3]
-    score, design, chosen = tank_one_pass(demand, first, stage, bank, codes, tank_two, match, typical, middle, table,
-                                          caps=caps)
+    stage = divided[loss_db].stage
+    best = tank_one_pass(demand, first, stage, bank, codes, tank_two, match, typical, middle, table, caps=caps)
+    design, chosen = best.design, best.splits
 
     # bias for the chosen currents, then the bank again at the currents that the codes give
     progress("bias and the cex bank at the chosen currents")
-    wanted_one = [candidate[0] for candidate, _ in chosen]
-    wanted_two = [candidate[1] for candidate, _ in chosen]
+    wanted_one = [split.candidate.stage_one_ma for split in chosen]
+    wanted_two = [split.candidate.stage_two_ma for split in chosen]
     feed_one = {"feed_ohm": first["rb"]["ohm"], "feed_ref_ohm": first["rb_ref"]["ohm"],
                 "emitter_ohm": first["ls"]["r_dc_ohm"], "emitter_ref_ohm": 0.0}
     feed_two = {"feed_ohm": stage.rb["ohm"], "feed_ref_ohm": stage.rb_ref["ohm"],
                 "emitter_ohm": stage.degeneration["ohm"], "emitter_ref_ohm": stage.degeneration_ref["ohm"]}
     bias = bias_design.design_bias(demand, wanted_one, wanted_two, first["mirror_ratio"], stage.ratio,
                                    feed_one=feed_one, feed_two=feed_two, table=table)
-    dac = [bias_design.codes(bias, one, two) for one, two in zip(wanted_one, wanted_two)]
-    stage_one_ma = [figures["stage_one_ma"] for _, _, figures in dac]
-    stage_two_ma = [figures["stage_two_ma"] for _, _, figures in dac]
+    dac = [BiasCodes(*bias_design.codes(bias, one, two)) for one, two in zip(wanted_one, wanted_two)]
+    stage_one_ma = [bias_codes.figures["stage_one_ma"] for bias_codes in dac]
+    stage_two_ma = [bias_codes.figures["stage_two_ma"] for bias_codes in dac]
     profiles.check_stage_one_ratio(stage_one_ma)
     bank, bank_codes = cex_bank.design(demand, first, demand.profiles, stage_one_ma, table)
     design = dataclasses.replace(design, bank=bank)
@@ -245,7 +282,8 @@ def size_lna(demand, first, table, caps=None):
     entries, rails = [], {}
     progress(f"predictions, {len(demand.profiles)} profiles")
     for index, profile in enumerate(demand.profiles):
-        nf_code, gain_code, figures = dac[index]
+        bias_codes = dac[index]
+        nf_code, gain_code = bias_codes.nf_code, bias_codes.gain_code
         tank1_code, tank2_code = tank_codes(design.tank_one, design.tank_two, profile)
         setting = profiles.Setting(stage_one_ma[index], stage_two_ma[index], bank_codes[index]["code"],
                                    tank1_code, tank2_code)
@@ -266,10 +304,10 @@ def size_lna(demand, first, table, caps=None):
             "cex_code": bank_codes[index]["code"],
             "predicted": predicted,
             "split": {"asked_stage_one_ma": wanted_one[index], "asked_stage_two_ma": wanted_two[index],
-                      "keeps_margins": chosen[index][1],
+                      "keeps_margins": chosen[index].keeps_margins,
                       "margins_db": {key: round(value, 3) for key, value in
                                      profiles.margins(predicted).items()}},
-            "dac_error_pct": {"nf": figures["nf_error_pct"], "gain": figures["gain_error_pct"]},
+            "dac_error_pct": {"nf": bias_codes.figures["nf_error_pct"], "gain": bias_codes.figures["gain_error_pct"]},
             "s11_worst_over_corners": {"db": round(bank_codes[index]["worst_s11_db"], 3),
                                        "corner": bank_codes[index]["worst_corner"],
                                        "ghz": round(bank_codes[index]["worst_ghz"], 4)},
@@ -365,20 +403,19 @@ def write(folder, name, text):
 def size_at(demand, table, whole):
     """The input stage and, with whole, the rest of lna at the request's stage-one current.
 
-    Returns the input stage, the rest (the BudgetError where the budget refuses it, None without whole) and a
-    log line.
+    The rest is the BudgetError where the budget refuses it, and None without whole.
     """
     current = demand.stage_current_ma
     progress(f"input stage at {current:g} mA")
     first = input_stage.size(demand, table)
     if not whole:
-        return first, None, [f"stage one at {current:g} mA: input stage sized"]
+        return StageOneSizing(first, None, [f"stage one at {current:g} mA: input stage sized"])
     try:
         rest = budgeted(demand, first, table)
     except BudgetError as error:
-        return first, error, [f"stage one at {current:g} mA: {error}"]
-    return first, rest, [f"stage one at {current:g} mA: sized, the highest profile draws "
-                         f"{greatest_rail_ma(rest):.3f} mA at {rail.BUDGET_CORNER}"]
+        return StageOneSizing(first, error, [f"stage one at {current:g} mA: {error}"])
+    return StageOneSizing(first, rest, [f"stage one at {current:g} mA: sized, the highest profile draws "
+                                        f"{greatest_rail_ma(rest):.3f} mA at {rail.BUDGET_CORNER}"])
 
 
 def choose_stage_one(demand, table, whole):
@@ -386,32 +423,33 @@ def choose_stage_one(demand, table, whole):
 
     Of equal margins (to 0.1 dB, worst profile first) the smaller current is taken.
     """
-    log, best, least = [], None, None
+    log, best, best_score, least = [], None, None, None
     for current in STAGE_ONE_CHOICES_MA:
         if current >= demand.rf_rail_budget_ma:
             log.append(f"stage one at {current:g} mA: not tried, at or above the budget")
             continue
         trial = dataclasses.replace(demand, stage_current_ma=current)
         try:
-            first, rest, lines = size_at(trial, table, whole)
+            sized = size_at(trial, table, whole)
         except CANDIDATE_ERRORS as error:
             log.append(f"stage one at {current:g} mA: dropped: {error}")
             continue
-        log += lines
+        log += sized.log
+        rest = sized.rest
         if isinstance(rest, BudgetError):
             if rest.least_ma is not None and (least is None or rest.least_ma < least):
                 least = rest.least_ma
             continue
         score = (0,) if not whole else tuple(sorted(round(min(entry["split"]["margins_db"].values()), 1)
                                                     for entry in rest["profiles"]))
-        if best is None or score > best[0]:
-            best = (score, first, rest)
+        if best is None or score > best_score:
+            best, best_score = sized, score
     if best is None:
         found = f": {'; '.join(log)}" if least is None else f"; the least budget found is {least:.2f} mA"
         raise BudgetError(f"design request {demand.path}: no stage-one current of "
                           f"{', '.join(f'{value:g}' for value in STAGE_ONE_CHOICES_MA)} mA can be sized within "
                           f"supply.rf_rail_budget_ma ({demand.rf_rail_budget_ma:g} mA){found}", least)
-    return best[1], best[2], log
+    return dataclasses.replace(best, log=log)
 
 
 def run(build, request=None, whole=True):
@@ -423,17 +461,17 @@ def run(build, request=None, whole=True):
     table = hbt.read_table()
     source = source_name(demand)
     if demand.stage_current_ma is None:
-        first, rest, log = choose_stage_one(demand, table, whole)
+        sized = choose_stage_one(demand, table, whole)
     else:
-        first, rest, log = size_at(demand, table, whole)
-        if isinstance(rest, BudgetError):
+        sized = size_at(demand, table, whole)
+        if isinstance(sized.rest, BudgetError):
             raise BudgetError(f"design request {demand.path}: stage_one.current_ma = {demand.stage_current_ma:g} mA "
-                              f"is held, but {rest}", rest.least_ma)
-    sizing = {"input": first}
+                              f"is held, but {sized.rest}", sized.rest.least_ma)
+    sizing = {"input": sized.input_stage}
     sizing["request"] = dict(demand.echo(), path=source)
     if whole:
-        sizing.update(rest)
-        sizing["log"] = log + rest["log"]
+        sizing.update(sized.rest)
+        sizing["log"] = sized.log + sized.rest["log"]
 
     sizing = rounded(sizing)
     folder = pathlib.Path(build) / "sizing"

@@ -562,8 +562,23 @@ def margins(figures):
     }
 
 
+@dataclass(frozen=True)
+class SplitCandidate:
+    """The two stage currents of one gain split and its estimates at tt."""
+
+    stage_one_ma: float
+    stage_two_ma: float
+    figures: dict
+
+
+@dataclass(frozen=True)
+class ChosenSplit:
+    candidate: SplitCandidate
+    keeps_margins: bool
+
+
 def choose_split(candidates):
-    """The gain split from (stage_one_ma, stage_two_ma, figures) candidates.
+    """The gain split from SplitCandidate entries.
 
     Among the candidates whose S21, NF and IIP3 all keep their margins, the one with the least current in the
     two stages is taken, and of equal currents the one with the greatest least margin. If none keeps them, the
@@ -574,20 +589,21 @@ def choose_split(candidates):
     if not candidates:
         raise ProfileError("no gain split to choose from")
     scored = []
-    for stage_one_ma, stage_two_ma, figures in candidates:
+    for candidate in candidates:
+        stage_one_ma, stage_two_ma, figures = candidate.stage_one_ma, candidate.stage_two_ma, candidate.figures
         for value in (stage_one_ma, stage_two_ma, *(figures.get(key) for key in MARGINS)):
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise ProfileError(f"gain split candidate {stage_one_ma}, {stage_two_ma} holds {value!r}")
         found = margins(figures).values()
         least = min(found)
         missed = sum(min(value, 0.0) for value in found)
-        scored.append((least >= 0, stage_one_ma + stage_two_ma, least, missed, (stage_one_ma, stage_two_ma, figures)))
+        scored.append((least >= 0, stage_one_ma + stage_two_ma, least, missed, candidate))
     feasible = [entry for entry in scored if entry[0]]
     if feasible:
         best = min(feasible, key=lambda entry: (round(entry[1], 9), -entry[2]))
-        return best[4], True
+        return ChosenSplit(best[4], True)
     best = max(scored, key=lambda entry: (round(entry[2], 2), entry[3]))
-    return best[4], False
+    return ChosenSplit(best[4], False)
 
 
 def check_stage_one_ratio(currents_ma, ratio=STAGE_ONE_RATIO):
@@ -623,7 +639,7 @@ def split(design, profile, cex_code, tank1_code, tank2_code, most_ma=None):
             if most_ma is not None and first + second > most_ma:
                 continue
             figures = model.band_figures(Setting(first, second, cex_code, tank1_code, tank2_code))
-            candidates.append((first, second, figures))
+            candidates.append(SplitCandidate(first, second, figures))
     if not candidates:
         raise ProfileError(f"profile {profile.name}: no gain split keeps the two stages within {most_ma:.3f} mA")
     return choose_split(candidates)
