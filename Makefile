@@ -5,7 +5,7 @@ CESTUNE = $(PYTHON) -m cestune --build $(BUILD)
 
 # each step's own sources; the sizing also reads the spiral geometry of layout/spiral.py and layers.py
 SIZING_SOURCES = $(wildcard cestune/sizing/*.py cestune/sizing/data/*) cestune/spiral.py cestune/process.py \
-	cestune/layout/spiral.py cestune/layers.py
+	cestune/layout/__init__.py cestune/layout/spiral.py cestune/layers.py cestune/files.py
 NETLIST_SOURCES = $(wildcard cestune/netlist/*.py cestune/netlist/templates/*.j2) cestune/spice_format.py
 REFINE_SOURCES = $(wildcard cestune/refine/*.py) benches/tool.sp cestune/spice/inductor2.lib
 VIEWS_SOURCES = $(wildcard cestune/views/*.py)

@@ -10,7 +10,7 @@ STEPS = {
     "size": "cestune.sizing",
     "netlist": "cestune.netlist",
     "refine": "cestune.refine",
-    "layout": "cestune.layout",
+    "layout": "cestune.layout.gds",
     "extract": "cestune.extract",
 }
 

@@ -8,7 +8,7 @@ import numpy
 import pytest
 
 from cestune import layers
-from cestune import layout
+from cestune.layout import gds
 from cestune.layout import checks, kitcells
 
 CASES = pathlib.Path(__file__).parent / "cases"
@@ -21,7 +21,7 @@ def built(request, tmp_path_factory):
     build = tmp_path_factory.mktemp("layout")
     (build / "sizing").mkdir()
     shutil.copy(CASES / request.param, build / "sizing" / "sizing.json")
-    target = layout.run(build)
+    target = gds.run(build)
     library = gdstk.read_gds(target)
     sizing = json.loads((CASES / request.param).read_text())["input"]
     return target, library, sizing
@@ -133,7 +133,7 @@ def test_removed_shield_is_caught(built):
 def test_missing_sizing_raises(tmp_path):
     from cestune.netlist import SizingError
     with pytest.raises(SizingError):
-        layout.run(tmp_path)
+        gds.run(tmp_path)
 
 
 def test_garbled_sizing_raises(tmp_path):
@@ -143,7 +143,7 @@ def test_garbled_sizing_raises(tmp_path):
     example["input"]["q1"]["nx"] = 0
     (tmp_path / "sizing" / "sizing.json").write_text(json.dumps(example))
     with pytest.raises(SizingError):
-        layout.run(tmp_path)
+        gds.run(tmp_path)
 
 
 def test_kit_that_is_not_there_raises(tmp_path, monkeypatch):

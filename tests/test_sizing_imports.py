@@ -70,9 +70,6 @@ def test_no_sizing_module_imports_the_netlist():
     assert {name: lines for name, lines in found.items() if lines} == {}
 
 
-@pytest.mark.xfail(strict=True, reason="tank_spiral imports cestune.layout.spiral, and the package cestune.layout "
-                                       "imports cestune.netlist as it loads, so the netlist still comes in with "
-                                       "the sizing at run time")
 def test_importing_the_sizing_leaves_the_netlist_unloaded():
     script = "import sys, cestune.sizing; print('cestune.netlist' in sys.modules)"
     result = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True, check=True,

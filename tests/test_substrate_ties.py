@@ -5,7 +5,8 @@ import shutil
 import gdstk
 import pytest
 
-from cestune import layers, layout
+from cestune import layers
+from cestune.layout import gds
 from cestune.layout import substrate_ties
 
 CASES = pathlib.Path(__file__).parent / "cases"
@@ -211,7 +212,7 @@ def generated(request, tmp_path_factory):
     build = tmp_path_factory.mktemp("layout")
     (build / "sizing").mkdir()
     shutil.copy(CASES / request.param, build / "sizing" / "sizing.json")
-    return layout.run(build)
+    return gds.run(build)
 
 
 def test_generated_layout_passes(generated):

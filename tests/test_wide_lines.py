@@ -4,7 +4,8 @@ import shutil
 import gdstk
 import pytest
 
-from cestune import layers, layout
+from cestune import layers
+from cestune.layout import gds
 from cestune.layout import wide_lines
 
 CASES = pathlib.Path(__file__).parent / "cases"
@@ -184,7 +185,7 @@ def generated(request, tmp_path_factory):
     build = tmp_path_factory.mktemp("layout")
     (build / "sizing").mkdir()
     shutil.copy(CASES / request.param, build / "sizing" / "sizing.json")
-    return layout.run(build)
+    return gds.run(build)
 
 
 def test_generated_layout_passes(generated):
