@@ -330,6 +330,10 @@ class Model:
             self.fronts[key] = self.input_side(setting, frequency_hz)
         return self.fronts[key].branch()
 
+    def lg_impedance(self, values, omega):
+        """Off-chip Lg with the loss of its Q at the band centre, as the sp, noise and ip3 benches place it."""
+        return values["rlg"] + 1j * omega * values["lg"]
+
     def input_side(self, setting, frequency_hz):
         design = self.design
         network = Network(frequency_hz, self.passive.temperature_c)
@@ -340,7 +344,7 @@ class Model:
         q1 = self.device(input_stage.Q1, setting.stage_one_ma)
         values = self.input_parameters(q1, setting, frequency_hz)
         network.add("package", "gnd", 1 / source, kelvin=REFERENCE_K)
-        network.add("package", "rfin", 1 / (values["rlg"] + 1j * network.omega * values["lg"]))
+        network.add("package", "rfin", 1 / self.lg_impedance(values, network.omega))
         network.capacitor("rfin", "gnd", values["cpad"])
         network.capacitor("rfin", "b1", values["cin"])
         network.add("b1", "gnd", 1 / values["rfeed"])
@@ -442,27 +446,32 @@ class Model:
         return found
 
     @staticmethod
-    def tone_frequencies(centre_hz, spacing_hz=IIP3_SPACING_HZ):
+    def tone_frequencies(centre_hz, spacing_hz=IIP3_SPACING_HZ, product="lower"):
+        """The tones, the second-order frequencies and the third-order product beside the lower or the upper
+        tone; "double" is twice the tone beside the product."""
         low, high = centre_hz - spacing_hz / 2, centre_hz + spacing_hz / 2
-        return {"low": low, "high": high, "difference": high - low, "double": 2 * low, "product": 2 * low - high}
+        near, far = {"lower": (low, high), "upper": (high, low)}[product]
+        return {"low": low, "high": high, "difference": high - low, "double": 2 * near, "product": 2 * near - far}
 
-    def two_tone(self, setting, centre_hz, spacing_hz=IIP3_SPACING_HZ):
+    def two_tone(self, setting, centre_hz, spacing_hz=IIP3_SPACING_HZ, product="lower"):
         """The frequencies of a two-tone test and the network's solution at each."""
-        frequencies = self.tone_frequencies(centre_hz, spacing_hz)
+        frequencies = self.tone_frequencies(centre_hz, spacing_hz, product)
         return frequencies, {key: self.solved(setting, value)[1] for key, value in frequencies.items()}
 
-    def iip3_dbm(self, setting, centre_hz, spacing_hz=IIP3_SPACING_HZ, nonlinear=None, tones=None):
+    def iip3_dbm(self, setting, centre_hz, spacing_hz=IIP3_SPACING_HZ, nonlinear=None, tones=None, product="lower"):
         """Input-referred IIP3 from the nonlinear currents of a two-tone drive at centre_hz.
 
-        The tones lie spacing_hz apart around the centre, and the lower third-order product is taken. Every
-        element in nonlinear (default Q1, Q3 and the two varactor banks) carries the second- and third-order
-        terms of its current or charge, and its second-order products at the difference and the double
-        frequency are fed back through the network before the third order is formed. tones takes the
-        two_tone of the same setting and frequencies, for a caller that asks for several elements in turn.
+        The tones lie spacing_hz apart around the centre, and the third-order product beside the lower tone
+        (2 f1 - f2) is taken, or with product "upper" the one beside the upper tone (2 f2 - f1). Every element
+        in nonlinear (default Q1, Q3 and the two varactor banks) carries the second- and third-order terms of
+        its current or charge, and its second-order products at the difference and the double frequency are
+        fed back through the network before the third order is formed. tones takes the two_tone of the same
+        setting, frequencies and product, for a caller that asks for several elements in turn.
         """
         junctions = self.nonlinear_devices(setting) if nonlinear is None else nonlinear
         source = self.design.request.source_ohm
-        frequencies, solutions = tones or self.two_tone(setting, centre_hz, spacing_hz)
+        frequencies, solutions = tones or self.two_tone(setting, centre_hz, spacing_hz, product)
+        near, far = {"lower": ("low", "high"), "upper": ("high", "low")}[product]
 
         def control(solution, junction, injections):
             positive, negative = junction.control
@@ -481,21 +490,25 @@ class Model:
             sources = []
             for junction in junctions:
                 v_low, v_high = first["low"][junction.name], first["high"][junction.name]
-                amount = junction.a2 * (v_high * np.conj(v_low) if key == "difference" else 0.5 * v_low ** 2)
+                v_near = first[near][junction.name]
+                amount = junction.a2 * (v_high * np.conj(v_low) if key == "difference" else 0.5 * v_near ** 2)
                 sources += injections(junction, amount, frequencies[key])
             second[key] = {junction.name: control(solutions[key], junction, sources) for junction in junctions}
 
         sources = []
         for junction in junctions:
-            v_low, v_high = first["low"][junction.name], first["high"][junction.name]
-            third = (0.75 * junction.a3 * v_low ** 2 * np.conj(v_high)
-                     + junction.a2 * (v_low * np.conj(second["difference"][junction.name])
-                                      + second["double"][junction.name] * np.conj(v_high)))
+            v_near, v_far = first[near][junction.name], first[far][junction.name]
+            # the difference term lies at f2 - f1, so the lower product takes its conjugate and the upper not
+            difference = second["difference"][junction.name]
+            if product == "lower":
+                difference = np.conj(difference)
+            third = (0.75 * junction.a3 * v_near ** 2 * np.conj(v_far)
+                     + junction.a2 * (v_near * difference + second["double"][junction.name] * np.conj(v_far)))
             sources += injections(junction, third, frequencies["product"])
-        product = sum(current * solutions["product"].between("rfout", a, b) for a, b, current in sources)
-        fundamental = solutions["low"].z("rfout", "package") / source
-        # one volt of source amplitude in each tone, so the intercept lies at |fundamental / product| ** 0.5 volts
-        amplitude = math.sqrt(abs(fundamental / product))
+        output = sum(current * solutions["product"].between("rfout", a, b) for a, b, current in sources)
+        fundamental = solutions[near].z("rfout", "package") / source
+        # one volt of source amplitude in each tone, so the intercept lies at |fundamental / output| ** 0.5 volts
+        amplitude = math.sqrt(abs(fundamental / output))
         return 10 * math.log10(amplitude ** 2 / (8 * source) / 1e-3)
 
     def band_figures(self, setting, points=BAND_POINTS):
