@@ -8,7 +8,7 @@ import sys
 
 from cestune import files
 from cestune.sizing import bias as bias_design
-from cestune.sizing import cex_bank, hbt, input_stage, output_match, profiles, rail, stage_two, tanks
+from cestune.sizing import cex_bank, hbt, input_stage, output_match, predictions, profiles, rail, stage_two, tanks
 from cestune.sizing import request as request_reader
 
 # parallel resistance at tank one at the middle profile, tried in turn for the gain split; None leaves the
@@ -288,6 +288,7 @@ def size_lna(demand, first, table, caps=None):
         "tank_two": design.tank_two,
         "stage_two": stage_two.summary(demand, stage, table),
         "output_match": design.match,
+        predictions.BASIS: predictions.Basis(design, bias),
     }
 
 
@@ -419,6 +420,7 @@ def run(build, request=None, whole=True):
     Nothing is written unless every step succeeds.
     """
     demand = request_reader.read(request)
+    corrections = predictions.read_corrections() if whole else None
     table = hbt.read_table()
     source = source_name(demand)
     if demand.stage_current_ma is None:
@@ -431,14 +433,20 @@ def run(build, request=None, whole=True):
     sizing = {"input": first}
     sizing["request"] = dict(demand.echo(), path=source)
     if whole:
+        rest = dict(rest)
+        basis = rest.pop(predictions.BASIS)
         sizing.update(rest)
         sizing["log"] = log + rest["log"]
 
     sizing = rounded(sizing)
+    if whole:
+        progress(f"predictions at {len(predictions.CORNERS)} corners")
+        forecast = predictions.document(basis, sizing["profiles"], corrections, source)
     folder = pathlib.Path(build) / "sizing"
     folder.mkdir(parents=True, exist_ok=True)
     write(folder, "sizing.json", json.dumps(sizing, indent=2) + "\n")
     write(folder, "input_bench.inc", bench_parameters(sizing["input"], source))
     if whole:
         write(folder, "profiles.inc", profile_parameters(sizing, source))
+        predictions.write(folder, forecast)
     return sizing
