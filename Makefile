@@ -23,7 +23,7 @@ $(BUILD)/.installed: pyproject.toml
 
 install: $(BUILD)/.installed
 
-$(BUILD)/sizing/sizing.json: $(BUILD)/.installed $(SIZING_SOURCES) $(REQUEST)
+$(BUILD)/sizing/sizing.json $(BUILD)/sizing/predictions.json &: $(BUILD)/.installed $(SIZING_SOURCES) $(REQUEST)
 	$(CESTUNE) size --request $(REQUEST)
 
 $(BUILD)/netlist/lna_input.spice $(BUILD)/netlist/lna.spice &: $(BUILD)/sizing/sizing.json $(NETLIST_SOURCES)

@@ -15,8 +15,8 @@ STEPS = {
 }
 
 DESCRIPTIONS = {
-    "size": "Size the LNA from the design request and write sizing/sizing.json, sizing/profiles.inc and "
-            "sizing/input_bench.inc.",
+    "size": "Size the LNA from the design request and write sizing/sizing.json, sizing/profiles.inc, "
+            "sizing/input_bench.inc and sizing/predictions.json.",
     "netlist": "Write the schematics netlist/lna_input.spice and netlist/lna.spice from the sizing.",
     "refine": "Refine Lg and the profile codes with ngspice runs of netlist/lna.spice at tt and write "
               "sizing/refined.json.",

@@ -35,7 +35,7 @@ extraction that matches the schematic, so this command judges the extraction of 
 
 | step | command | reads from build/ | output in build/ |
 | --- | --- | --- | --- |
-| size | `python3 -m cestune size [--request FILE]` | | sizing/sizing.json, sizing/profiles.inc, sizing/input_bench.inc |
+| size | `python3 -m cestune size [--request FILE]` | | sizing/sizing.json, sizing/profiles.inc, sizing/input_bench.inc, sizing/predictions.json |
 | netlist | `python3 -m cestune netlist` | sizing/sizing.json | netlist/lna.spice, netlist/lna_input.spice |
 | refine | `python3 -m cestune refine` | sizing/sizing.json, sizing/profiles.inc, netlist/lna.spice | sizing/refined.json |
 | profile table | `python3 -m cestune.views.profile_table build` | sizing/sizing.json, sizing/refined.json | views/profile_table.csv and .rst |
@@ -98,7 +98,9 @@ The committed profile table (`views/profile_table.csv`, `doc/profile_table.rst`)
 | the IHP SG13G2 PDK in `$PDK_ROOT` | models, PCells, rule decks |
 
 The testbenches of the whole LNA (sp, noise, dc, stability, ip3 with the stress figures) and their tank
-calibration are described in `doc/benches.rst`.
+calibration are described in `doc/benches.rst`. The size step predicts their figures at every corner and
+profile, with the bench corrections of `cestune/sizing/data/corrections.toml`, as the document Predictions of
+the lna benches describes.
 
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/lna.toml` is signed off. `SIGNOFF OPEN` means that
 everything that failed stands in `signoff/pending` with its reason.
