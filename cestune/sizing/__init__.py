@@ -8,7 +8,8 @@ import sys
 
 from cestune import files
 from cestune.sizing import bias as bias_design
-from cestune.sizing import cex_bank, hbt, input_stage, output_match, profiles, rail, stage_two, tank_model, tanks
+from cestune.sizing import (cex_bank, hbt, input_stage, output_match, predictions, profiles, rail, stage_two,
+                            tank_model, tanks)
 from cestune.sizing import request as request_reader
 
 # parallel resistance at tank one at the middle profile, tried in turn for the gain split; None leaves the
@@ -327,6 +328,7 @@ def size_lna(demand, first, table, caps=None):
         "tank_two": design.tank_two,
         "stage_two": stage_two.summary(demand, stage, table),
         "output_match": design.match,
+        predictions.BASIS: predictions.Basis(design, bias),
     }
 
 
@@ -458,6 +460,7 @@ def run(build, request=None, whole=True):
     Nothing is written unless every step succeeds.
     """
     demand = request_reader.read(request)
+    corrections = predictions.read_corrections() if whole else None
     table = hbt.read_table()
     source = source_name(demand)
     if demand.stage_current_ma is None:
@@ -470,14 +473,20 @@ def run(build, request=None, whole=True):
     sizing = {"input": sized.input_stage}
     sizing["request"] = dict(demand.echo(), path=source)
     if whole:
-        sizing.update(sized.rest)
-        sizing["log"] = sized.log + sized.rest["log"]
+        rest = dict(sized.rest)
+        basis = rest.pop(predictions.BASIS)
+        sizing.update(rest)
+        sizing["log"] = sized.log + rest["log"]
 
     sizing = rounded(sizing)
+    if whole:
+        progress(f"predictions at {len(predictions.CORNERS)} corners")
+        forecast = predictions.document(basis, sizing["profiles"], corrections, source)
     folder = pathlib.Path(build) / "sizing"
     folder.mkdir(parents=True, exist_ok=True)
     write(folder, "sizing.json", json.dumps(sizing, indent=2) + "\n")
     write(folder, "input_bench.inc", bench_parameters(sizing["input"], source))
     if whole:
         write(folder, "profiles.inc", profile_parameters(sizing, source))
+        predictions.write(folder, forecast)
     return sizing
