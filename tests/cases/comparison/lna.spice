@@ -1,0 +1,2 @@
+* lna stand-in netlist for the comparison tests
+.end
