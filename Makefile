@@ -15,7 +15,8 @@ EXTRACT_SOURCES = $(wildcard cestune/extract/*.py cestune/extract/*.lvs) cestune
 
 .PHONY: all install size netlist refine views copy-views layout extract checks test signoff pending clean
 
-all: $(BUILD)/extracted/lna_input.spice $(BUILD)/views/profile_table.csv
+all: $(BUILD)/extracted/lna_input.spice $(BUILD)/views/profile_table.csv $(BUILD)/views/corrections.toml \
+	$(BUILD)/views/comparison.csv
 
 $(BUILD)/.installed: pyproject.toml
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -e '.[test]'
@@ -35,6 +36,14 @@ $(BUILD)/sizing/refined.json: $(BUILD)/sizing/sizing.json $(BUILD)/netlist/lna.s
 $(BUILD)/views/profile_table.csv: $(BUILD)/sizing/sizing.json $(BUILD)/sizing/refined.json $(VIEWS_SOURCES)
 	$(PYTHON) -m cestune.views.profile_table $(BUILD)
 
+$(BUILD)/views/corrections.toml: $(BUILD)/sizing/predictions.json views/bench_figures.csv $(BUILD)/netlist/lna.spice \
+	$(VIEWS_SOURCES)
+	$(PYTHON) -m cestune.views.corrections $(BUILD)
+
+$(BUILD)/views/comparison.csv: $(BUILD)/sizing/predictions.json views/bench_figures.csv $(BUILD)/netlist/lna.spice \
+	cestune/views/comparison_causes.toml $(VIEWS_SOURCES)
+	$(PYTHON) -m cestune.views.comparison $(BUILD)
+
 $(BUILD)/gds/lna_input.gds: $(BUILD)/sizing/sizing.json $(LAYOUT_SOURCES)
 	$(CESTUNE) layout
 
@@ -44,12 +53,18 @@ $(BUILD)/extracted/lna_input.spice: $(BUILD)/gds/lna_input.gds $(BUILD)/netlist/
 size: $(BUILD)/sizing/sizing.json
 netlist: $(BUILD)/netlist/lna_input.spice $(BUILD)/netlist/lna.spice
 refine: $(BUILD)/sizing/refined.json
-views: $(BUILD)/views/profile_table.csv
+views: $(BUILD)/views/profile_table.csv $(BUILD)/views/corrections.toml $(BUILD)/views/comparison.csv
 
-# the committed copies of the profile table must equal what the build writes
-copy-views: $(BUILD)/views/profile_table.csv
+# The corrections are copied first and the views built again, because the sizing reads them and the comparison
+# follows the sizing. They are copied only when they changed, so that an equal copy does not resize the design.
+copy-views: $(BUILD)/views/corrections.toml
+	cmp -s $(BUILD)/views/corrections.toml cestune/sizing/data/corrections.toml || \
+		cp $(BUILD)/views/corrections.toml cestune/sizing/data/corrections.toml
+	$(MAKE) views
 	cp $(BUILD)/views/profile_table.csv views/profile_table.csv
 	cp $(BUILD)/views/profile_table.rst doc/profile_table.rst
+	cp $(BUILD)/views/comparison.csv views/comparison.csv
+	cp $(BUILD)/views/comparison.rst doc/comparison_table.rst
 layout: $(BUILD)/gds/lna_input.gds
 extract: $(BUILD)/extracted/lna_input.spice
 

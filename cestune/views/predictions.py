@@ -58,7 +58,6 @@ def checked_point(point, index):
 
 
 def read(path, build_name=PATH):
-    """The points by (corner, profile), each corner and profile of the specification exactly once."""
     path = pathlib.Path(path)
     try:
         document = json.loads(path.read_text())
@@ -66,6 +65,11 @@ def read(path, build_name=PATH):
         raise PredictionError(f"{build_name} does not exist; run the sizing first") from None
     except json.JSONDecodeError as error:
         raise PredictionError(f"{build_name} is not JSON ({error})") from None
+    return read_document(document, build_name)
+
+
+def read_document(document, build_name=PATH):
+    """The points by (corner, profile), each corner and profile of the specification exactly once."""
     entries = document.get("points") if isinstance(document, dict) else None
     if not isinstance(entries, list):
         raise PredictionError(f"{build_name} holds no list of points")
