@@ -39,6 +39,8 @@ extraction that matches the schematic, so this command judges the extraction of 
 | netlist | `python3 -m cestune netlist` | sizing/sizing.json | netlist/lna.spice, netlist/lna_input.spice |
 | refine | `python3 -m cestune refine` | sizing/sizing.json, sizing/profiles.inc, netlist/lna.spice | sizing/refined.json |
 | profile table | `python3 -m cestune.views.profile_table build` | sizing/sizing.json, sizing/refined.json | views/profile_table.csv and .rst |
+| corrections | `python3 -m cestune.views.corrections` | sizing/predictions.json, netlist/lna.spice | views/corrections.toml |
+| comparison | `python3 -m cestune.views.comparison build` | sizing/predictions.json, netlist/lna.spice | views/comparison.csv and .rst |
 | layout | `python3 -m cestune layout` | sizing/sizing.json | gds/lna_input.gds |
 | extract | `python3 -m cestune extract` | gds/lna_input.gds, netlist/lna_input.spice | extracted/lna_input.spice |
 
@@ -87,6 +89,13 @@ the hash of the current sizing.json, and refuses a refined.json of another sizin
 The committed profile table (`views/profile_table.csv`, `doc/profile_table.rst`) must equal the built one;
 `make copy-views` refreshes it after a change of the sizing.
 
+The corrections and the comparison also read the bench record `views/bench_figures.csv`, which
+`python3 -m cestune.views.bench_record` takes from a sign-off run. The comparison sets the sizing's
+predictions beside the bench figures at every corner and profile. Its committed copies
+(`views/comparison.csv`, `doc/comparison_table.rst`) and the corrections in `cestune/sizing/data/` must equal
+the built ones, and `make copy-views` refreshes all of them. How the record is renewed is described in
+Agreement of the model with the testbenches, section Renewing the record.
+
 ## Tools
 
 | tool | used for |
@@ -110,8 +119,8 @@ everything that failed stands in `signoff/pending` with its reason.
 | cestune/ | the package: sizing, netlist, layout, extraction, the spiral model |
 | benches/ | ngspice testbenches and their post scripts |
 | signoff/ | lna.toml, the locked lna.limits.toml, pending |
-| views/ | committed small views: the profile table |
-| doc/ | design review table, the profile table for the datasheet, the testbenches and the ip3 window |
+| views/ | committed small views: the profile table, the bench record and the comparison with the model |
+| doc/ | design review table, the profile table for the datasheet, the testbenches, the ip3 window and the agreement of the model |
 | tests/ | tests with their own cases, fixtures from elsewhere and fault patches |
 | .ci/run | CI: installs, builds, tests, signs off and prints the open items |
 
