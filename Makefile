@@ -15,8 +15,9 @@ EXTRACT_SOURCES = $(wildcard cestune/extract/*.py cestune/extract/*.lvs) cestune
 
 .PHONY: all install size netlist refine views copy-views layout extract checks test signoff pending clean
 
-all: $(BUILD)/extracted/lna_input.spice $(BUILD)/views/profile_table.csv $(BUILD)/views/corrections.toml \
-	$(BUILD)/views/comparison.csv
+# The comparison with the bench record is left out of all, because a changed netlist makes the record stale
+# and a new record needs a sign-off run of what all builds; CI builds all and views.
+all: $(BUILD)/extracted/lna_input.spice $(BUILD)/views/profile_table.csv
 
 $(BUILD)/.installed: pyproject.toml
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -e '.[test]'

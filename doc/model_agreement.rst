@@ -82,17 +82,15 @@ Renewing the record
 The record must be renewed after every change of the netlist, and can be renewed after a change of the
 benches. The steps are run from the repository's root:
 
-1. Commit the change, build it with ``make -k`` and run ``signoff run signoff/lna.toml``. The run must end
-   SIGNOFF OPEN or SIGNOFF PASS.
+1. Commit the change, build it with ``make all`` and run ``signoff run signoff/lna.toml --only spec``. The
+   run ends SIGNOFF PARTIAL, and its spec check must be open or passed. The comparison and the corrections
+   are left out of ``make all`` and out of that run, because they cannot be built while the record is stale.
 2. ``python3 -m cestune.views.bench_record build/signoff/lna --commit HASH`` writes
    ``views/bench_figures.csv`` from the run, with HASH the commit of step 1.
-3. ``python3 -m cestune.views.corrections`` fits the offsets to the new record.
+3. ``python3 -m cestune.views.corrections build`` fits the offsets to the new record.
 4. ``make copy-views`` copies the offsets to ``cestune/sizing/data/corrections.toml`` where they changed,
    builds the sizing, the profile table and the comparison again, and copies every committed view.
 5. ``python3 -m cestune.views.comparison build --pending`` prints the rows that replace the
    ``todo:model:`` rows of ``signoff/pending``.
 
-Note that the corrections and the comparison cannot be built while the record is stale (``make -k`` builds
-every other output), so their three rebuilt items fail in the run of step 1. They must stand in ``signoff/pending`` for that run, with the
-reason that the record is being renewed, so that it can end SIGNOFF OPEN. The rows are removed with the new
-record.
+A whole run that ends SIGNOFF OPEN or SIGNOFF PASS gives a record too.

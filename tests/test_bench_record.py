@@ -55,7 +55,7 @@ def edit_log(folder, corner, profile, edit):
     path.write_text(edit(path.read_text()))
 
 
-@pytest.mark.parametrize("verdict", ["FAIL", "PARTIAL", "ERROR", None])
+@pytest.mark.parametrize("verdict", ["FAIL", "ERROR", None])
 def test_a_run_that_did_not_end_open_or_pass_is_refused(tmp_path, verdict):
     folder = copy_of_run(tmp_path / "run")
     report = json.loads((folder / "report.json").read_text())
@@ -63,6 +63,20 @@ def test_a_run_that_did_not_end_open_or_pass_is_refused(tmp_path, verdict):
     (folder / "report.json").write_text(json.dumps(report))
     with pytest.raises(bench_record.RecordError, match=f"ends SIGNOFF {verdict}, and a record is taken only"):
         bench_record.record_text(folder, "776b89b")
+
+
+@pytest.mark.parametrize("status, taken", [("open", True), ("pass", True), ("fail", False), (None, False)])
+def test_a_run_of_the_spec_group_alone_is_taken_only_where_its_spec_check_ran(tmp_path, status, taken):
+    folder = copy_of_run(tmp_path / "run")
+    report = json.loads((folder / "report.json").read_text())
+    report["verdict"] = "PARTIAL"
+    report["checks"] = {} if status is None else {"spec": {"status": status}}
+    (folder / "report.json").write_text(json.dumps(report))
+    if taken:
+        assert "(SIGNOFF PARTIAL, " in bench_record.record_text(folder, "776b89b").splitlines()[0]
+    else:
+        with pytest.raises(bench_record.RecordError, match="a partial run gives a record only where"):
+            bench_record.record_text(folder, "776b89b")
 
 
 def test_a_run_that_passed_is_taken(tmp_path):

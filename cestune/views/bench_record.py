@@ -14,7 +14,9 @@ from cestune import files
 
 GENERATOR = "python3 -m cestune.views.bench_record"
 NETLIST = "build/netlist/lna.spice"
-VERDICTS = ("OPEN", "PASS")
+# PARTIAL is a run of the spec group alone, which is how a record is renewed while the committed views are stale
+VERDICTS = ("OPEN", "PASS", "PARTIAL")
+PARTIAL_SPEC = ("open", "pass")
 ROWS = ("s11", "s21", "nf", "iip3", "rf_current", "mu_min", "vce_min_v", "vce_max_v")
 CODES = ("tank1_code", "tank2_code", "tank1_codes_below", "tank1_codes_above", "tank2_codes_below",
          "tank2_codes_above")
@@ -74,9 +76,15 @@ def read_report(folder):
     if not isinstance(report, dict):
         raise RecordError(f"{path} holds no report")
     verdict = report.get("verdict")
+    checks = report.get("checks")
+    spec = checks.get("spec") if isinstance(checks, dict) else None
+    status = spec.get("status") if isinstance(spec, dict) else None
+    if verdict == "PARTIAL" and status not in PARTIAL_SPEC:
+        raise RecordError(f"{path} ends SIGNOFF PARTIAL with the spec check {status or 'not run'}, and a partial "
+                          f"run gives a record only where its spec check is open or passed")
     if verdict not in VERDICTS:
         raise RecordError(f"{path} ends SIGNOFF {verdict}, and a record is taken only from a run that ends "
-                          f"SIGNOFF OPEN or SIGNOFF PASS")
+                          f"SIGNOFF OPEN or SIGNOFF PASS, or from a run of the spec group alone")
     name = report.get("name")
     if not isinstance(name, str) or not re.fullmatch(r"[\w.-]+", name):
         raise RecordError(f"{path} names no configuration")
