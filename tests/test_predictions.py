@@ -19,7 +19,7 @@ def demand():
 
 @pytest.fixture(scope="module")
 def sized(demand):
-    _, rest, _ = sizing.size_at(demand, hbt.read_table(), True)
+    rest = sizing.size_at(demand, hbt.read_table(), True).rest
     return rest[predictions.BASIS], rest["profiles"]
 
 
