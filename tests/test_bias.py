@@ -143,7 +143,7 @@ def test_a_longer_bleed_lets_the_node_rise(design):
 
 
 def test_pmos_figures_are_monotonic_and_bounded():
-    for corner in bias.PMOS_VSG:
+    for corner in bias.pmos_figures():
         values = [bias.pmos_vsg(current, corner) for current in (0.1, 0.3, 1.0, 5.0, 20.0)]
         assert values == sorted(values)
         assert bias.pmos_current_ua(bias.pmos_vsg(4.0, corner), corner) == pytest.approx(4.0, rel=1e-6)

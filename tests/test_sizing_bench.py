@@ -6,18 +6,12 @@ import subprocess
 
 import pytest
 
-from cestune import netlist, sizing
+from cestune import corners, netlist, sizing
 from cestune.sizing import characterise
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "input.sp"
 INDUCTOR = ROOT / "cestune" / "spice" / "inductor2.lib"
-LIBRARIES = {
-    "tt": ("hbt_typ", "res_typ", "cap_typ", 27, 1.5),
-    "slow_cold": ("hbt_wcs", "res_wcs", "cap_wcs", -40, 1.35),
-    "slow_hot": ("hbt_wcs", "res_wcs", "cap_wcs", 125, 1.35),
-    "fast_hot": ("hbt_bcs", "res_bcs", "cap_bcs", 125, 1.65),
-}
 
 
 @pytest.fixture(scope="module")
@@ -36,12 +30,12 @@ def built(tmp_path_factory):
 
 
 def run_bench(build, corner):
-    hbt, res, cap, temperature, vdd = LIBRARIES[corner]
+    setting = corners.get(corner)
     folder = build / f"bench_{corner}"
     characterise.prepare(folder)
     title, *body = BENCH.read_text().splitlines()
-    header = [title, f".lib cornerHBT.lib {hbt}", f".lib cornerRES.lib {res}", f".lib cornerCAP.lib {cap}",
-              f".temp {temperature}", f".param vdd={vdd}", f".include {INDUCTOR}",
+    header = [title, *(f".lib {library} {section}" for library, section in map(setting.library, ("hbt", "res", "cap"))),
+              f".temp {setting.temp:g}", f".param vdd={setting.vdd:g}", f".include {INDUCTOR}",
               f".include {build / 'netlist' / 'lna_input.spice'}"]
     text = "\n".join(header + body).replace("$ROOT/build", str(build))
     found = characterise.values(characterise.run_deck(folder, "input", text + "\n"))
@@ -50,7 +44,7 @@ def run_bench(build, corner):
     return found
 
 
-@pytest.mark.parametrize("corner", list(LIBRARIES))
+@pytest.mark.parametrize("corner", corners.names())
 def test_bench_agrees_with_the_prediction(built, corner):
     predicted = json.loads((built / "sizing" / "sizing.json").read_text())["input"]["predicted"]["corners"][corner]
     found = run_bench(built, corner)

@@ -4,7 +4,7 @@ import shutil
 
 import pytest
 
-from cestune import sizing
+from cestune import corners, sizing
 from cestune.sizing import characterise, equations, hbt, kit_check
 
 
@@ -36,7 +36,7 @@ def test_cap_cmim_values_against_the_kit_model(sized, points):
 
 
 def test_stage_current_from_the_matched_feed(points):
-    for corner in kit_check.CORNERS:
+    for corner in corners.names():
         assert points[corner]["ic_q1_ma"] == pytest.approx(3.0, rel=0.05)
     assert points["tt"]["ic_q1_ma"] == pytest.approx(3.0, rel=0.02)
 
@@ -49,7 +49,7 @@ def test_vce_window_at_every_corner(points):
 
 def test_sizing_vce_agrees_with_the_kit(sized, points):
     _, values = sized
-    for corner in kit_check.CORNERS:
+    for corner in corners.names():
         for name in ("vce_q1_v", "vce_q2_v"):
             assert values["vce"][corner][name] == pytest.approx(points[corner][name], abs=0.01)
 
@@ -59,7 +59,7 @@ def test_kit_check_with_a_missing_size_raises(sized, tmp_path):
     damaged = json.loads(json.dumps(values))
     del damaged["rb"]
     with pytest.raises(KeyError, match="rb"):
-        kit_check.operating_points(damaged, tmp_path, corners=("tt",))
+        kit_check.operating_points(damaged, tmp_path, names=("tt",))
 
 
 def test_kit_check_with_a_garbled_size_raises(sized, tmp_path):
@@ -67,7 +67,7 @@ def test_kit_check_with_a_garbled_size_raises(sized, tmp_path):
     damaged = json.loads(json.dumps(values))
     damaged["divider_top"]["l_um"] = "garbled"
     with pytest.raises(RuntimeError):
-        kit_check.operating_points(damaged, tmp_path, corners=("tt",))
+        kit_check.operating_points(damaged, tmp_path, names=("tt",))
 
 
 def core_deck(current_ma, cex_pf, ls_nh, rls_ohm, frequency_hz):

@@ -10,7 +10,8 @@ from scipy.optimize import brentq
 
 from cestune import sizing
 from cestune import spiral as spiral_model
-from cestune.sizing import cex_bank, equations, hbt, input_stage, output_match, profiles, request, stage_two, tanks
+from cestune.sizing import (cex_bank, equations, hbt, input_stage, output_match, passives, profiles, request, stage_two,
+                            tanks)
 
 MATCH = {"c_top_pf": 0.83, "c_bottom_pf": 0.41, "c_series_pf": 3.1, "bleed_ohm": 20000.0, "load_ohm": 50.0}
 FREQUENCIES_HZ = (0.9e9, 1.93e9, 2.165e9, 2.4417e9, 4.8e9)
@@ -340,7 +341,7 @@ def test_stacked_edge_reflections_are_those_of_one_call_per_corner(demand, table
 def test_kept_ls_resistances_are_those_of_the_spiral(first):
     spiral = input_stage.Spiral(first["ls"]["w_um"], first["ls"]["s_um"], first["ls"]["turns"])
     for corner in ("tt", "fast_hot"):
-        passive = input_stage.PASSIVES[corner]
+        passive = passives.at_corner(corner)
         for d_um in (first["ls"]["d_um"], first["ls"]["d_um"] + 3.0):
             kept = cex_bank.spiral_resistances(spiral.w_um, spiral.s_um, spiral.turns, d_um, 1.85, 1.99, 16, corner)
             frequencies = np.linspace(1.85, 1.99, 16) * 1e9

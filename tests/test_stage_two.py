@@ -112,7 +112,7 @@ def test_kit_check_with_a_missing_size_raises(sized, tmp_path):
     _, _, _, summary = sized
     damaged = {key: value for key, value in summary.items() if key != "degeneration"}
     with pytest.raises(KeyError, match="degeneration"):
-        kit_check.stage_two_points(damaged, 2.0, 125.0, tmp_path, corners=("tt",))
+        kit_check.stage_two_points(damaged, 2.0, 125.0, tmp_path, names=("tt",))
 
 
 @pytest.mark.parametrize("loss_db", [3.0, 12.0, 24.0])

@@ -6,14 +6,13 @@ import pathlib
 import re
 import subprocess
 
+from cestune import corners
 from cestune.sizing import characterise
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent.parent
 BENCH = ROOT / "benches" / "tool.sp"
 INDUCTOR = ROOT / "cestune" / "spice" / "inductor2.lib"
 PROFILES_INCLUDE = ".include $ROOT/build/sizing/profiles.inc"
-LIBRARIES = (("cornerMOSlv.lib", "mos_tt"), ("cornerRES.lib", "res_typ"), ("cornerCAP.lib", "cap_typ"),
-             ("cornerHBT.lib", "hbt_typ"))
 CODES = ("nf_code", "gain_code", "tank1_code", "tank2_code", "cex_code")
 PARALLEL_RUNS = 2
 
@@ -126,10 +125,11 @@ def deck(include, netlist, profile, vdd, vbias, models):
         raise SimulationError(f"{BENCH} has no profile include or no control block")
     title, body = bench.split("\n", 1)
     body = body.replace(PROFILES_INCLUDE, f".include {include}").split("\n.control")[0]
+    typical = corners.typical()
     header = [title]
-    header += [f".lib {models / library} {section}" for library, section in LIBRARIES]
-    header += [".option seed=1", ".temp 27", f".param vdd={vdd}", f".param vbias={vbias}", f".param profile={profile}",
-               f".include {INDUCTOR}", f".include {netlist}"]
+    header += [f".lib {models / library} {section}" for library, section in typical.libraries()]
+    header += [".option seed=1", f".temp {typical.temp:g}", f".param vdd={vdd}", f".param vbias={vbias}",
+               f".param profile={profile}", f".include {INDUCTOR}", f".include {netlist}"]
     return "\n".join(header) + "\n" + body + "\n" + MEASURES
 
 

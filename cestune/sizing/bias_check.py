@@ -1,7 +1,7 @@
 """Kit-model operating points of the bias chain, and the terminal voltages of its sg13_lv devices.
 
-Run as ``python3 -m cestune.sizing.bias_check characterise [folder]`` to print the PMOS figures that bias.py
-carries, or ``python3 -m cestune.sizing.bias_check [build]`` for the operating points of the sized chain.
+Run as ``python3 -m cestune.sizing.bias_check characterise [folder]`` to write the PMOS table that bias.py
+reads, or ``python3 -m cestune.sizing.bias_check [build]`` for the operating points of the sized chain.
 """
 
 import itertools
@@ -14,6 +14,7 @@ from dataclasses import dataclass
 
 import jinja2
 
+from cestune import corners
 from cestune.netlist import micron
 from cestune.sizing import bias as bias_design
 from cestune.sizing import characterise, passives
@@ -24,13 +25,6 @@ PORTS = ["iref", "vbias", "vcc", "gnd", "nf_code[3]", "nf_code[2]", "nf_code[1]"
          "gain_code[2]", "gain_code[1]", "gain_code[0]", "ibias1", "ibias2"]
 TERMINAL_LIMIT_V = 1.32
 
-CORNERS = {
-    "tt": {"mos": "mos_tt", "hbt": "hbt_typ", "res": "res_typ", "temp": 27.0},
-    "slow_cold": {"mos": "mos_ss", "hbt": "hbt_wcs", "res": "res_wcs", "temp": -40.0},
-    "slow_hot": {"mos": "mos_ss", "hbt": "hbt_wcs", "res": "res_wcs", "temp": 125.0},
-    "fast_hot": {"mos": "mos_ff", "hbt": "hbt_bcs", "res": "res_bcs", "temp": 125.0},
-}
-VBIAS = {"nominal": "vbias_v", "low": "vbias_min_v", "high": "vbias_max_v"}
 CHARACTERISE_UA = (0.3, 1.0, 3.0, 6.0, 10.0, 20.0)
 
 
@@ -60,7 +54,7 @@ class Mirror:
 
     def law(self, corner):
         """The mirror as stage_current takes it, with the feed resistors at the corner's sheet resistance."""
-        sheet = bias_design.CORNERS[corner]["sheet_ohm"]
+        sheet = passives.rppd_sheet_ohm(corner)
         return {"ratio": self.ratio,
                 "feed_ohm": passives.rppd_resistance(self.feed["w_um"], self.feed["l_um"], sheet),
                 "feed_ref_ohm": passives.rppd_resistance(self.feed_ref["w_um"], self.feed_ref["l_um"], sheet),
@@ -149,21 +143,20 @@ def worst_stress(stress, limit=TERMINAL_LIMIT_V):
 
 
 def bias_supply(bias, corner):
-    which = bias_design.CORNERS[corner]["vcc"]
-    return bias_design.corner_supply(bias, corner), bias["supply"][VBIAS[which]]
+    supply = bias["supply"]
+    return (bias_design.corner_supply(bias, corner),
+            corners.by_bias_step(corner, supply["vbias_min_v"], supply["vbias_v"], supply["vbias_max_v"]))
 
 
 def deck(bias, corner, stage_codes, mirrors=(), iref=True, subcircuit="bias.spice"):
     """Operating point of the bias subcircuit with its code bits, iref and the stand-in stages."""
-    setting = CORNERS[corner]
+    setting = corners.get(corner)
     vcc, vbias = bias_supply(bias, corner)
-    lines = [
-        f"bias chain operating point at {corner}",
-        f".lib cornerMOSlv.lib {setting['mos']}",
-        f".lib cornerHBT.lib {setting['hbt']}",
-        f".lib cornerRES.lib {setting['res']}",
+    lines = [f"bias chain operating point at {corner}"]
+    lines += [f".lib {library} {section}" for library, section in map(setting.library, ("mos", "hbt", "res"))]
+    lines += [
         f".include {subcircuit}",
-        f".temp {setting['temp']}",
+        f".temp {setting.temp}",
         f"vsupply vcc 0 {vcc}",
         f"vbiasrail vbias 0 {vbias}",
     ]
@@ -221,13 +214,14 @@ def operating_point(bias, corner, stage_codes, folder, mirrors=(), iref=True, na
 
 
 def pmos_deck(corner):
-    setting = CORNERS[corner]
+    setting = corners.get(corner)
+    library, section = setting.library("mos")
     device = bias_design.MIRROR_PMOS
-    lines = [f"sg13_lv_pmos finger at {corner}", f".lib cornerMOSlv.lib {setting['mos']}", f".temp {setting['temp']}",
+    lines = [f"sg13_lv_pmos finger at {corner}", f".lib {library} {section}", f".temp {setting.temp}",
              "vsource s 0 1.5"]
     for k, current in enumerate(CHARACTERISE_UA):
         lines += [f"i{k} d{k} 0 {current}u",
-                  f"xp{k} d{k} d{k} s s sg13_lv_pmos w={micron(device['w_um'])} l={micron(device['l_um'])} ng=1 m=1"]
+                  f"xp{k} d{k} d{k} s s sg13_lv_pmos w={device['w_um']:g}u l={device['l_um']:g}u ng=1 m=1"]
     lines += [".control", "op"]
     lines += [f"let vsg_{k} = 1.5 - v(d{k})" for k in range(len(CHARACTERISE_UA))]
     lines += [f"print {' '.join(f'vsg_{k}' for k in range(len(CHARACTERISE_UA)))}", ".endc", ".end", ""]
@@ -238,7 +232,7 @@ def characterise_pmos(folder):
     folder = pathlib.Path(folder)
     characterise.prepare(folder)
     table = {}
-    for corner in CORNERS:
+    for corner in corners.names():
         found = characterise.values(characterise.run_deck(folder, f"pmos_{corner}", pmos_deck(corner)))
         try:
             table[corner] = tuple((current, round(found[f"vsg_{k}"], 4)) for k, current in enumerate(CHARACTERISE_UA))
@@ -247,18 +241,29 @@ def characterise_pmos(folder):
     return table
 
 
+def pmos_rows(folder):
+    return [[corner, corners.get(corner).temp, current, voltage]
+            for corner, pairs in characterise_pmos(folder).items() for current, voltage in pairs]
+
+
+def write_pmos(rows, stamp, path=bias_design.PMOS_TABLE):
+    characterise.write_table(path, "python3 -m cestune.sizing.bias_check characterise "
+                             "(cestune/sizing/bias_check.py), ngspice op runs of one MIRROR_PMOS finger of "
+                             "cestune/sizing/bias.py with the kit's sg13_lv_pmos models",
+                             bias_design.PMOS_COLUMNS, rows, stamp)
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if argv and argv[0] == "characterise":
-        folder = pathlib.Path(argv[1] if len(argv) > 1 else "build/scratch_bias/characterise")
-        for corner, rows in characterise_pmos(folder).items():
-            print(f'    "{corner}": {rows},')
-        return 0
+        from cestune.sizing import kit_tables
+
+        return kit_tables.main(argv[1:], default="pmos_vsg")
     build = pathlib.Path(argv[0] if argv else "build")
     sizing = json.loads((build / "sizing" / "sizing.json").read_text())
     bias = sizing["bias"]
     folder = build / "scratch_bias" / "check"
-    for corner in CORNERS:
+    for corner in corners.names():
         for codes, iref in (((15, 15), True), ((0, 0), True), ((15, 15), False)):
             figures, _, stress = operating_point(bias, corner, codes, folder, iref=iref)
             device, volts, pair = worst_stress(stress, limit=math.inf)

@@ -15,6 +15,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.optimize import brentq
 
+from cestune import corners
 from cestune.sizing import characterise, equations, hbt, input_stage, passives
 
 BITS = 2
@@ -104,7 +105,7 @@ class Devices:
         key = round(current_ma, 6)
         if key not in self.cache:
             self.cache[key] = {corner: hbt.operating(input_stage.Q1, current_ma, corner, self.table)
-                               for corner in input_stage.CORNERS}
+                               for corner in corners.names()}
         return self.cache[key]
 
 
@@ -127,7 +128,7 @@ def needed_cex_pf(device, first, lg_nh, request, extra_ff=(0.0, 0.0)):
 def spiral_resistances(w_um, s_um, turns, d_um, low_ghz, high_ghz, points, corner):
     """Series resistance of Ls over the band at the corner; it depends on neither Lg nor the code."""
     spiral = input_stage.Spiral(w_um, s_um, turns)
-    passive = input_stage.PASSIVES[corner]
+    passive = passives.at_corner(corner)
     frequencies = np.linspace(low_ghz, high_ghz, points) * 1e9
     resistances = np.array([spiral.resistance_ohm(d_um, frequency, passive.metal, passive.temperature_c)
                             for frequency in frequencies])

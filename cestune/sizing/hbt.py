@@ -7,6 +7,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from cestune import corners
 from cestune.sizing import characterise
 
 TABLE = characterise.TABLE
@@ -53,10 +54,18 @@ def read_table(path=TABLE):
                 values = {name: float(row[name]) for name in NUMERIC}
             except (KeyError, TypeError, ValueError) as error:
                 raise ValueError(f"{path} line {line_number}: {error}") from None
-            key = (row["corner"], int(values["nx"]))
-            rows.setdefault(key, []).append(values)
+            corner = row["corner"]
+            if corner not in corners.names():
+                raise ValueError(f"{path} line {line_number}: unknown corner {corner!r}")
+            if values["temp_c"] != corners.get(corner).temp:
+                raise ValueError(f"{path} line {line_number}: {corner} was run at {values['temp_c']:g} C, the table "
+                                 f"of corners sets {corners.get(corner).temp:g} C")
+            rows.setdefault((corner, int(values["nx"])), []).append(values)
     if not rows:
         raise ValueError(f"{path} holds no rows")
+    missing = [corner for corner in corners.names() if not any(key[0] == corner for key in rows)]
+    if missing:
+        raise ValueError(f"{path} holds no rows at {', '.join(missing)}; run python3 -m cestune.sizing.characterise")
     return rows
 
 

@@ -6,6 +6,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.optimize import brentq, fsolve
 
+from cestune import corners
 from cestune import spiral as spiral_model
 from cestune.layout import spiral as spiral_layout
 from cestune.sizing import equations, hbt, passives
@@ -44,24 +45,6 @@ WIRING_EMITTER_FF = 47.0
 # tank one is not sized yet; the bench loads Q2 with this resistance in its place
 TANK_STAND_IN_OHM = 300.0
 
-CORNERS = ("tt", "slow_cold", "slow_hot", "fast_hot")
-
-
-@dataclass(frozen=True)
-class Passives:
-    """MIM scale of the kit's capacitor corner (cap_carea), metal corner and temperature of the spiral."""
-
-    cap_scale: float
-    metal: str
-    temperature_c: float
-
-
-PASSIVES = {
-    "tt": Passives(1.0, "typical", 27.0),
-    "slow_cold": Passives(1.1, "maximum", -40.0),
-    "slow_hot": Passives(1.1, "maximum", 125.0),
-    "fast_hot": Passives(0.9, "minimum", 125.0),
-}
 # Re(Zin) at tt may be set above the source, so that the hot corners, where gm falls, still match
 RESISTANCE_TARGETS = np.array([1.0, 1.05, 1.1, 1.15, 1.2])
 BAND_POINTS = 64
@@ -126,7 +109,7 @@ def parameters(device, match, frequency_hz, request, corner="tt", extra_ff=(0.0,
     extra_ff adds capacitance from the base and from the emitter of Q1 to ground (the Cex bank's switches).
     """
     lg_h = match.lg_nh * 1e-9
-    passive = PASSIVES[corner]
+    passive = passives.at_corner(corner)
     extra_base, extra_emitter = extra_ff
     return {
         "gm": device.gm_s,
@@ -269,10 +252,9 @@ def divider(request, spiral, d_um, table):
 
 def cascode_vce(request, top_ohm, bottom_ohm, spiral, d_um, table):
     """VCE of Q1 and Q2 from the divider at the four corners, with the collector of Q2 at vcc."""
-    supplies = {"tt": request.vcc_v, "slow_cold": request.vcc_min_v, "slow_hot": request.vcc_min_v,
-                "fast_hot": request.vcc_max_v}
     result = {}
-    for corner, vcc in supplies.items():
+    for corner in corners.names():
+        vcc = corners.by_supply_step(corner, request.vcc_min_v, request.vcc_v, request.vcc_max_v)
         q2 = hbt.operating(Q2, request.stage_current_ma, corner, table)
         thevenin = top_ohm * bottom_ohm / (top_ohm + bottom_ohm)
         base = vcc * bottom_ohm / (top_ohm + bottom_ohm) - q2.ib_ua * 1e-6 * thevenin
@@ -312,7 +294,7 @@ def size(request, table=None):
     stage = request.stage_current_ma
     centre = request.centre_ghz * 1e9
     try:
-        devices = {corner: hbt.operating(Q1, stage, corner, table) for corner in CORNERS}
+        devices = {corner: hbt.operating(Q1, stage, corner, table) for corner in corners.names()}
     except ValueError as error:
         raise SizingError(f"stage_one.current_ma = {stage:g} mA is outside what Q1 can be sized for: {error}") from None
     typical = devices["tt"]
@@ -406,6 +388,6 @@ def size(request, table=None):
             "f0_ghz": round(resonance_ghz(typical, match, request), 4),
             "reference": "package side of Lg",
             "wiring_ff": {"base": WIRING_BASE_FF, "emitter": WIRING_EMITTER_FF},
-            "corners": {corner: predict(corner) for corner in CORNERS},
+            "corners": {corner: predict(corner) for corner in corners.names()},
         },
     }

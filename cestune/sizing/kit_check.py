@@ -9,32 +9,29 @@ import json
 import pathlib
 import sys
 
+from cestune import corners
 from cestune.sizing import characterise
 
-CORNERS = {
-    "tt": {"hbt": "hbt_typ", "res": "res_typ", "temp": 27.0, "supply": "nominal"},
-    "slow_cold": {"hbt": "hbt_wcs", "res": "res_wcs", "temp": -40.0, "supply": "low"},
-    "slow_hot": {"hbt": "hbt_wcs", "res": "res_wcs", "temp": 125.0, "supply": "low"},
-    "fast_hot": {"hbt": "hbt_bcs", "res": "res_bcs", "temp": 125.0, "supply": "high"},
-}
 RESISTORS = ("rb", "rb_ref", "divider_top", "divider_bottom")
 CAPACITORS = ("cin", "cex", "cdec")
-CAP_LIBRARY = {"tt": "cap_typ", "slow_cold": "cap_wcs", "slow_hot": "cap_wcs", "fast_hot": "cap_bcs"}
 
 
-def supply_v(sizing, which, tolerance=0.1):
-    return {"nominal": 1.0, "low": 1 - tolerance, "high": 1 + tolerance}[which] * sizing["vcc_v"]
+def supply_v(vcc_v, corner, tolerance=0.1):
+    """vcc at the corner, the nominal vcc_v moved by the tolerance in the direction of the corner's supply."""
+    return (1 + corners.supply_step(corner) * tolerance) * vcc_v
+
+
+def corner_lines(corner, kinds):
+    setting = corners.get(corner)
+    lines = [f".lib {library} {section}" for library, section in map(setting.library, kinds)]
+    return lines + [f".temp {setting.temp}"]
 
 
 def deck(sizing, corner):
-    setting = CORNERS[corner]
-    vcc = supply_v(sizing, setting["supply"])
+    vcc = supply_v(sizing["vcc_v"], corner)
     lines = [
         f"stage one operating point at {corner}",
-        f".lib cornerHBT.lib {setting['hbt']}",
-        f".lib cornerRES.lib {setting['res']}",
-        f".lib cornerCAP.lib {CAP_LIBRARY[corner]}",
-        f".temp {setting['temp']}",
+        *corner_lines(corner, ("hbt", "res", "cap")),
         f"vsupply vcc 0 {vcc}",
         "vout vcc out 0",
         f"iref 0 ibias {sizing['ibias_ua']}u",
@@ -70,11 +67,11 @@ def deck(sizing, corner):
     return "\n".join(lines)
 
 
-def operating_points(sizing, folder, corners=tuple(CORNERS)):
+def operating_points(sizing, folder, names=None):
     folder = pathlib.Path(folder)
     characterise.prepare(folder)
     result = {}
-    for corner in corners:
+    for corner in corners.names() if names is None else names:
         found = characterise.values(characterise.run_deck(folder, f"stage_one_{corner}", deck(sizing, corner)))
         names = (["vce_q1_v", "vce_q2_v", "ic_q1_ma", "vce_qref_v"] + [f"r_{name}" for name in RESISTORS]
                  + [f"c_{name}_pf" for name in CAPACITORS])
@@ -115,13 +112,10 @@ STAGE_TWO_RESISTORS = ("degeneration", "degeneration_ref", "rb", "rb_ref", "divi
 
 
 def stage_two_deck(stage, current_ma, reference_ua, corner, tolerance=0.1):
-    setting = CORNERS[corner]
-    vcc = {"nominal": 1.0, "low": 1 - tolerance, "high": 1 + tolerance}[setting["supply"]] * stage["vcc_v"]
+    vcc = supply_v(stage["vcc_v"], corner, tolerance)
     lines = [
         f"stage two operating point at {corner}, {current_ma} mA",
-        f".lib cornerHBT.lib {setting['hbt']}",
-        f".lib cornerRES.lib {setting['res']}",
-        f".temp {setting['temp']}",
+        *corner_lines(corner, ("hbt", "res")),
         f"vsupply vcc 0 {vcc}",
         "vout vcc t2 0",
         f"iref 0 ibias2 {reference_ua}u",
@@ -144,12 +138,12 @@ def stage_two_deck(stage, current_ma, reference_ua, corner, tolerance=0.1):
     return "\n".join(lines)
 
 
-def stage_two_points(stage, current_ma, reference_ua, folder, corners=tuple(CORNERS)):
+def stage_two_points(stage, current_ma, reference_ua, folder, names=None):
     """Operating points of stage two with its reference current forced into ibias2."""
     folder = pathlib.Path(folder)
     characterise.prepare(folder)
     result = {}
-    for corner in corners:
+    for corner in corners.names() if names is None else names:
         name = f"stage_two_{corner}_{current_ma:g}ma".replace(".", "p")
         found = characterise.values(characterise.run_deck(folder, name,
                                                           stage_two_deck(stage, current_ma, reference_ua, corner)))

@@ -6,9 +6,13 @@ sheet resistance of 260 ohm/sq (rsh_rppd), and the rppd subcircuit adds a head r
 (rzspec) divided by the width at each end.
 """
 
+import functools
 import math
+from typing import NamedTuple
 
 from scipy.optimize import brentq
+
+from cestune import corners
 
 CMIM_AREA_F_PER_UM2 = 1.5e-15
 CMIM_EDGE_F_PER_UM = 40e-18
@@ -25,6 +29,40 @@ RPPD_HEAD_OHM_UM = 35.0
 RPPD_MINIMUM_WIDTH_UM = 0.5
 RPPD_MINIMUM_LENGTH_UM = 0.5
 RPPD_GRID_UM = 0.01
+
+# cap_carea of each capacitor section over that of cap_typ
+MIM_SCALE = {"cap_typ": 1.0, "cap_wcs": 1.1, "cap_bcs": 0.9}
+# rsh_rppd of each resistor section
+RPPD_SHEET_BY_SECTION = {"res_typ": 260.0, "res_wcs": 286.0, "res_bcs": 234.0}
+# metal corner of the project's spiral that goes with each resistor section
+SPIRAL_METAL = {"res_typ": "typical", "res_wcs": "maximum", "res_bcs": "minimum"}
+
+
+class Passives(NamedTuple):
+    """MIM scale, spiral metal corner and temperature at a corner of the table."""
+
+    cap_scale: float
+    metal: str
+    temperature_c: float
+
+
+def _section(table, corner, kind):
+    section = corners.get(corner).section(kind)
+    if section not in table:
+        raise ValueError(f"no figure for the kit section {section} of corner {corner}")
+    return table[section]
+
+
+@functools.cache
+def at_corner(corner):
+    return Passives(_section(MIM_SCALE, corner, "cap"), _section(SPIRAL_METAL, corner, "res"),
+                    corners.get(corner).temp)
+
+
+@functools.cache
+def rppd_sheet_ohm(corner):
+    """rppd body sheet resistance of the corner's resistor section."""
+    return _section(RPPD_SHEET_BY_SECTION, corner, "res")
 
 
 def on_grid(value, grid):

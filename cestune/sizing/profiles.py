@@ -12,7 +12,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from cestune.sizing import cex_bank, equations, hbt, input_stage, stage_two, tanks
+from cestune.sizing import cex_bank, equations, hbt, input_stage, passives, stage_two, tanks
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -277,7 +277,7 @@ class Model:
         self.profile = profile
         self.corner = corner
         self.band = cex_bank.band_request(design.request, profile)
-        self.passive = input_stage.PASSIVES[corner]
+        self.passive = passives.at_corner(corner)
         self.tanks = {"t1": bare(design.tank_one), "t2": bare(design.tank_two)}
         self.devices = {}
         self.impedances = {}

@@ -1,13 +1,14 @@
 """RF-rail current of a profile at a corner: stages, references, bias chain, dividers and tank bias."""
 
+from cestune import corners
 from cestune.sizing import bias as bias_design
-from cestune.sizing import hbt
+from cestune.sizing import hbt, passives
 
 # rppd body coefficients of the kit's resistor model (tnom 27 C)
 RPPD_TC1 = 170e-6
 RPPD_TC2 = 0.4e-6
 BETA_PASSES = 3
-CORNERS = ("tt", "slow_cold", "slow_hot", "fast_hot")
+CORNERS = corners.names()
 # the hottest corner at the highest supply, where the budget is judged
 BUDGET_CORNER = "fast_hot"
 
@@ -16,9 +17,9 @@ REFERENCE = hbt.Device(instances=1, nx=1)
 
 def resistance_scale(corner):
     """rppd at the corner over its typical value at 27 C."""
-    setting = bias_design.CORNERS[corner]
-    rise = setting["temperature_c"] - 27.0
-    return setting["sheet_ohm"] / bias_design.CORNERS["tt"]["sheet_ohm"] * (1 + RPPD_TC1 * rise + RPPD_TC2 * rise ** 2)
+    rise = corners.get(corner).temp - 27.0
+    sheet = passives.rppd_sheet_ohm(corner) / passives.rppd_sheet_ohm(corners.TYPICAL)
+    return sheet * (1 + RPPD_TC1 * rise + RPPD_TC2 * rise ** 2)
 
 
 def divider_ma(vcc_v, top_ohm, bottom_ohm, corner):

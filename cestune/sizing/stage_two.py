@@ -9,6 +9,7 @@ from dataclasses import dataclass
 
 from scipy.optimize import brentq
 
+from cestune import corners
 from cestune.sizing import hbt, passives
 from cestune.sizing.input_stage import (DIVIDER_CURRENT_MA, RB_OHM, RPPD_DIVIDER_WIDTH_UM,
                                         RPPD_FEED_WIDTH_UM, SizingError, VCE_MARGIN_V, VCE_MIN_V, bypass_pf,
@@ -76,15 +77,17 @@ def divider_voltage(top_ohm, bottom_ohm, vcc_v, base_ua):
 
 
 def supplies(request):
-    return {"tt": request.vcc_v, "slow_cold": request.vcc_min_v, "slow_hot": request.vcc_min_v,
-            "fast_hot": request.vcc_max_v}
+    return {corner: corners.by_supply_step(corner, request.vcc_min_v, request.vcc_v, request.vcc_max_v)
+            for corner in corners.names()}
 
 
 def divider(request, degeneration_ohm, largest_ma, table):
     """Divider that holds VCE of Q3 at the floor plus the margin at the largest current and the low supply."""
     total = request.vcc_v / (DIVIDER_CURRENT_MA * 1e-3)
     worst = None
-    for corner in ("slow_cold", "slow_hot"):
+    for corner in corners.names():
+        if corners.supply_step(corner) >= 0:
+            continue
         q4 = hbt.operating(Q4, largest_ma, corner, table)
         needed = VCE_MIN_V + VCE_MARGIN_V + q4.vbe_v + largest_ma * 1e-3 * degeneration_ohm
         candidate = (needed, q4.ib_ua)

@@ -16,18 +16,13 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from cestune import corners
 from cestune.sizing import characterise
 
 TABLE = pathlib.Path(__file__).with_name("data") / "varactor.csv"
 COLUMNS = ["corner", "temp_c", "l_um", "finger_um", "ng", "vgb_v", "c_ff", "q"]
 NUMERIC = COLUMNS[1:]
 
-CORNERS = {
-    "tt": ("mos_tt", 27.0),
-    "slow_cold": ("mos_ss", -40.0),
-    "slow_hot": ("mos_ss", 125.0),
-    "fast_hot": ("mos_ff", 125.0),
-}
 LENGTHS_UM = (0.3, 0.5, 1.0)
 FINGERS = (1, 2, 4, 8)
 FINGERS_UM = (1.0, 2.0, 4.0)
@@ -46,8 +41,9 @@ def instance(name, gate, other, l_um, finger_um, ng):
 
 
 def deck(corner):
-    library, temperature = CORNERS[corner]
-    lines = [f"sg13_lv_pmos varactor at {corner}", f".lib cornerMOSlv.lib {library}", f".temp {temperature}"]
+    setting = corners.get(corner)
+    library, section = setting.library("mos")
+    lines = [f"sg13_lv_pmos varactor at {corner}", f".lib {library} {section}", f".temp {setting.temp}"]
     devices = [(l_um, finger_um, ng) for l_um in LENGTHS_UM for finger_um in FINGERS_UM for ng in FINGERS]
     for k, (l_um, finger_um, ng) in enumerate(devices):
         lines += [f"vg{k} g{k} 0 dc 0 ac 1", instance(f"xv{k}", f"g{k}", "0", l_um, finger_um, ng)]
@@ -82,7 +78,8 @@ def parse(output, devices):
 def characterise_all(folder):
     characterise.prepare(folder)
     table = []
-    for corner, (_, temperature) in CORNERS.items():
+    for corner in corners.names():
+        temperature = corners.get(corner).temp
         text, devices = deck(corner)
         rows = parse(characterise.run_deck(folder, f"varactor_{corner}", text), devices)
         for (_, _), (vgb, l_um, finger_um, ng, c_ff, q) in sorted(rows.items()):
@@ -90,10 +87,10 @@ def characterise_all(folder):
     return table
 
 
-def write(rows, path=TABLE):
+def write(rows, stamp, path=TABLE):
     characterise.write_table(path, "python3 -m cestune.sizing.varactor (cestune/sizing/varactor.py), ngspice with "
                              f"the kit's sg13_lv_pmos models (rfmode={RF_MODE}) at {FREQUENCY_HZ / 1e9:g} GHz",
-                             COLUMNS, rows)
+                             COLUMNS, rows, stamp)
 
 
 # reading
@@ -130,8 +127,11 @@ def read_table(path=TABLE):
                 raise VaractorError(f"{path} line {line_number}: {error}") from None
             if not all(math.isfinite(value) for value in values.values()) or values["c_ff"] <= 0 or values["q"] <= 0:
                 raise VaractorError(f"{path} line {line_number}: C and Q must be positive numbers")
-            if row["corner"] not in CORNERS:
+            if row["corner"] not in corners.names():
                 raise VaractorError(f"{path} line {line_number}: unknown corner {row['corner']!r}")
+            if values["temp_c"] != corners.get(row["corner"]).temp:
+                raise VaractorError(f"{path} line {line_number}: {row['corner']} was run at {values['temp_c']:g} C, "
+                                    f"the table of corners sets {corners.get(row['corner']).temp:g} C")
             key = (row["corner"], round(values["l_um"], 4), round(values["finger_um"], 4), int(values["ng"]))
             points.setdefault(key, []).append((values["vgb_v"], values["c_ff"], values["q"]))
     if not points:
@@ -155,11 +155,9 @@ def curve(table, corner, l_um, finger_um, ng):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = pathlib.Path(argv[0] if argv else "build/scratch_tanks/varactor")
-    write(characterise_all(folder))
-    print(f"wrote {TABLE}")
-    return 0
+    from cestune.sizing import kit_tables
+
+    return kit_tables.main(argv, default="varactor")
 
 
 if __name__ == "__main__":
