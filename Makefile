@@ -4,10 +4,16 @@ REQUEST ?= cestune/request.toml
 CESTUNE = $(PYTHON) -m cestune --build $(BUILD)
 
 # each step's own sources; the sizing also reads the spiral geometry of layout/spiral.py and layers.py
+CORNERS = cestune/corners.py signoff/lna.limits.toml
 SIZING_SOURCES = $(wildcard cestune/sizing/*.py cestune/sizing/data/*) cestune/spiral.py cestune/process.py \
-	cestune/layout/spiral.py cestune/layers.py
+	cestune/layout/spiral.py cestune/layers.py $(CORNERS)
 NETLIST_SOURCES = $(wildcard cestune/netlist/*.py cestune/netlist/templates/*.j2)
-REFINE_SOURCES = $(wildcard cestune/refine/*.py) benches/tool.sp cestune/spice/inductor2.lib
+REFINE_SOURCES = $(wildcard cestune/refine/*.py) benches/tool.sp cestune/spice/inductor2.lib $(CORNERS)
+# the kit tables, their generators and the kit model files that their decks can read
+KIT_TABLES = $(addprefix cestune/sizing/data/,npn13g2.csv varactor.csv pmos_vsg.csv)
+KIT_TABLE_SOURCES = $(addprefix cestune/sizing/,kit_tables.py characterise.py varactor.py bias_check.py bias.py) \
+	$(CORNERS)
+KIT_MODELS = $(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/*.lib)
 VIEWS_SOURCES = $(wildcard cestune/views/*.py)
 LAYOUT_SOURCES = $(wildcard cestune/layout/*.py) cestune/layers.py cestune/netlist/__init__.py
 EXTRACT_SOURCES = $(wildcard cestune/extract/*.py cestune/extract/*.lvs) cestune/process.py cestune/layers.py \
@@ -23,7 +29,13 @@ $(BUILD)/.installed: pyproject.toml
 
 install: $(BUILD)/.installed
 
-$(BUILD)/sizing/sizing.json: $(BUILD)/.installed $(SIZING_SOURCES) $(REQUEST)
+# The check rebuilds only the stale tables. The witness then takes the time of its newest input rather than the
+# present, so that the sizing is made again only when a table or one of its own sources is newer than it.
+$(BUILD)/sizing/kit_tables.checked: $(KIT_TABLES) $(KIT_TABLE_SOURCES) $(KIT_MODELS) | $(BUILD)/.installed
+	$(PYTHON) -m cestune.sizing.kit_tables --if-stale
+	mkdir -p $(@D) && touch -r "$$(ls -td $^ | head -n 1)" $@
+
+$(BUILD)/sizing/sizing.json: $(BUILD)/.installed $(BUILD)/sizing/kit_tables.checked $(SIZING_SOURCES) $(REQUEST)
 	$(CESTUNE) size --request $(REQUEST)
 
 $(BUILD)/netlist/lna_input.spice $(BUILD)/netlist/lna.spice &: $(BUILD)/sizing/sizing.json $(NETLIST_SOURCES)
