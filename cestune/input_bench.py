@@ -118,7 +118,7 @@ def main(argv=None):
     try:
         limit = row_limit()
         values = {}
-        for name, corner in corners.read().items():
+        for name, corner in corners.table().items():
             values[name] = run(args.folder / name, corner, args.netlist, ROOT)["s11_db"]
         lines, failing, _ = judge(values, limit)
     except (BenchError, corners.CornerError) as error:

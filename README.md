@@ -87,6 +87,35 @@ the hash of the current sizing.json, and refuses a refined.json of another sizin
 The committed profile table (`views/profile_table.csv`, `doc/profile_table.rst`) must equal the built one;
 `make copy-views` refreshes it after a change of the sizing.
 
+## Corners and kit tables
+
+The four corners tt, slow_cold, slow_hot and fast_hot are read from `signoff/lna.limits.toml` by
+`cestune/corners.py`. Every step that predicts or simulates at a corner takes the kit's library sections, the
+temperature and the direction of the supplies from there. At a corner whose vdd lies below that of tt, the
+sizing takes the request's vcc less its tolerance, and above it the request's vcc plus its tolerance (vbias
+likewise). The figures that belong to a kit section, such as the rppd sheet resistance, the MIM scale and the
+metal corner of the spiral, are kept by section in `cestune/sizing/passives.py` and looked up through the
+corner. The reader refuses a limits file that lacks one of the four corners or names another, and a corner
+without its process, vdd, temp or params.vbias. Only tt may leave out its hbt, res and cap sections, which are
+then typical.
+
+The sizing reads three tables of kit characterisation from `cestune/sizing/data/`:
+
+| table | generator | contents |
+| --- | --- | --- |
+| npn13g2.csv | `python3 -m cestune.sizing.characterise` | npn13G2 operating points and Y parameters at 2.165 GHz |
+| varactor.csv | `python3 -m cestune.sizing.varactor` | C and Q of the sg13_lv_pmos varactor at 2.165 GHz |
+| pmos_vsg.csv | `python3 -m cestune.sizing.bias_check characterise` | VSG of one PMOS mirror finger against its current |
+
+The first line of a table names its generator and ends with a stamp, the sha256 over the kit model files that
+its decks read, the generator's own sources and the corners that it ran.
+`python3 -m cestune.sizing.kit_tables --check` names every table whose stamp differs from the one that the kit
+and the sources give now, and `--if-stale` rebuilds exactly those tables and leaves the fresh ones untouched.
+A missing kit file or source stops both with status 2. `make` runs the check before the sizing, so `make size`
+needs `PDK_ROOT` even when the tables are fresh, and the sizing is made again only when a table or one of its
+own sources is newer than it. The compiled device models that the kit's `.spiceinit` loads (psp103 and the
+others under `libs.tech/ngspice/osdi`) are not part of the stamp.
+
 ## Tools
 
 | tool | used for |
