@@ -127,10 +127,10 @@ def test_corners_of_one_section_share_its_figures():
     assert passives.at_corner("slow_cold").temperature_c != passives.at_corner("slow_hot").temperature_c
 
 
-def test_a_section_without_figures_raises(monkeypatch):
-    monkeypatch.setattr(passives, "MIM_SCALE", {"cap_typ": 1.0})
+def test_a_section_without_figures_raises():
+    assert passives.section_figure({"cap_typ": 1.0}, "tt", "cap") == 1.0
     with pytest.raises(ValueError, match="cap_wcs of corner slow_cold"):
-        passives._section(passives.MIM_SCALE, "slow_cold", "cap")
+        passives.section_figure({"cap_typ": 1.0}, "slow_cold", "cap")
 
 
 # the tanks keep their own constants until they read this module; they must agree with it

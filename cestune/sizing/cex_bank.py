@@ -295,10 +295,11 @@ def switch_deck():
     size = f"w={SWITCH_W_UM:g}u l={SWITCH_L_UM:g}u ng={SWITCH_FINGERS}"
     bias = passives.rppd(BIAS_OHM, input_stage.RPPD_FEED_WIDTH_UM)
     frequency = hbt.FREQUENCY_HZ
+    typical = corners.typical()
     lines = [
         "sg13_lv_nmos switch of the Cex bank",
-        ".lib cornerMOSlv.lib mos_tt",
-        ".lib cornerRES.lib res_typ",
+        *(f".lib {library} {section}" for library, section in map(typical.library, ("mos", "res"))),
+        f".temp {typical.temp:g}",
         "von gon 0 1.2",
         "vdon don 0 dc 0 ac 1",
         f"xon don gon 0 0 sg13_lv_nmos {size}",

@@ -46,7 +46,7 @@ class Passives(NamedTuple):
     temperature_c: float
 
 
-def _section(table, corner, kind):
+def section_figure(table, corner, kind):
     section = corners.get(corner).section(kind)
     if section not in table:
         raise ValueError(f"no figure for the kit section {section} of corner {corner}")
@@ -55,14 +55,14 @@ def _section(table, corner, kind):
 
 @functools.cache
 def at_corner(corner):
-    return Passives(_section(MIM_SCALE, corner, "cap"), _section(SPIRAL_METAL, corner, "res"),
+    return Passives(section_figure(MIM_SCALE, corner, "cap"), section_figure(SPIRAL_METAL, corner, "res"),
                     corners.get(corner).temp)
 
 
 @functools.cache
 def rppd_sheet_ohm(corner):
     """rppd body sheet resistance of the corner's resistor section."""
-    return _section(RPPD_SHEET_BY_SECTION, corner, "res")
+    return section_figure(RPPD_SHEET_BY_SECTION, corner, "res")
 
 
 def on_grid(value, grid):
