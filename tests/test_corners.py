@@ -142,3 +142,17 @@ def test_the_constants_of_the_tanks_agree():
         assert tanks.CORNER_SUPPLY[name] == corners.supply_step(name)
         assert tanks.CORNER_PASSIVES[name] == tuple(passives.at_corner(name))
         assert tanks.SPICE_LIBRARIES[name] == tuple(corner.section(kind) for kind in ("mos", "res", "cap"))
+
+
+def test_a_misspelt_corner_stops_the_sizing_with_one_line(monkeypatch, tmp_path, capsys):
+    from cestune import cli
+
+    monkeypatch.setattr(corners, "LIMITS", CASES / "misspelt_corner.toml")
+    corners.table.cache_clear()
+    try:
+        assert cli.main(["--build", str(tmp_path / "build"), "size"]) == 2
+    finally:
+        corners.table.cache_clear()
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1 and "corner slow_hott is not one of" in error and "perhaps slow_hot" in error
+    assert not (tmp_path / "build").exists()

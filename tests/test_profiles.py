@@ -3,7 +3,7 @@ import types
 
 import pytest
 
-from cestune.sizing import input_stage, profiles
+from cestune.sizing import input_stage, passives, profiles
 
 LIMITS = {"s21_db": 15.0 + profiles.MARGINS["s21_db"], "nf_db": 3.0 - profiles.MARGINS["nf_db"],
           "iip3_dbm": -10.0 + profiles.MARGINS["iip3_dbm"]}
@@ -117,7 +117,7 @@ def test_garbled_cascade_raises(values):
 def bare_model(build, temperature_c=27.0):
     model = object.__new__(profiles.Model)
     model.design = types.SimpleNamespace(request=types.SimpleNamespace(source_ohm=50.0, load_ohm=50.0))
-    model.passive = input_stage.Passives(1.0, "typical", temperature_c)
+    model.passive = passives.Passives(1.0, "typical", temperature_c)
     model.network = build
     return model
 

@@ -8,11 +8,18 @@ from cestune.sizing import hbt, passives
 RPPD_TC1 = 170e-6
 RPPD_TC2 = 0.4e-6
 BETA_PASSES = 3
-CORNERS = corners.names()
 # the hottest corner at the highest supply, where the budget is judged
 BUDGET_CORNER = "fast_hot"
 
 REFERENCE = hbt.Device(instances=1, nx=1)
+
+
+def __getattr__(name):
+    # CORNERS is looked up when it is used, so that importing the sizing (as the netlist step does) never reads
+    # the limits
+    if name == "CORNERS":
+        return corners.names()
+    raise AttributeError(f"module {__name__!r} has no attribute {name!r}")
 
 
 def resistance_scale(corner):
