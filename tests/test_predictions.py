@@ -6,7 +6,7 @@ import types
 import numpy as np
 import pytest
 
-from cestune import cli, sizing
+from cestune import cli, corners, sizing
 from cestune.sizing import hbt, input_stage, predictions, profiles, rail, request
 
 CASES = pathlib.Path(__file__).parent / "cases" / "corrections"
@@ -302,7 +302,7 @@ def test_the_tones_lie_on_the_bench_grid(centre):
 def test_every_corner_and_profile_in_the_table_order(forecast, demand):
     names = [profile.name for profile in demand.profiles]
     assert [(point["corner"], point["profile"], point["name"]) for point in forecast["points"]] == \
-        [(corner, index, name) for corner in predictions.CORNERS for index, name in enumerate(names)]
+        [(corner, index, name) for corner in corners.names() for index, name in enumerate(names)]
     assert list(forecast) == ["generator", "corrections", "points", "current_ratio_fast_over_slow_hot"]
 
 

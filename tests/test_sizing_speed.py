@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from cestune import sizing
+from cestune import corners, sizing
 from cestune import spiral as spiral_model
 from cestune.sizing import (cex_bank, equations, hbt, input_stage, output_match, passives, profiles, request, stage_two,
                             tank_model, tank_spiral, tanks, varactor)
@@ -42,7 +42,7 @@ def subjects(tank, demand):
 # the nodal solve at one code and frequency, in Python's complex numbers
 
 def nodal_admittance(tank, demand, code, frequency_hz, corner="tt", with_spiral=True, external=True):
-    cap_scale, metal, temperature = tank_model.CORNER_PASSIVES[corner]
+    cap_scale, metal, temperature = passives.at_corner(corner)
     omega = 2 * math.pi * frequency_hz
     curve = tank_model.unit_curve(tank, corner)
     states = [curve.at(vgb) for vgb in tank_model.plateau_vgb(tank, demand, corner)]
@@ -101,7 +101,7 @@ def nodal_resonance_hz(tank, demand, code, corner="tt"):
 # the tank's batched solve
 
 @pytest.mark.parametrize("name", ["plain", "shunted", "matched"])
-@pytest.mark.parametrize("corner", tank_model.CORNERS)
+@pytest.mark.parametrize("corner", corners.names())
 @pytest.mark.parametrize("parts", [(True, True), (True, False), (False, False)])
 def test_batched_solve_gives_the_bits_of_the_solve_at_one_point(subjects, demand, name, corner, parts):
     subject = subjects[name]
@@ -117,7 +117,7 @@ def test_batched_solve_takes_a_corner_for_every_point(subjects, demand):
     subject = subjects["matched"]
     generator = random.Random(5)
     points = [(generator.randrange(tank_model.CODES), generator.uniform(0.8e9, 5e9),
-               generator.choice(tank_model.CORNERS)) for _ in range(40)]
+               generator.choice(corners.names())) for _ in range(40)]
     batched = tank_model.network_admittances(subject, demand, *zip(*points))
     for (code, frequency, corner), found in zip(points, batched):
         assert found == nodal_admittance(subject, demand, code, frequency, corner)
@@ -143,7 +143,7 @@ def test_tap_pairs_give_the_bits_of_the_tap_admittance(scale):
 
 @pytest.mark.parametrize("name", ["plain", "shunted", "matched"])
 def test_resonances_found_together_are_those_of_brentq(subjects, demand, name):
-    pairs = [(code, corner) for corner in tank_model.CORNERS for code in CODES]
+    pairs = [(code, corner) for corner in corners.names() for code in CODES]
     found = tank_model.resonances_hz(copy.deepcopy(subjects[name]), demand, pairs)
     for (code, corner), root in zip(pairs, found):
         assert type(root) is float
@@ -342,7 +342,7 @@ def test_stacked_edge_reflections_are_those_of_one_call_per_corner(demand, table
 def test_kept_ls_resistances_are_those_of_the_spiral(first):
     spiral = input_stage.Spiral(first["ls"]["w_um"], first["ls"]["s_um"], first["ls"]["turns"])
     for corner in ("tt", "fast_hot"):
-        passive = input_stage.PASSIVES[corner]
+        passive = passives.at_corner(corner)
         for d_um in (first["ls"]["d_um"], first["ls"]["d_um"] + 3.0):
             kept = cex_bank.spiral_resistances(spiral.w_um, spiral.s_um, spiral.turns, d_um, 1.85, 1.99, 16, corner)
             frequencies = np.linspace(1.85, 1.99, 16) * 1e9
@@ -455,7 +455,7 @@ def test_kept_coupling_caps_are_those_worked_out_afresh(c_pf):
 
 def full_coverage(tank, demand):
     ranges = {}
-    for corner in tank_model.CORNERS:
+    for corner in corners.names():
         high, low = (nodal_resonance_hz(tank, demand, code, corner) / 1e9 for code in (0, tank_model.CODES - 1))
         ranges[corner] = [round(low, 4), round(high, 4)]
     roots = [nodal_resonance_hz(tank, demand, code) for code in (0, 1, 2)]
@@ -475,7 +475,7 @@ def first_covering(name, fixed_pf, load_ohm, demand, target_ohm):
     middle_hz = math.sqrt(low_ghz * high_ghz) * 1e9
     divider = tanks.gate_divider(demand)
     high = [tank_model.bias_node_v({"divider": divider}, tank_model.supplies(demand, corner)[0])
-            - tank_model.supplies(demand, corner)[1] for corner in tank_model.CORNERS]
+            - tank_model.supplies(demand, corner)[1] for corner in corners.names()]
     supply = {name: getattr(demand, name) for name in tank_model.SUPPLY_FIELDS}
     candidates = sorted({key[1:] for key in tank_model.varactor_table()
                          if key[0] == "tt" and key[1] in tanks.VARACTOR_LENGTHS_UM})

@@ -3,6 +3,7 @@ import shutil
 
 import pytest
 
+from cestune import corners
 from cestune.netlist import tank_check
 from cestune.sizing import characterise, request, tank_model, tank_spiral, tanks, varactor
 
@@ -58,7 +59,7 @@ def test_own_impedance_leaves_out_the_fixed_capacitance_and_the_load(tank):
     assert own + external == pytest.approx(1 / tank_model.loaded_impedance(tank, 7, frequency), rel=1e-9)
 
 
-@pytest.mark.parametrize("corner", tank_model.CORNERS)
+@pytest.mark.parametrize("corner", corners.names())
 @pytest.mark.parametrize("code", [0, 11, tank_model.CODES - 1])
 def test_resonance_agrees_with_ngspice(tank, demand, tmp_path, corner, code):
     if shutil.which("ngspice") is None:

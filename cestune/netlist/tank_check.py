@@ -7,17 +7,11 @@ import math
 import pathlib
 import sys
 
-from cestune import netlist, spice_format
+from cestune import corners, netlist, spice_format
 from cestune.netlist import lna
 from cestune.sizing import characterise, output_match, passives, tank_model, tanks
 from cestune.sizing import request as request_reader
 
-SPICE_LIBRARIES = {
-    "tt": ("mos_tt", "res_typ", "cap_typ"),
-    "slow_cold": ("mos_ss", "res_wcs", "cap_wcs"),
-    "slow_hot": ("mos_ss", "res_wcs", "cap_wcs"),
-    "fast_hot": ("mos_ff", "res_bcs", "cap_bcs"),
-}
 INDUCTOR_LIBRARY = pathlib.Path(__file__).resolve().parents[1] / "spice" / "inductor2.lib"
 
 
@@ -115,9 +109,9 @@ def decoupling_misses(tank, text):
 def spice_deck(tank, request, code, corner="tt", subcircuit=None):
     """An .ac deck that prints the resonance of the rendered tank, with its fixed C and load to vcc."""
     code = tank_model.check_code(code)
-    mos, res, cap = SPICE_LIBRARIES[corner]
+    mos, res, cap = (corners.get(corner).section(kind) for kind in ("mos", "res", "cap"))
     vcc, vbias = tank_model.supplies(request, corner)
-    temperature = tank_model.CORNER_PASSIVES[corner][2]
+    temperature = corners.get(corner).temp
     lines = [f"{tank['name']} resonance at code {code}, {corner}",
              f".lib cornerMOSlv.lib {mos}", f".lib cornerRES.lib {res}", f".lib cornerCAP.lib {cap}",
              f".include {INDUCTOR_LIBRARY}", f".temp {temperature:g}",
@@ -166,7 +160,7 @@ def main(argv=None):
             print(f"{name}: not in the sizing")
             continue
         tank = document[name]
-        for corner in tank_model.CORNERS:
+        for corner in corners.names():
             for code in (0, tank_model.CODES - 1):
                 model = tank_model.resonance_hz(tank, demand, code, corner) / 1e9
                 spice = spice_resonance_ghz(tank, demand, code, folder, corner)

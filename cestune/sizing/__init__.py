@@ -6,7 +6,7 @@ import math
 import pathlib
 import sys
 
-from cestune import files
+from cestune import corners, files
 from cestune.sizing import bias as bias_design
 from cestune.sizing import (cex_bank, hbt, input_stage, output_match, predictions, profiles, rail, stage_two,
                             tank_model, tanks)
@@ -290,7 +290,7 @@ def size_lna(demand, first, table, caps=None):
                                    tank1_code, tank2_code)
         predicted = profiles.predict(design, profile, setting)
         rail_parts = {corner: rail.rail_ma(demand, first, stage, bias, design, nf_code, gain_code, table, corner)
-                      for corner in rail.CORNERS}
+                      for corner in corners.names()}
         rails[profile.name] = rail_parts
         entries.append({
             "name": profile.name,
@@ -480,7 +480,7 @@ def run(build, request=None, whole=True):
 
     sizing = rounded(sizing)
     if whole:
-        progress(f"predictions at {len(predictions.CORNERS)} corners")
+        progress(f"predictions at {len(corners.names())} corners")
         forecast = predictions.document(basis, sizing["profiles"], corrections, source)
     folder = pathlib.Path(build) / "sizing"
     folder.mkdir(parents=True, exist_ok=True)

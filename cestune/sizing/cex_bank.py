@@ -15,6 +15,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.optimize import brentq
 
+from cestune import corners
 from cestune.sizing import characterise, equations, hbt, input_stage, passives
 
 BITS = 2
@@ -104,7 +105,7 @@ class Devices:
         key = round(current_ma, 6)
         if key not in self.cache:
             self.cache[key] = {corner: hbt.operating(input_stage.Q1, current_ma, corner, self.table)
-                               for corner in input_stage.CORNERS}
+                               for corner in corners.names()}
         return self.cache[key]
 
 
@@ -127,7 +128,7 @@ def needed_cex_pf(device, first, lg_nh, request, extra_ff=(0.0, 0.0)):
 def spiral_resistances(w_um, s_um, turns, d_um, low_ghz, high_ghz, points, corner):
     """Series resistance of Ls over the band at the corner; it depends on neither Lg nor the code."""
     spiral = input_stage.Spiral(w_um, s_um, turns)
-    passive = input_stage.PASSIVES[corner]
+    passive = passives.at_corner(corner)
     frequencies = np.linspace(low_ghz, high_ghz, points) * 1e9
     resistances = np.array([spiral.resistance_ohm(d_um, frequency, passive.metal, passive.temperature_c)
                             for frequency in frequencies])
@@ -294,10 +295,11 @@ def switch_deck():
     size = f"w={SWITCH_W_UM:g}u l={SWITCH_L_UM:g}u ng={SWITCH_FINGERS}"
     bias = passives.rppd(BIAS_OHM, input_stage.RPPD_FEED_WIDTH_UM)
     frequency = hbt.FREQUENCY_HZ
+    typical = corners.typical()
     lines = [
         "sg13_lv_nmos switch of the Cex bank",
-        ".lib cornerMOSlv.lib mos_tt",
-        ".lib cornerRES.lib res_typ",
+        *(f".lib {library} {section}" for library, section in map(typical.library, ("mos", "res"))),
+        f".temp {typical.temp:g}",
         "von gon 0 1.2",
         "vdon don 0 dc 0 ac 1",
         f"xon don gon 0 0 sg13_lv_nmos {size}",

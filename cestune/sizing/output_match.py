@@ -85,7 +85,7 @@ def transfer(values, frequency_hz, cap_scale=1.0):
 def output_impedance(tank, values, code, frequency_hz, corner="tt"):
     """Impedance into rfout, with tank two at the code and the load taken away."""
     _check(values)
-    cap_scale = tank_model.CORNER_PASSIVES[corner][0]
+    cap_scale = passives.at_corner(corner).cap_scale
     omega = 2 * math.pi * frequency_hz
     own = dict(tank, output_match=None)
     tank_admittance = tank_model.network_admittance(own, tank_model.supply_of(tank), code, frequency_hz, corner)

@@ -8,10 +8,9 @@ import tomllib
 
 import numpy as np
 
-from cestune import files
+from cestune import corners, files
 from cestune.sizing import cex_bank, equations, hbt, input_stage, profiles, rail, stage_two, tank_model
 
-CORNERS = ("tt", "slow_cold", "slow_hot", "fast_hot")
 CORRECTIONS = pathlib.Path(__file__).with_name("data") / "corrections.toml"
 CORRECTED = ("s21_db", "nf_db", "iip3_dbm")
 SIGNIFICANT_DIGITS = 6
@@ -72,9 +71,9 @@ def read_corrections(path=None):
     for key in ("source", "fit_corner"):
         if not isinstance(document.get(key), str):
             raise CorrectionsError(f"corrections file {path} gives no text for {key}")
-    if document["fit_corner"] not in CORNERS:
+    if document["fit_corner"] not in corners.names():
         raise CorrectionsError(f"corrections file {path}: fit_corner {document['fit_corner']!r} is not one of "
-                               f"{', '.join(CORNERS)}")
+                               f"{', '.join(corners.names())}")
     offsets = document.get("offset_db")
     if not isinstance(offsets, dict):
         raise CorrectionsError(f"corrections file {path} has no [offset_db] table")
@@ -342,7 +341,7 @@ def document(basis, entries, corrections, source):
     """The predictions of every corner and profile, corner by corner in the table's order, then by profile."""
     cache, impedances = {}, {}
     points = [point(basis, index, entry, corner, corrections, cache, impedances)
-              for corner in CORNERS for index, entry in enumerate(entries)]
+              for corner in corners.names() for index, entry in enumerate(entries)]
     currents = {(entry["corner"], entry["name"]): entry["rf_current_ma"] for entry in points}
     ratios = {entry["name"]: currents["fast_hot", entry["name"]] / currents["slow_hot", entry["name"]]
               for entry in entries}

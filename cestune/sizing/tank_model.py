@@ -7,22 +7,12 @@ import types
 
 import numpy as np
 
-from cestune import process
+from cestune import corners, process
 from cestune import spiral as spiral_model
-from cestune.sizing import varactor
+from cestune.sizing import passives, varactor
 
 BITS = 5
 CODES = 2 ** BITS
-CORNERS = ("tt", "slow_cold", "slow_hot", "fast_hot")
-
-# MIM scale of cap_carea, spiral metal corner and temperature, as the input stage takes them
-CORNER_PASSIVES = {
-    "tt": (1.0, "typical", 27.0),
-    "slow_cold": (1.1, "maximum", -40.0),
-    "slow_hot": (1.1, "maximum", 125.0),
-    "fast_hot": (0.9, "minimum", 125.0),
-}
-CORNER_SUPPLY = {"tt": 0, "slow_cold": -1, "slow_hot": -1, "fast_hot": 1}
 
 CMIM_SERIES_OHM = 0.055
 RPPD_HEAD_UM = 0.86
@@ -41,10 +31,9 @@ def varactor_table():
 
 
 def supplies(request, corner):
-    """vcc and vbias at the corner: low at the slow corners, high at fast_hot."""
-    sign = CORNER_SUPPLY[corner]
-    vcc = request.vcc_v * (1 + sign * request.vcc_tolerance)
-    vbias = request.vbias_v * (1 + sign * request.vbias_tolerance)
+    """vcc and vbias at the corner, each the request's figure moved by its tolerance in the corner's direction."""
+    vcc = request.vcc_v * (1 + corners.supply_step(corner) * request.vcc_tolerance)
+    vbias = request.vbias_v * (1 + corners.bias_step(corner) * request.vbias_tolerance)
     return vcc, vbias
 
 
@@ -268,7 +257,7 @@ class Network:
         """Figures that depend on the corner: the MIM scale, both plateaus of the unit, the metal scales."""
         found = self.corners.get(corner)
         if found is None:
-            cap_scale, metal, temperature = CORNER_PASSIVES[corner]
+            cap_scale, metal, temperature = passives.at_corner(corner)
             curve = varactor.curve(self.table, corner, *self.unit)
             states = [unit_series(*curve.at(vgb)) for vgb in plateau_vgb(self.divider, self.supply, corner)]
             found = self.corners[corner] = types.SimpleNamespace(

@@ -20,6 +20,7 @@ import math
 
 import numpy as np
 
+from cestune import corners
 from cestune.sizing import passives, tank_model, tank_spiral, varactor
 
 VARACTOR_LENGTHS_UM = (0.3, 0.5)
@@ -133,7 +134,7 @@ def gate_divider(request):
 def largest_on_capacitance_ff(l_um, finger_um, ng, vgb_values):
     """Largest capacitance (fF) of a unit over every corner at the given gate-to-well voltages."""
     return max(varactor.curve(tank_model.varactor_table(), corner, l_um, finger_um, ng).at(vgb)[0]
-               for corner in tank_model.CORNERS for vgb in vgb_values)
+               for corner in corners.names() for vgb in vgb_values)
 
 
 def trial_tank(name, unit, fixed_pf, load_ohm, supply, divider, output_match):
@@ -143,13 +144,13 @@ def trial_tank(name, unit, fixed_pf, load_ohm, supply, divider, output_match):
             "output_match": dict(output_match) if output_match else None}
 
 
-RANGE_PAIRS = tuple((code, corner) for corner in tank_model.CORNERS for code in (0, tank_model.CODES - 1))
+RANGE_PAIRS = tuple((code, corner) for corner in corners.names() for code in (0, tank_model.CODES - 1))
 
 
 def _ranges(tank, request):
     roots = iter(tank_model.resonances_hz(tank, request, RANGE_PAIRS))
     result = {}
-    for corner in tank_model.CORNERS:
+    for corner in corners.names():
         high = next(roots) / 1e9
         low = next(roots) / 1e9
         result[corner] = [round(low, 4), round(high, 4)]
@@ -233,7 +234,7 @@ def design_tank(name, fixed_pf, load_ohm, request, target_ohm=None, output_match
     middle_hz = math.sqrt(low_ghz * high_ghz) * 1e9
     divider = gate_divider(request)
     high = [tank_model.bias_node_v({"divider": divider}, tank_model.supplies(request, corner)[0])
-            - tank_model.supplies(request, corner)[1] for corner in tank_model.CORNERS]
+            - tank_model.supplies(request, corner)[1] for corner in corners.names()]
     supply = {"vcc_v": request.vcc_v, "vcc_tolerance": request.vcc_tolerance, "vbias_v": request.vbias_v,
               "vbias_tolerance": request.vbias_tolerance}
 
@@ -333,7 +334,7 @@ def finish(tank, request):
     }
     tank["bias_node_v"] = round(tank_model.bias_node_v(tank, request.vcc_v), 4)
     tank["terminal_max_v"] = {corner: round(terminal_voltage_v(tank, request, corner), 4)
-                              for corner in tank_model.CORNERS}
+                              for corner in corners.names()}
     check_terminals(tank["terminal_max_v"])
     tank["swing_room_v"] = round(TERMINAL_LIMIT_V - max(tank["terminal_max_v"].values()), 4)
 
