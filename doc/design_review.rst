@@ -136,9 +136,11 @@ Findings of the review of the revision
        fast_hot to the slow_hot current.
      - Measured by the dc bench (row rf_current, 6.95 mA at fast_hot and 5.98 mA at slow_hot in
        WCDMA, a ratio of 1.164) and the sp bench (row s21, 6.03 to 7.93 dB at slow_hot) in the full
-       ``signoff run signoff/lna.toml`` at commit 99b846f. The sizing states the ratio
-       (``rf_rail_fast_over_slow_hot`` in sizing.json, 1.080 in WCDMA), but its rail model is not held
-       against the bench yet (pending row ``todo:review:r9_current_ratio``).
+       ``signoff run signoff/lna.toml`` at commit 776b89b. The sizing's predictions state the current at
+       every corner and the ratio (``current_ratio_fast_over_slow_hot`` in build/sizing/predictions.json,
+       1.080 in WCDMA and 1.086 in the other profiles), and the comparison table (Model against the
+       testbenches) holds every current within 5 percent of the bench, 4.65 percent low at worst. The ratio
+       itself reads 7 percent low and stays in the pending row ``todo:review:r9_current_ratio``.
    * - R10
      - high
      - An rppd across each tank costs far more gain than it narrows the corner spread. The rppd is a trim
@@ -165,10 +167,14 @@ Findings of the review of the revision
      - ``tests/test_tanks.py::test_every_corner_reaches_every_profile_centre`` holds the bare tank's range
        around every profile centre at the four corners. The sp bench's calibration (``benches/calibrate.inc``,
        tested by ``tests/test_calibration.py``) prints the codes found and the codes left on each side. In the
-       full ``signoff run signoff/lna.toml`` at commit 99b846f it ends at code 0 of both tanks in Bluetooth
-       and WLAN at slow_hot with the peak at 2.423 GHz, which shows the case. Not built yet: the prediction of
-       the loaded peak and its test against an .sp run at a hot corner (pending row
-       ``todo:review:r12_loaded_peak``).
+       full ``signoff run signoff/lna.toml`` at commit 776b89b it ends at code 0 of both tanks in Bluetooth
+       and WLAN at slow_hot with the peak at 2.423 GHz, which shows the case. The sizing now predicts the
+       loaded amplifier's peak at every corner after the same calibration search on its model (16 of 16
+       points within 0.21 percent of the sp bench in the comparison table).
+       ``tests/test_predictions_spice.py`` holds the model's peak at its own codes against an ngspice run of
+       lna: 0.82 percent at fast_hot in WCDMA, and a listed miss of 1.75 percent at slow_hot in PCS1900
+       (the model has no collector-substrate capacitance on the tank nodes). The design part, codes to spare
+       at every corner, is not built (pending row ``todo:review:r12_loaded_peak``).
    * - R13
      - high
      - mu is below 1.05 below about 1.3 GHz because the capacitive-tap output is almost lossless, and
