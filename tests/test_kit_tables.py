@@ -218,4 +218,5 @@ def test_make_checks_the_tables_once_and_keeps_the_sizing(tmp_path):
 
     # a sizing made after the check stays up to date while the tables stay fresh
     (build / "sizing" / "sizing.json").touch()
+    (build / "sizing" / "predictions.json").touch()
     assert "is up to date" in make(build, "-n", f"{build}/sizing/sizing.json")

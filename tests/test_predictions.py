@@ -355,3 +355,36 @@ def test_the_peak_lies_in_every_band(forecast, demand):
     for point in forecast["points"]:
         profile = demand.profiles[point["profile"]]
         assert abs(point["peak_ghz"] - profile.centre_ghz) < 0.5 * (profile.high_ghz - profile.low_ghz)
+
+
+class SlopedModel:
+    """A stand-in model whose S21, NF and input impedance move across the band in one direction."""
+
+    def __init__(self, rising):
+        self.rising = rising
+        self.design = type("Design", (), {"request": type("Request", (), {"source_ohm": 50.0})()})()
+
+    def share(self, frequency):
+        share = (frequency - 1.9e9) / 0.2e9
+        return share if self.rising else 1 - share
+
+    def prefetch(self, setting, frequencies):
+        pass
+
+    def figures(self, setting, frequency):
+        return {"s21_db": 15 + self.share(frequency), "nf_db": 2 + self.share(frequency)}
+
+    def input_impedance(self, setting, frequency):
+        return complex(60 + 90 * self.share(frequency), 0)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_the_band_figures_pick_the_worst_edge_in_either_order(rising):
+    band = type("Profile", (), {"low_ghz": 1.9, "high_ghz": 2.1})()
+    figures = predictions.band_figures(SlopedModel(rising), None, band)
+    worst_s11 = 20 * math.log10(100 / 200)
+    assert figures["s21_db"] == pytest.approx(15.0)
+    assert figures["nf_db"] == pytest.approx(3.0)
+    assert figures["s11_db"] == pytest.approx(worst_s11)
+    edges = (figures["s11_low_edge_db"], figures["s11_high_edge_db"])
+    assert edges[1 if rising else 0] == pytest.approx(worst_s11)
