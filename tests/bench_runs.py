@@ -1,10 +1,14 @@
 """Runs of small decks through ngspice and of the benches' post scripts, shared by the bench tests."""
 
+import contextlib
 import importlib.util
+import os
 import pathlib
 import shutil
 import subprocess
 import sys
+
+from cestune import netlist, sizing
 
 BENCHES = pathlib.Path(__file__).resolve().parent.parent / "benches"
 
@@ -40,3 +44,17 @@ def run_script(script, folder):
     post = subprocess.run([sys.executable, str(script), str(folder)], capture_output=True, text=True)
     assert post.returncode == 0, post.stderr
     return printed(post.stdout)
+
+
+def built_lna(folder):
+    """The sizing and the netlists of the default request, written into folder/build from the project's root.
+
+    The netlists name their source, so they are written from the folder above build as make writes them.
+    """
+    if shutil.which("ngspice") is None or not os.environ.get("PDK_ROOT"):
+        raise RuntimeError("ngspice and the kit are needed for the run of lna")
+    build = pathlib.Path(folder) / "build"
+    sizing.run(build, None)
+    with contextlib.chdir(build.parent):
+        netlist.run(pathlib.Path("build"))
+    return build

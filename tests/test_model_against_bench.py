@@ -1,12 +1,12 @@
-import contextlib
 import hashlib
 import json
 import pathlib
 
 import pytest
 
-from cestune import netlist, sizing
 from cestune.views import bench_record
+
+import bench_runs
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 RECORD = ROOT / "views" / "bench_figures.csv"
@@ -17,12 +17,7 @@ ALLOWED = {"s21": ("s21_db", 1.0), "nf": ("nf_db", 1.0), "iip3": ("iip3_dbm", 1.
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
-    # the netlist names its source, so it is written from a folder called build as make writes it
-    build = tmp_path_factory.mktemp("run") / "build"
-    sizing.run(build, None)
-    with contextlib.chdir(build.parent):
-        netlist.run(pathlib.Path("build"))
-    return build
+    return bench_runs.built_lna(tmp_path_factory.mktemp("run"))
 
 
 @pytest.fixture(scope="module")

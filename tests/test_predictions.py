@@ -9,6 +9,8 @@ import pytest
 from cestune import cli, corners, sizing
 from cestune.sizing import hbt, input_stage, predictions, profiles, rail, request
 
+import test_profiles
+
 CASES = pathlib.Path(__file__).parent / "cases" / "corrections"
 
 
@@ -271,17 +273,7 @@ def test_a_junction_in_a_flat_network_gives_equal_products():
     vt = profiles.thermal_voltage(27.0)
     junction = profiles.Junction("q", "c", 0.04, 0.04 / (2 * vt), 0.04 / (6 * vt ** 2), 0.0)
 
-    def build(setting, frequency_hz):
-        network = profiles.Network(frequency_hz, 27.0)
-        network.add("package", "gnd", 1 / 50.0, kelvin=profiles.REFERENCE_K)
-        network.add("package", "q_bi", 1e9, kelvin=0)
-        network.add("q_ei", "gnd", 1e9, kelvin=0)
-        network.transconductance("c", "q_ei", "q_bi", "q_ei", 0.04)
-        network.add("c", "gnd", 1 / 50.0, kelvin=0)
-        network.add("c", "rfout", 1e9, kelvin=0)
-        return network
-
-    model = bare_model(build)
+    model = bare_model(test_profiles.driven_junction)
     lower = model.iip3_dbm(None, 2e9, 20e6, nonlinear=[junction])
     upper = model.iip3_dbm(None, 2e9, 20e6, nonlinear=[junction], product="upper")
     assert upper == pytest.approx(lower, abs=1e-9)

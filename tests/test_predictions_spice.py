@@ -1,12 +1,11 @@
 import json
-import os
-import shutil
 import tomllib
 
 import pytest
 
-from cestune import netlist, sizing
 from cestune.refine import simulation
+
+import bench_runs
 
 ROOT = simulation.ROOT
 LIMITS = ROOT / "signoff" / "lna.limits.toml"
@@ -37,12 +36,7 @@ def deck(include, netlist_path, profile, corner):
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
-    if shutil.which("ngspice") is None or not os.environ.get("PDK_ROOT"):
-        raise RuntimeError("ngspice and the kit are needed for the run of lna")
-    build = tmp_path_factory.mktemp("build")
-    sizing.run(build, None)
-    netlist.run(build)
-    return build
+    return bench_runs.built_lna(tmp_path_factory.mktemp("run"))
 
 
 def peaks(build, corner, profile):

@@ -1,22 +1,17 @@
 import json
-import os
-import shutil
 
 import pytest
 
-from cestune import netlist, refine, sizing
+from cestune import refine
 from cestune.netlist import lna
 from cestune.refine import loop, simulation
+
+import bench_runs
 
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
-    if shutil.which("ngspice") is None or not os.environ.get("PDK_ROOT"):
-        raise RuntimeError("ngspice and the kit are needed for the run of lna")
-    build = tmp_path_factory.mktemp("build")
-    sizing.run(build, None)
-    netlist.run(build)
-    return build
+    return bench_runs.built_lna(tmp_path_factory.mktemp("run"))
 
 
 @pytest.fixture(scope="module")
