@@ -235,14 +235,6 @@ def test_the_worse_product_is_taken_in_either_order(lower, upper):
     assert predictions.worse_intercept(lower, upper) == -12.5
 
 
-def driven_node(setting, frequency_hz):
-    network = profiles.Network(frequency_hz, 27.0)
-    network.add("package", "gnd", 1 / 50.0, kelvin=profiles.REFERENCE_K)
-    network.add("package", "t", 1e9, kelvin=0)
-    network.add("t", "rfout", 1e9, kelvin=0)
-    return network
-
-
 def capacitor_iip3_dbm(product_hz, q3=1e-13):
     # the node sits at the source voltage A, and the product current w3 (3/4) q3 A^3 flows into 50 ohm
     amplitude_squared = 1 / (2 * math.pi * product_hz * 0.75 * q3 * 50.0)
@@ -250,7 +242,7 @@ def capacitor_iip3_dbm(product_hz, q3=1e-13):
 
 
 def test_the_upper_product_of_a_nonlinear_capacitor_by_hand():
-    model = bare_model(driven_node)
+    model = bare_model(test_profiles.driven_node)
     bank = [profiles.Varactors("bank", "t", 0.0, 1e-13)]
     low, high = 2e9 - 10e6, 2e9 + 10e6
     lower = model.iip3_dbm(None, 2e9, 20e6, nonlinear=bank)
@@ -261,7 +253,7 @@ def test_the_upper_product_of_a_nonlinear_capacitor_by_hand():
 
 
 def test_the_bench_intercept_takes_the_worse_product():
-    model = bare_model(driven_node)
+    model = bare_model(test_profiles.driven_node)
     model.nonlinear_devices = lambda setting: [profiles.Varactors("bank", "t", 0.0, 1e-13)]
     spacing = predictions.tone_spacing_hz(2e9)
     found = predictions.bench_iip3_dbm(model, None, 2e9)
