@@ -21,11 +21,14 @@ the project's kind the kit lies under /opt/pdk, so set both variables in the she
 Then, from the repository's root:
 
     make
+    make views
     make test
 
 `make` installs the Python packages that the package imports, sizes the design from the default design
 request (`cestune/request.toml`), writes the schematics, refines the sizing with ngspice, writes the profile
-table, and draws and extracts `lna_input`, all into `build/`. `make test` runs the tests, and `make checks`
+table, and draws and extracts `lna_input`, all into `build/`. `make views` also fits the corrections and
+writes the comparison of the sizing's predictions with the bench record, which stops while the record is
+stale. `make test` runs the tests, and `make checks`
 runs the project's own layout checks (guard ring and shield, wide-line spacing, substrate ties).
 `python3 -m cestune.input_bench NETLIST` runs the input bench of `lna_input` at the four corners of the
 table on any netlist of the cell and judges it against the row input_s11. signoff simulates only an
@@ -39,7 +42,7 @@ extraction that matches the schematic, so this command judges the extraction of 
 | netlist | `python3 -m cestune netlist` | sizing/sizing.json | netlist/lna.spice, netlist/lna_input.spice |
 | refine | `python3 -m cestune refine` | sizing/sizing.json, sizing/profiles.inc, netlist/lna.spice | sizing/refined.json |
 | profile table | `python3 -m cestune.views.profile_table build` | sizing/sizing.json, sizing/refined.json | views/profile_table.csv and .rst |
-| corrections | `python3 -m cestune.views.corrections` | sizing/predictions.json, netlist/lna.spice | views/corrections.toml |
+| corrections | `python3 -m cestune.views.corrections build` | sizing/predictions.json, netlist/lna.spice | views/corrections.toml |
 | comparison | `python3 -m cestune.views.comparison build` | sizing/predictions.json, netlist/lna.spice | views/comparison.csv and .rst |
 | layout | `python3 -m cestune layout` | sizing/sizing.json | gds/lna_input.gds |
 | extract | `python3 -m cestune extract` | gds/lna_input.gds, netlist/lna_input.spice | extracted/lna_input.spice |
