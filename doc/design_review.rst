@@ -227,3 +227,65 @@ Cases of the second review
        code 0, with iref absent and with vcc applied before vbias. The stress figures of the ip3 bench
        cover the whole block with bulk terminals and the three operating points, and the misses at
        fast_hot stand in the row vterm_max_v (see R7).
+
+Review of the redesigned circuit
+--------------------------------
+
+The emitter-spiral attempt of ``doc/design_note.rst`` (the spiral in stage two and the gain split judged at
+the four corners) was reviewed once against the table by one reviewer who had not worked on it. The review ran
+after that sizing was written, not before it, and the attempt was not kept. Its runs are the signoff bench decks
+on that netlist and its profile table, with copies of the netlist changed by hand where a fix was tried. Each
+finding stays open for the committed schematic as well, in the pending row named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 42 42
+
+   * - id
+     - severity
+     - finding
+     - state
+   * - F1
+     - critical
+     - S21 at slow_hot is 9.70, 9.82 and 12.16 dB in PCS1900, WCDMA and Bluetooth, and the spread between
+       slow_hot and slow_cold in WCDMA is 9.3 dB. Stage one loses 5.4 dB and stage two 3.5 dB from tt to
+       slow_hot. A temperature-following iref reaches only 11.51 dB at slow_hot and draws 8.64 mA at
+       fast_hot, and about 150 ohm across each tank without Cb still leaves a spread of 8.05 dB. The gain
+       must be set by a ratio inside a loop of large loop gain, so that the spread falls to about 2 dB.
+     - Open. The sp bench at slow_hot (row s21) shows the same case on the committed schematic; ``signoff/pending``
+       holds the row s21.
+   * - F2
+     - critical
+     - IIP3 reads -13.35 dBm at tt, -14.90 dBm at slow_cold and -11.64 dBm at fast_hot in WCDMA, and the sizing
+       wrote the design although no split kept its margins.
+     - Open (row iip3 in ``signoff/pending``). The sizing records whether a split keeps its margins
+       (``keeps_margins`` in sizing.json) and does not refuse the design; no test raises on it.
+   * - F3
+     - high
+     - VCE of Q3 falls to 0.373 V in the two-tone swing at slow_cold, because the emitter spiral now swings
+       with the signal and the divider keeps only 30 mV above the floor at DC.
+     - Open (row vce_min_v in ``signoff/pending``, 0.392 V on the committed schematic). At 1.35 V and -40 C
+       the divider of stage two cannot rise further.
+   * - F4
+     - high
+     - With the Cex bank on (PCS1900, WCDMA) mu is -1.10 to -1.13 and Re(Zin) -11 ohm near 12 to 15 GHz. The
+       emitter spiral of stage two is not the cause (Re(Z) into Q3 stays at 34.9 ohm or more up to 20 GHz,
+       and the spiral resonates near 29 GHz).
+     - Open, as R13 (row mu_min).
+   * - F5
+     - high
+     - mu reads 1.004 at 0.1 GHz in every profile and corner.
+     - Open, as R13.
+   * - F6
+     - high
+     - NF at slow_hot reads 4.59, 4.58 and 3.64 dB, a result of F1.
+     - Open (row nf).
+   * - F7
+     - medium
+     - In Bluetooth tank two calibrates to code 0 at tt, slow_hot and fast_hot, so there are no codes to
+       spare; the table's tank-two codes lie up to 5 codes from the calibrated ones.
+     - Open, as R12.
+   * - F8
+     - medium
+     - vterm_max reads 1.332 V (a Cex switch, drain to gate) at fast_hot in WCDMA.
+     - Open (row vterm_max_v).
