@@ -240,3 +240,27 @@ def test_iip3_of_a_nonlinear_capacitor_by_hand():
     model = bare_model(driven_node)
     found = model.iip3_dbm(None, 2e9, nonlinear=[profiles.Varactors("bank", "t", 0.0, q3)])
     assert found == pytest.approx(expected, abs=0.01)
+
+
+def corner_figures(s21, nf, iip3):
+    return {"s21_db": s21, "nf_db": nf, "iip3_dbm": iip3}
+
+
+@pytest.mark.parametrize("order", [("slow_hot", "slow_cold"), ("slow_cold", "slow_hot")])
+def test_worst_figures_take_each_figure_from_its_own_corner_in_either_order(order):
+    found = {"slow_hot": corner_figures(10.0, 4.5, -6.0), "slow_cold": corner_figures(19.0, 2.0, -14.0)}
+    worst = profiles.worst_figures({corner: found[corner] for corner in order})
+    assert (worst["s21_db"], worst["nf_db"], worst["iip3_dbm"]) == (10.0, 4.5, -14.0)
+    # S21 misses by 6.5 dB at slow_hot, IIP3 by 5.5 dB at slow_cold
+    assert worst["corner"] == "slow_hot"
+
+
+@pytest.mark.parametrize("order", [("tt", "fast_hot"), ("fast_hot", "tt")])
+def test_worst_corner_is_the_one_of_the_least_margin_in_either_order(order):
+    found = {"tt": corner_figures(17.0, 2.0, -9.9), "fast_hot": corner_figures(17.0, 2.0, -10.1)}
+    assert profiles.worst_figures({corner: found[corner] for corner in order})["corner"] == "fast_hot"
+
+
+def test_worst_figures_of_no_corner_raise():
+    with pytest.raises(profiles.ProfileError, match="no corner"):
+        profiles.worst_figures({})

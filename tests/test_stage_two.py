@@ -3,6 +3,7 @@ import dataclasses
 import jinja2
 import pytest
 
+from cestune import spice_format
 from cestune.netlist import TEMPLATES
 from cestune.sizing import hbt, input_stage, kit_check, request, stage_two
 
@@ -55,18 +56,50 @@ def test_slow_cold_holds_q3_at_the_floor_at_the_largest_current(sized):
     assert vce == pytest.approx(input_stage.VCE_MIN_V + input_stage.VCE_MARGIN_V, abs=0.005)
 
 
-def test_matched_feed_and_emitter_resistors(sized):
+def test_matched_feed_resistors(sized):
     _, _, design, summary = sized
     ratio = summary["mirror_ratio"]
     assert ratio == summary["q3"]["instances"] * summary["q3"]["nx"]
     assert summary["rb_ref"]["ohm"] == pytest.approx(ratio * summary["rb"]["ohm"], rel=0.005)
-    assert summary["degeneration_ref"]["ohm"] == pytest.approx(ratio * summary["degeneration"]["ohm"], rel=0.01)
+    assert summary["degeneration_ref"]["ohm"] == pytest.approx(ratio * summary["degeneration"]["r_dc_ohm"], rel=0.01)
 
 
 def test_degeneration_sets_the_loop_gain_at_the_largest_current(sized):
-    _, table, design, _ = sized
-    loop = stage_two.loop_gain(design, design.largest_ma, "tt", table)
+    demand, table, design, _ = sized
+    loop = stage_two.loop_gain(design, design.largest_ma, "tt", table, request=demand)
     assert loop == pytest.approx(stage_two.DEGENERATION_LOOP_GAIN, rel=0.02)
+
+
+def test_loop_gain_by_hand(sized):
+    # gm 2 pi f Le at 2.16675 GHz, the centre of the tuning range 1.85 to 2.4835 GHz
+    demand, table, design, _ = sized
+    device = hbt.operating(stage_two.Q3, design.largest_ma, "tt", table)
+    expected = device.gm_s * 2 * 3.141592653589793 * 2.16675e9 * design.degeneration["l_nh"] * 1e-9
+    assert stage_two.loop_gain(design, design.largest_ma, "tt", table, request=demand) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("loop_gain", [0.0, -1.0, 20.0, True, "3"])
+def test_loop_gain_outside_its_range_raises(sized, loop_gain):
+    demand, table, _, _ = sized
+    with pytest.raises(input_stage.SizingError, match="loop gain"):
+        stage_two.design(demand, table=table, loop_gain=loop_gain)
+
+
+def test_larger_loop_gain_draws_a_larger_spiral(sized):
+    demand, table, _, _ = sized
+    small = stage_two.design(demand, table=table, loop_gain=2.0).degeneration["l_nh"]
+    large = stage_two.design(demand, table=table, loop_gain=4.0).degeneration["l_nh"]
+    assert large == pytest.approx(2 * small, rel=0.03)
+
+
+def test_emitter_resistor_would_leave_q3_below_the_floor(sized):
+    # the VCE of Q3 with the spiral's DC drop is at the floor plus its margin; an rppd of 3 / gm (about 80 mV
+    # more) in place of the spiral would have left it below 0.4 V at slow_cold
+    demand, table, design, summary = sized
+    vce = summary["vce"][f"{design.largest_ma:g}_ma"]["slow_cold"]["vce_q3_v"]
+    device = hbt.operating(stage_two.Q3, design.largest_ma, "tt", table)
+    drop = 3.0 / device.gm_s * design.largest_ma * 1e-3
+    assert vce - drop < input_stage.VCE_MIN_V
 
 
 def test_reference_current_by_hand(sized):
@@ -134,9 +167,7 @@ def test_divider_of_no_loss_or_a_gain_raises(sized):
 def test_input_capacitance_by_hand(sized):
     _, table, design, _ = sized
     device = hbt.operating(stage_two.Q3, 2.0, "tt", table)
-    loop = device.gm_s * design.degeneration["ohm"]
-    assert stage_two.input_capacitance_pf(design, 2.0, table) == pytest.approx(
-        (device.cpi_f / (1 + loop) + device.cmu_f) * 1e12)
+    assert stage_two.input_capacitance_pf(design, 2.0, table) == pytest.approx((device.cpi_f + device.cmu_f) * 1e12)
 
 
 def test_rendered_stage_two_with_the_divider_cap(sized):
@@ -145,7 +176,8 @@ def test_rendered_stage_two_with_the_divider_cap(sized):
     summary = stage_two.summary(demand, divided, table)
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined)
     text = environment.get_template("stage_two.spice.j2").render(stage_two=summary, source="test",
-                                                                 emitter={"le": "0.9u", "we": "0.07u"})
+                                                                 emitter={"le": "0.9u", "we": "0.07u"},
+                                                                 micron=spice_format.micron, inductor_terminals=3)
     assert sum(line.startswith("XCb b3 gnd cap_cmim") for line in text.splitlines()) == 1
     assert summary["cb"]["c_pf"] == pytest.approx(3.0, rel=0.005)
     assert summary["cc"]["c_pf"] == pytest.approx(0.5, rel=0.005)
@@ -155,7 +187,8 @@ def test_rendered_stage_two(sized):
     _, _, _, summary = sized
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined)
     text = environment.get_template("stage_two.spice.j2").render(stage_two=summary, source="test",
-                                                                 emitter={"le": "0.9u", "we": "0.07u"})
+                                                                 emitter={"le": "0.9u", "we": "0.07u"},
+                                                                 micron=spice_format.micron, inductor_terminals=3)
     lines = text.splitlines()
     assert ".subckt stage_two t1 t2 b2 ibias2 vcc gnd" in lines
     assert sum(line.startswith("XQ3_") for line in lines) == summary["q3"]["instances"]
@@ -164,4 +197,9 @@ def test_rendered_stage_two(sized):
     assert " m=" not in text
     assert all(line.split()[1:4] == ["t2", "b2", "c3"] for line in lines if line.startswith("XQ4_"))
     assert not any(line.startswith("XCb") for line in lines)
+    spiral = summary["degeneration"]
+    assert [line.split()[:4] for line in lines if line.startswith("XLe")] == [["XLe", "e3", "gnd", "gnd"]]
+    assert f"nr_r={spiral['turns']}" in next(line for line in lines if line.startswith("XLe"))
+    assert not any(line.startswith("XRe ") for line in lines)
+    assert sum(line.startswith("XReref eref2 gnd gnd rppd") for line in lines) == 1
     assert sum(line.startswith("XCref2 ibias2 gnd cap_cmim") for line in lines) == 1

@@ -14,9 +14,9 @@ from cestune.sizing import request as request_reader
 
 # parallel resistance at tank one at the middle profile, tried in turn for the gain split; None leaves the
 # tank with its own loss
-TANK_ONE_TARGETS_OHM = (None, 200.0)
+TANK_ONE_TARGETS_OHM = (None, 200.0, 100.0)
 # losses of the Cc divider tried for the gain split, in dB, then a finer step around the best
-DIVIDER_COARSE_DB = (0.0, 6.0, 12.0, 16.0, 20.0, 24.0)
+DIVIDER_COARSE_DB = (0.0, 6.0, 12.0, 18.0, 24.0)
 DIVIDER_FINE_DB = (2.0, 1.0)
 # stage-one currents tried when the request leaves the choice to the budget
 STAGE_ONE_CHOICES_MA = (2.0, 2.5, 3.0, 3.5)
@@ -156,12 +156,26 @@ def tank_codes(tank_one, tank_two, profile):
     return tanks.tank_code(tank_one, profile.centre_ghz), tanks.tank_code(tank_two, profile.centre_ghz)
 
 
+def corner_codes(design, profile, cex_code, start):
+    """The tank codes that the bench's calibration finds at every corner, from the table codes start, at the
+    largest stage currents."""
+    setting = profiles.Setting(design.request.stage_current_ma, design.stage.largest_ma, cex_code, *start)
+    found = {}
+    for corner in corners.names():
+        model = profiles.Model(design, profile, corner)
+        calibrated = predictions.calibrate(model, setting, model.band.centre_ghz * 1e9)
+        found[corner] = (calibrated.tank1_code, calibrated.tank2_code)
+    return found
+
+
 def splits(design, demand, codes, caps=None):
-    """The gain split of every profile; profiles with the same band, codes and cap share one.
+    """The gain split of every profile, judged at every corner with the calibrated codes and the bench
+    corrections; profiles with the same band, codes and cap share one.
 
     caps gives, by profile name, the most that the two stage currents of a profile may add up to.
     """
     caps = caps or {}
+    offsets = predictions.read_corrections()["offset_db"]
     chosen, cache = [], {}
     for profile, cex_code in zip(demand.profiles, codes):
         tank1_code, tank2_code = tank_codes(design.tank_one, design.tank_two, profile)
@@ -170,8 +184,10 @@ def splits(design, demand, codes, caps=None):
         if key not in cache:
             count = len(profiles.stage_one_options(demand.stage_current_ma))
             count *= len(profiles.stage_two_options(design.stage))
-            progress(f"gain split, profile {profile.name}, {count} candidates")
-            cache[key] = profiles.split(design, profile, cex_code, tank1_code, tank2_code, most_ma=cap)
+            progress(f"gain split, profile {profile.name}, {count} candidates at {len(corners.names())} corners")
+            found = corner_codes(design, profile, cex_code, (tank1_code, tank2_code))
+            cache[key] = profiles.split(design, profile, cex_code, tank1_code, tank2_code, most_ma=cap,
+                                        corner_codes=found, offsets=offsets)
         chosen.append(cache[key])
     return chosen
 
@@ -225,41 +241,46 @@ def size_lna(demand, first, table, caps=None):
     progress("tank two and output match")
     tank_two, match = output_match.design_tank_two(fixed_two, load_two, demand, report=progress)
 
-    # the tanks give more gain than the IIP3 row allows, so Cc and the input of Q3 may divide it down
+    # the tanks give more gain than the IIP3 row allows, so Cc and the input of Q3 may divide it down; each loop
+    # gain of the stage-two degeneration is tried with its own divider
     divided, dropped = {}, []
 
-    def attempt(loss_db):
-        if loss_db not in divided:
-            progress(f"Cc divider at {loss_db:g} dB")
+    def attempt(loop_gain, loss_db):
+        key = (loop_gain, loss_db)
+        if key not in divided:
+            progress(f"loop gain {loop_gain:g}, Cc divider at {loss_db:g} dB")
             try:
                 attenuator = None
+                base = stage_two.design(demand, table=table, loop_gain=loop_gain)
                 if loss_db > 0:
-                    attenuator = stage_two.coupling_for(stage, stage.smallest_ma, 10 ** (-loss_db / 20), table)
-                trial = stage_two.design(demand, table=table, attenuator=attenuator)
-                divided[loss_db] = DividerPass(tank_one_pass(demand, first, trial, bank, codes, tank_two, match,
-                                                             typical, middle, table, targets=(None,), caps=caps),
-                                               trial)
+                    attenuator = stage_two.coupling_for(base, base.smallest_ma, 10 ** (-loss_db / 20), table)
+                trial = stage_two.design(demand, table=table, attenuator=attenuator, loop_gain=loop_gain)
+                divided[key] = DividerPass(tank_one_pass(demand, first, trial, bank, codes, tank_two, match,
+                                                         typical, middle, table, targets=(None,), caps=caps),
+                                           trial)
             except CANDIDATE_ERRORS as error:
                 # a cap that leaves no split holds for every divider, so the budget pass decides
                 if caps and isinstance(error, profiles.ProfileError):
                     raise
-                dropped.append(f"Cc divider of {loss_db:g} dB dropped: {error}")
-                divided[loss_db] = None
-        return divided[loss_db]
+                dropped.append(f"loop gain {loop_gain:g} with a Cc divider of {loss_db:g} dB dropped: {error}")
+                divided[key] = None
+        return divided[key]
 
-    def score_of(loss_db):
-        found = attempt(loss_db)
+    def score_of(key):
+        found = attempt(*key)
         return (0,) if found is None else (1, found.tank_one.score)
 
-    loss_db = max(DIVIDER_COARSE_DB, key=score_of)
+    best_key = max(((loop_gain, loss) for loop_gain in stage_two.LOOP_GAINS for loss in DIVIDER_COARSE_DB),
+                   key=score_of)
     for step in DIVIDER_FINE_DB:
+        loop_gain, loss_db = best_key
         for loss in (loss_db - step, loss_db + step):
             if loss >= 0:
-                attempt(loss)
-        loss_db = max(divided, key=score_of)
-    if divided[loss_db] is None:
+                attempt(loop_gain, loss)
+        best_key = max(divided, key=score_of)
+    if divided[best_key] is None:
         raise input_stage.SizingError(f"no Cc divider gives a gain split: {'; '.join(dropped)}")
-    stage = divided[loss_db].stage
+    stage = divided[best_key].stage
     best = tank_one_pass(demand, first, stage, bank, codes, tank_two, match, typical, middle, table, caps=caps)
     design, chosen = best.design, best.splits
 
@@ -270,7 +291,7 @@ def size_lna(demand, first, table, caps=None):
     feed_one = {"feed_ohm": first["rb"]["ohm"], "feed_ref_ohm": first["rb_ref"]["ohm"],
                 "emitter_ohm": first["ls"]["r_dc_ohm"], "emitter_ref_ohm": 0.0}
     feed_two = {"feed_ohm": stage.rb["ohm"], "feed_ref_ohm": stage.rb_ref["ohm"],
-                "emitter_ohm": stage.degeneration["ohm"], "emitter_ref_ohm": stage.degeneration_ref["ohm"]}
+                "emitter_ohm": stage.degeneration["r_dc_ohm"], "emitter_ref_ohm": stage.degeneration_ref["ohm"]}
     bias = bias_design.design_bias(demand, wanted_one, wanted_two, first["mirror_ratio"], stage.ratio,
                                    feed_one=feed_one, feed_two=feed_two, table=table)
     dac = [BiasCodes(*bias_design.codes(bias, one, two)) for one, two in zip(wanted_one, wanted_two)]

@@ -108,7 +108,7 @@ def main(argv=None):
 
 # stage two
 
-STAGE_TWO_RESISTORS = ("degeneration", "degeneration_ref", "rb", "rb_ref", "divider_top", "divider_bottom")
+STAGE_TWO_RESISTORS = ("degeneration_ref", "rb", "rb_ref", "divider_top", "divider_bottom")
 
 
 def stage_two_deck(stage, current_ma, reference_ua, corner, tolerance=0.1):
@@ -120,10 +120,12 @@ def stage_two_deck(stage, current_ma, reference_ua, corner, tolerance=0.1):
         "vout vcc t2 0",
         f"iref 0 ibias2 {reference_ua}u",
     ]
+    # the emitter spiral is its DC resistance at an operating point
+    lines.append(f"rdegeneration e3 0 {stage['degeneration']['r_dc_ohm']}")
     for name, nodes in (("q3", "c3 b3 e3 0"), ("q4", "t2 b2 c3 0"), ("qref2", "ibias2 bref2 eref2 0")):
         for k in range(stage[name]["instances"]):
             lines.append(f"xq_{name}_{k} {nodes} npn13G2 Nx={stage[name]['nx']}")
-    nodes = {"degeneration": "e3 0", "degeneration_ref": "eref2 0", "rb": "ibias2 b3", "rb_ref": "ibias2 bref2",
+    nodes = {"degeneration_ref": "eref2 0", "rb": "ibias2 b3", "rb_ref": "ibias2 bref2",
              "divider_top": "vcc b2", "divider_bottom": "b2 0"}
     for name in STAGE_TWO_RESISTORS:
         lines.append(f"xr_{name} {nodes[name]} 0 rppd w={stage[name]['w_um']}u l={stage[name]['l_um']}u "

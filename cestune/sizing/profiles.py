@@ -12,6 +12,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from cestune import spiral as spiral_model
 from cestune.sizing import cex_bank, equations, hbt, input_stage, passives, stage_two, tank_model
 
 BOLTZMANN = 1.380649e-23
@@ -381,7 +382,11 @@ class Model:
         # stage two from the base of Q3
         q3 = self.device(stage_two.Q3, setting.stage_two_ma)
         add_hbt(network, "q3", "c3", "b3", "e3", q3, setting.stage_two_ma)
-        network.add("e3", "gnd", 1 / stage.degeneration["ohm"])
+        spiral = stage.degeneration
+        geometry = spiral_model.from_micrometres(spiral["w_um"], spiral["s_um"], spiral["d_um"], spiral["turns"])
+        resistance = spiral_model.resistance(geometry, frequency_hz, self.passive.metal, self.passive.temperature_c)
+        network.add("e3", "gnd", 1 / (resistance + 1j * network.omega * spiral["l_nh"] * 1e-9))
+        network.capacitor("e3", "gnd", spiral["c_end_pf"] * 1e-12)
         q4 = self.device(stage_two.Q4, setting.stage_two_ma)
         add_hbt(network, "q4", "t2", "gnd", "c3", q4, setting.stage_two_ma)
         if self.tanks["t2"] is not None:
@@ -577,7 +582,7 @@ def margins(figures):
 
 @dataclass(frozen=True)
 class SplitCandidate:
-    """The two stage currents of one gain split and its estimates at tt."""
+    """The two stage currents of one gain split and its estimates (the worst over the corners judged)."""
 
     stage_one_ma: float
     stage_two_ma: float
@@ -640,19 +645,37 @@ def stage_two_options(stage):
     return [round(stage.smallest_ma + k * STAGE_TWO_STEP_MA, 4) for k in range(count)]
 
 
-def split(design, profile, cex_code, tank1_code, tank2_code, most_ma=None):
-    """The gain split of one profile, with every candidate's estimates at tt.
+def worst_figures(figures_by_corner):
+    """The least S21, the greatest NF and the least IIP3 over corners, and the corner of the least margin."""
+    if not figures_by_corner:
+        raise ProfileError("no corner to judge a gain split at")
+    worst = {"s21_db": min(figures["s21_db"] for figures in figures_by_corner.values()),
+             "nf_db": max(figures["nf_db"] for figures in figures_by_corner.values()),
+             "iip3_dbm": min(figures["iip3_dbm"] for figures in figures_by_corner.values())}
+    worst["corner"] = min(figures_by_corner, key=lambda corner: min(margins(figures_by_corner[corner]).values()))
+    return worst
 
-    most_ma caps the sum of the two stage currents, as the RF-rail budget allows it.
+
+def split(design, profile, cex_code, tank1_code, tank2_code, most_ma=None, corner_codes=None, offsets=None):
+    """The gain split of one profile, judged by the worst of its estimates over corners.
+
+    corner_codes gives the tank codes (tank1_code, tank2_code) at each corner to judge; without it only tt is
+    judged at the given codes. offsets (dB, by figure) are added to every estimate, as the bench record corrects
+    the model. most_ma caps the sum of the two stage currents, as the RF-rail budget allows it.
     """
-    model = Model(design, profile)
+    corner_codes = corner_codes or {"tt": (tank1_code, tank2_code)}
+    offsets = offsets or {}
+    models = {corner: Model(design, profile, corner) for corner in corner_codes}
     candidates = []
     for first in stage_one_options(design.request.stage_current_ma):
         for second in stage_two_options(design.stage):
             if most_ma is not None and first + second > most_ma:
                 continue
-            figures = model.band_figures(Setting(first, second, cex_code, tank1_code, tank2_code))
-            candidates.append(SplitCandidate(first, second, figures))
+            by_corner = {}
+            for corner, (one, two) in corner_codes.items():
+                figures = models[corner].band_figures(Setting(first, second, cex_code, one, two))
+                by_corner[corner] = {key: figures[key] + offsets.get(key, 0.0) for key in MARGINS}
+            candidates.append(SplitCandidate(first, second, worst_figures(by_corner)))
     if not candidates:
         raise ProfileError(f"profile {profile.name}: no gain split keeps the two stages within {most_ma:.3f} mA")
     return choose_split(candidates)
