@@ -1,4 +1,5 @@
 import dataclasses
+import math
 
 import jinja2
 import pytest
@@ -28,11 +29,19 @@ def points(sized, tmp_path_factory):
     return result
 
 
-def test_stage_current_from_the_matched_feed(points):
+def test_stage_current_from_the_matched_feed(sized, points):
+    _, _, design, _ = sized
+    # at 27 C the partner, matched at 90 C, drops more than the spiral by the current times 24 percent of the
+    # spiral's DC resistance, which raises the current of Q3 by that much over VT and the spiral's own drop
+    excess_ohm = design.degeneration_ref["ohm"] / design.ratio - design.degeneration["r_dc_ohm"]
     for current, corners in points.items():
         for corner, figures in corners.items():
             assert figures["ic_q4_ma"] == pytest.approx(current, rel=0.05), corner
-        assert corners["tt"]["ic_q4_ma"] == pytest.approx(current, rel=0.01)
+        own_v = current * 1e-3 * design.degeneration["r_dc_ohm"]
+        expected = current * math.exp(current * 1e-3 * excess_ohm / (0.025865 + own_v))
+        # the estimate leaves out what the base currents take back, so the kit reads between the plain mirror
+        # and the estimate
+        assert current < corners["tt"]["ic_q4_ma"] <= expected * 1.005
 
 
 def test_vce_window_at_every_corner(points):
@@ -61,7 +70,9 @@ def test_matched_feed_resistors(sized):
     ratio = summary["mirror_ratio"]
     assert ratio == summary["q3"]["instances"] * summary["q3"]["nx"]
     assert summary["rb_ref"]["ohm"] == pytest.approx(ratio * summary["rb"]["ohm"], rel=0.005)
-    assert summary["degeneration_ref"]["ohm"] == pytest.approx(ratio * summary["degeneration"]["r_dc_ohm"], rel=0.01)
+    # the partner follows the spiral's metal at 90 C: 3800 ppm/K over 63 K
+    assert summary["degeneration_ref"]["ohm"] == pytest.approx(
+        ratio * summary["degeneration"]["r_dc_ohm"] * (1 + 0.0038 * 63), rel=0.02)
 
 
 def test_degeneration_sets_the_loop_gain_at_the_largest_current(sized):

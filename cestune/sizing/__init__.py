@@ -29,6 +29,10 @@ CAP_SHRINK = 0.98
 # sizing.json keeps ten significant digits, so that the last bits of a float, which differ between machines,
 # do not change the file or the sha256 that the profile table records
 SIGNIFICANT_DIGITS = 10
+# The split adds the offsets that the bench record of the first schematic (signoff run at commit 776b89b) gave the
+# model. They are kept here rather than read from the corrections file, because that file is fitted to the record
+# of the design that the sizing writes, and reading it would make the design follow its own record.
+SPLIT_OFFSETS_DB = {"s21_db": 0.048, "nf_db": 0.078, "iip3_dbm": -2.511}
 # errors of one candidate that drop it, with its reason in the sizing log, rather than stop the sizing
 CANDIDATE_ERRORS = (ValueError, input_stage.SizingError, stage_two.SizingError, tank_model.TankError,
                     profiles.ProfileError)
@@ -169,13 +173,12 @@ def corner_codes(design, profile, cex_code, start):
 
 
 def splits(design, demand, codes, caps=None):
-    """The gain split of every profile, judged at every corner with the calibrated codes and the bench
-    corrections; profiles with the same band, codes and cap share one.
+    """The gain split of every profile, judged at every corner with the calibrated codes and SPLIT_OFFSETS_DB;
+    profiles with the same band, codes and cap share one.
 
     caps gives, by profile name, the most that the two stage currents of a profile may add up to.
     """
     caps = caps or {}
-    offsets = predictions.read_corrections()["offset_db"]
     chosen, cache = [], {}
     for profile, cex_code in zip(demand.profiles, codes):
         tank1_code, tank2_code = tank_codes(design.tank_one, design.tank_two, profile)
@@ -187,7 +190,7 @@ def splits(design, demand, codes, caps=None):
             progress(f"gain split, profile {profile.name}, {count} candidates at {len(corners.names())} corners")
             found = corner_codes(design, profile, cex_code, (tank1_code, tank2_code))
             cache[key] = profiles.split(design, profile, cex_code, tank1_code, tank2_code, most_ma=cap,
-                                        corner_codes=found, offsets=offsets)
+                                        corner_codes=found, offsets=SPLIT_OFFSETS_DB)
         chosen.append(cache[key])
     return chosen
 

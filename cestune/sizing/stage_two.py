@@ -17,6 +17,7 @@ from dataclasses import dataclass
 from scipy.optimize import brentq
 
 from cestune import corners
+from cestune import spiral as spiral_model
 from cestune.sizing import hbt, passives, tank_model, tank_spiral
 from cestune.sizing.input_stage import (DIVIDER_CURRENT_MA, RB_OHM, RPPD_DIVIDER_WIDTH_UM,
                                         RPPD_FEED_WIDTH_UM, SizingError, VCE_MARGIN_V, VCE_MIN_V, bypass_pf,
@@ -34,6 +35,11 @@ DIVIDER_CC_PF = 0.5
 SMALLEST_MA = 1.5
 LARGEST_MA = 3.0
 
+# Qref2's emitter rppd matches the spiral's DC resistance at this temperature, not at 27 C. The spiral's metal
+# rises by 3800 ppm/K and the rppd does not, and in the dc bench a partner matched at 27 C left the stage-two
+# current 10.7 percent low at slow_hot and 6.7 percent high at fast_hot; matched at 90 C the two errors read
+# 9.6 and 8.7 percent (both against the 10 percent row).
+PARTNER_TEMPERATURE_C = 90.0
 # the divider and its feeds are drawn in rppd of this length where they are short
 DEGENERATION_LENGTH_UM = 1.0
 # gm omega Le of Q3 at the largest current, 27 C and the tuning range's centre; the sizing tries each, because a
@@ -134,8 +140,8 @@ def cascode_vce(request, design, current_ma, table):
 def reference_current(current_ma, table, corner="tt"):
     """Current into ibias2 for a stage-two current: the collector of Qref2 and the base currents of both.
 
-    The base resistors and the emitter's DC resistance (the spiral for Q3, an rppd for Qref2) are matched at N2,
-    so Qref2 runs at the current density of Q3.
+    The base resistors and the emitter's DC resistance (the spiral for Q3, an rppd for Qref2 matched at
+    PARTNER_TEMPERATURE_C) are matched at N2, so Qref2 runs near the current density of Q3.
     """
     collector = current_ma / (Q3.emitters / QREF2.emitters)
     reference = hbt.operating(QREF2, collector, corner, table)
@@ -161,7 +167,9 @@ def design(request, smallest_ma=SMALLEST_MA, largest_ma=LARGEST_MA, table=None, 
 
     gm = hbt.operating(Q3, largest_ma, "tt", table).gm_s
     spiral = degeneration(request, loop_gain, gm)
-    partner = passives.rppd(spiral["r_dc_ohm"] * ratio, short_width_um(spiral["r_dc_ohm"] * ratio))
+    partner_ohm = spiral_model.resistance(spiral_model.from_micrometres(
+        spiral["w_um"], spiral["s_um"], spiral["d_um"], spiral["turns"]), temperature_c=PARTNER_TEMPERATURE_C) * ratio
+    partner = passives.rppd(partner_ohm, short_width_um(partner_ohm))
     top_ohm, bottom_ohm = divider(request, spiral["r_dc_ohm"], largest_ma, table)
     result = Design(
         smallest_ma=smallest_ma,
