@@ -261,3 +261,24 @@ def test_bench_parameters_file(written):
     text = " ".join(lines)
     for name in ("lg", "lg_r", "cpad", "rtank", "ibias"):
         assert f" {name}=" in text
+
+
+def test_rsil_against_hand_value():
+    # 7 ohm/sq * 8 um / 4.02 um + 2 * 4.5 ohm um / 4 um = 13.930 + 2.25 = 16.180 ohm
+    assert passives.rsil_resistance(4.0, 8.0) == pytest.approx(16.180, rel=1e-4)
+
+
+@pytest.mark.parametrize("ohm", [16.0, 23.4, 40.0])
+def test_rsil_length_gives_the_value(ohm):
+    drawn = passives.rsil(ohm, 4.0)
+    assert drawn["ohm"] == pytest.approx(ohm, rel=0.005)
+
+
+def test_rsil_just_below_minimum_width_raises():
+    with pytest.raises(ValueError, match="below 0.5 um"):
+        passives.rsil(20.0, 0.499)
+
+
+def test_rsil_below_its_head_resistance_raises():
+    with pytest.raises(ValueError, match="head resistance"):
+        passives.rsil(2.2, 4.0)

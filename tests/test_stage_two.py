@@ -1,12 +1,11 @@
 import dataclasses
-import math
 
 import jinja2
 import pytest
 
 from cestune import spice_format
 from cestune.netlist import TEMPLATES
-from cestune.sizing import hbt, input_stage, kit_check, request, stage_two
+from cestune.sizing import characterise, hbt, input_stage, kit_check, request, stage_two
 
 
 @pytest.fixture(scope="module")
@@ -29,19 +28,11 @@ def points(sized, tmp_path_factory):
     return result
 
 
-def test_stage_current_from_the_matched_feed(sized, points):
-    _, _, design, _ = sized
-    # at 27 C the partner, matched at 90 C, drops more than the spiral by the current times 24 percent of the
-    # spiral's DC resistance, which raises the current of Q3 by that much over VT and the spiral's own drop
-    excess_ohm = design.degeneration_ref["ohm"] / design.ratio - design.degeneration["r_dc_ohm"]
+def test_stage_current_from_the_matched_feed(points):
     for current, corners in points.items():
         for corner, figures in corners.items():
             assert figures["ic_q4_ma"] == pytest.approx(current, rel=0.05), corner
-        own_v = current * 1e-3 * design.degeneration["r_dc_ohm"]
-        expected = current * math.exp(current * 1e-3 * excess_ohm / (0.025865 + own_v))
-        # the estimate leaves out what the base currents take back, so the kit reads between the plain mirror
-        # and the estimate
-        assert current < corners["tt"]["ic_q4_ma"] <= expected * 1.005
+        assert corners["tt"]["ic_q4_ma"] == pytest.approx(current, rel=0.01)
 
 
 def test_vce_window_at_every_corner(points):
@@ -70,15 +61,19 @@ def test_matched_feed_resistors(sized):
     ratio = summary["mirror_ratio"]
     assert ratio == summary["q3"]["instances"] * summary["q3"]["nx"]
     assert summary["rb_ref"]["ohm"] == pytest.approx(ratio * summary["rb"]["ohm"], rel=0.005)
-    # the partner follows the spiral's metal at 90 C: 3800 ppm/K over 63 K
-    assert summary["degeneration_ref"]["ohm"] == pytest.approx(
-        ratio * summary["degeneration"]["r_dc_ohm"] * (1 + 0.0038 * 63), rel=0.02)
+    assert summary["degeneration_ref"]["ohm"] == pytest.approx(ratio * summary["degeneration"]["r_dc_ohm"], rel=0.01)
 
 
 def test_degeneration_sets_the_loop_gain_at_the_largest_current(sized):
     demand, table, design, _ = sized
     loop = stage_two.loop_gain(design, design.largest_ma, "tt", table, request=demand)
     assert loop == pytest.approx(stage_two.DEGENERATION_LOOP_GAIN, rel=0.02)
+
+
+def test_emitter_spiral_is_the_widest_that_fits(sized):
+    _, _, design, _ = sized
+    assert design.degeneration["w_um"] == stage_two.EMITTER_SPIRAL_WIDTHS_UM[0]
+    assert design.degeneration["turns"] == stage_two.EMITTER_SPIRAL_TURNS
 
 
 def test_loop_gain_by_hand(sized):
@@ -212,5 +207,22 @@ def test_rendered_stage_two(sized):
     assert [line.split()[:4] for line in lines if line.startswith("XLe")] == [["XLe", "e3", "gnd", "gnd"]]
     assert f"nr_r={spiral['turns']}" in next(line for line in lines if line.startswith("XLe"))
     assert not any(line.startswith("XRe ") for line in lines)
-    assert sum(line.startswith("XReref eref2 gnd gnd rppd") for line in lines) == 1
+    assert sum(line.startswith("XReref eref2 gnd gnd rsil") for line in lines) == 1
     assert sum(line.startswith("XCref2 ibias2 gnd cap_cmim") for line in lines) == 1
+
+
+def test_rsil_partner_against_the_kit_model(sized, tmp_path):
+    # 1 mA through the partner at 27 C and at 125 C; the kit's rsil rises by 3100 ppm/K and 0.3 ppm/K2
+    _, _, design, _ = sized
+    partner = design.degeneration_ref
+    characterise.prepare(tmp_path)
+    found = {}
+    for temperature in (27, 125):
+        deck = "\n".join([f"rsil partner at {temperature} C", ".lib cornerRES.lib res_typ",
+                          f".temp {temperature}", "i1 0 a 1m",
+                          f"xr a 0 0 rsil w={partner['w_um']}u l={partner['l_um']}u b=0",
+                          ".control", "op", "let resistance = v(a) * 1000", "print resistance", ".endc", ".end", ""])
+        output = characterise.run_deck(tmp_path, f"rsil_{temperature}", deck)
+        found[temperature] = characterise.values(output)["resistance"]
+    assert found[27] == pytest.approx(partner["ohm"], rel=0.005)
+    assert found[125] / found[27] == pytest.approx(1 + 3100e-6 * 98 + 0.3e-6 * 98 ** 2, rel=0.005)

@@ -34,7 +34,7 @@ BLOCKS = (
 )
 
 # the kit's devices and the project's spiral, which are the only subcircuits that lna may call without defining them
-KIT_SUBCIRCUITS = {"npn13G2", "sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim", "inductor2"}
+KIT_SUBCIRCUITS = {"npn13G2", "sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rsil", "cap_cmim", "inductor2"}
 
 
 class NetlistError(ValueError):

@@ -108,7 +108,7 @@ def main(argv=None):
 
 # stage two
 
-STAGE_TWO_RESISTORS = ("degeneration_ref", "rb", "rb_ref", "divider_top", "divider_bottom")
+STAGE_TWO_RESISTORS = ("rb", "rb_ref", "divider_top", "divider_bottom")
 
 
 def stage_two_deck(stage, current_ma, reference_ua, corner, tolerance=0.1):
@@ -125,7 +125,9 @@ def stage_two_deck(stage, current_ma, reference_ua, corner, tolerance=0.1):
     for name, nodes in (("q3", "c3 b3 e3 0"), ("q4", "t2 b2 c3 0"), ("qref2", "ibias2 bref2 eref2 0")):
         for k in range(stage[name]["instances"]):
             lines.append(f"xq_{name}_{k} {nodes} npn13G2 Nx={stage[name]['nx']}")
-    nodes = {"degeneration_ref": "eref2 0", "rb": "ibias2 b3", "rb_ref": "ibias2 bref2",
+    partner = stage["degeneration_ref"]
+    lines.append(f"xr_degeneration_ref eref2 0 0 rsil w={partner['w_um']}u l={partner['l_um']}u b=0")
+    nodes = {"rb": "ibias2 b3", "rb_ref": "ibias2 bref2",
              "divider_top": "vcc b2", "divider_bottom": "b2 0"}
     for name in STAGE_TWO_RESISTORS:
         lines.append(f"xr_{name} {nodes[name]} 0 rppd w={stage[name]['w_um']}u l={stage[name]['l_um']}u "

@@ -3,7 +3,9 @@
 cap_cmim: the typical corner of the kit's capacitor library gives 1.5 fF/um2 of plate (cap_carea) and
 0.04 fF/um of edge (CJSW of cmim_core). rppd: the typical corner of the kit's resistor library gives a body
 sheet resistance of 260 ohm/sq (rsh_rppd), and the rppd subcircuit adds a head resistance of 35 ohm um
-(rzspec) divided by the width at each end.
+(rzspec) divided by the width at each end. rsil: 7 ohm/sq (rsh_rsil) with a head of 4.5 ohm um at each end,
+and a temperature coefficient of 3100 ppm/K, near that of the top metals, so it is the partner of a spiral's
+DC resistance.
 """
 
 import functools
@@ -29,6 +31,13 @@ RPPD_HEAD_OHM_UM = 35.0
 RPPD_MINIMUM_WIDTH_UM = 0.5
 RPPD_MINIMUM_LENGTH_UM = 0.5
 RPPD_GRID_UM = 0.01
+
+RSIL_SHEET_OHM = 7.0
+# weff of the rsil subcircuit adds 0.01 um and xw of its r3_cmc model 0.01 um more
+RSIL_WIDTH_DELTA_UM = 0.02
+RSIL_HEAD_OHM_UM = 4.5
+RSIL_MINIMUM_WIDTH_UM = 0.5
+RSIL_MINIMUM_LENGTH_UM = 0.5
 
 # cap_carea of each capacitor section over that of cap_typ
 MIM_SCALE = {"cap_typ": 1.0, "cap_wcs": 1.1, "cap_bcs": 0.9}
@@ -111,6 +120,23 @@ def rppd(ohm, w_um=RPPD_MINIMUM_WIDTH_UM):
     if l_um < RPPD_MINIMUM_LENGTH_UM:
         raise ValueError(f"rppd of {ohm} ohm at w {w_um} um would be {l_um} um long, below the minimum")
     return {"w_um": w_um, "l_um": l_um, "ohm": round(rppd_resistance(w_um, l_um), 2)}
+
+
+def rsil_resistance(w_um, l_um):
+    return RSIL_SHEET_OHM * l_um / (w_um + RSIL_WIDTH_DELTA_UM) + 2 * RSIL_HEAD_OHM_UM / w_um
+
+
+def rsil(ohm, w_um):
+    """An unbent rsil of width w_um whose length on the 10 nm grid gives the resistance nearest ohm."""
+    if w_um < RSIL_MINIMUM_WIDTH_UM:
+        raise ValueError(f"rsil width {w_um} um is below {RSIL_MINIMUM_WIDTH_UM} um")
+    head = 2 * RSIL_HEAD_OHM_UM / w_um
+    if not ohm > head:
+        raise ValueError(f"rsil of {ohm} ohm is below the head resistance of {head:.2f} ohm at w {w_um} um")
+    l_um = on_grid((ohm - head) * (w_um + RSIL_WIDTH_DELTA_UM) / RSIL_SHEET_OHM, RPPD_GRID_UM)
+    if l_um < RSIL_MINIMUM_LENGTH_UM:
+        raise ValueError(f"rsil of {ohm} ohm at w {w_um} um would be {l_um} um long, below the minimum")
+    return {"w_um": w_um, "l_um": l_um, "ohm": round(rsil_resistance(w_um, l_um), 3)}
 
 
 def reactance_ohm(c_pf, frequency_hz):

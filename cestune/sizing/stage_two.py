@@ -35,11 +35,11 @@ DIVIDER_CC_PF = 0.5
 SMALLEST_MA = 1.5
 LARGEST_MA = 3.0
 
-# Qref2's emitter rppd matches the spiral's DC resistance at this temperature, not at 27 C. The spiral's metal
-# rises by 3800 ppm/K and the rppd does not, and in the dc bench a partner matched at 27 C left the stage-two
-# current 10.7 percent low at slow_hot and 6.7 percent high at fast_hot; matched at 90 C the two errors read
-# 9.6 and 8.7 percent (both against the 10 percent row).
-PARTNER_TEMPERATURE_C = 90.0
+# emitter spiral: the widest line whose spiral fits the marker, because its DC resistance takes part of VBE of
+# Q3 and follows the metal's temperature and corner, which the rsil partner of Qref2 tracks only in part
+EMITTER_SPIRAL_WIDTHS_UM = (20.0, 15.0, 10.0)
+EMITTER_SPIRAL_TURNS = 2
+PARTNER_WIDTH_UM = 4.0
 # the divider and its feeds are drawn in rppd of this length where they are short
 DEGENERATION_LENGTH_UM = 1.0
 # gm omega Le of Q3 at the largest current, 27 C and the tuning range's centre; the sizing tries each, because a
@@ -84,10 +84,23 @@ def degeneration(request, loop_gain, gm_s):
     """The emitter spiral of Q3 whose reactance at the tuning range's centre is loop_gain / gm."""
     frequency = design_frequency_hz(request)
     inductance_nh = loop_gain / (gm_s * 2 * math.pi * frequency) * 1e9
-    try:
-        return tank_spiral.spiral_for(round(inductance_nh, 4), frequency)
-    except tank_model.TankError as error:
-        raise SizingError(f"no emitter spiral for a loop gain of {loop_gain:g}: {error}") from None
+    for w_um in EMITTER_SPIRAL_WIDTHS_UM:
+        s_um = tank_spiral.spiral_space(w_um)
+        smallest = tank_spiral.minimum_diameter_um(w_um, s_um, EMITTER_SPIRAL_TURNS)
+
+        def error(d_um):
+            geometry = spiral_model.from_micrometres(w_um, s_um, d_um, EMITTER_SPIRAL_TURNS)
+            return spiral_model.inductance(geometry) * 1e9 - inductance_nh
+
+        if error(smallest) > 0 or error(2000.0) < 0:
+            continue
+        d_um = round(brentq(error, smallest, 2000.0), 2)
+        try:
+            tank_spiral.check_spiral({"w_um": w_um, "s_um": s_um, "d_um": d_um, "turns": EMITTER_SPIRAL_TURNS})
+        except tank_model.TankError:
+            continue
+        return tank_spiral.spiral_entry(w_um, s_um, d_um, EMITTER_SPIRAL_TURNS, frequency)
+    raise SizingError(f"no emitter spiral of {inductance_nh:.3f} nH for a loop gain of {loop_gain:g} can be drawn")
 
 
 def divider_voltage(top_ohm, bottom_ohm, vcc_v, base_ua):
@@ -140,8 +153,8 @@ def cascode_vce(request, design, current_ma, table):
 def reference_current(current_ma, table, corner="tt"):
     """Current into ibias2 for a stage-two current: the collector of Qref2 and the base currents of both.
 
-    The base resistors and the emitter's DC resistance (the spiral for Q3, an rppd for Qref2 matched at
-    PARTNER_TEMPERATURE_C) are matched at N2, so Qref2 runs near the current density of Q3.
+    The base resistors and the emitter's DC resistance (the spiral for Q3, an rsil for Qref2) are matched at N2,
+    so Qref2 runs at the current density of Q3.
     """
     collector = current_ma / (Q3.emitters / QREF2.emitters)
     reference = hbt.operating(QREF2, collector, corner, table)
@@ -167,9 +180,7 @@ def design(request, smallest_ma=SMALLEST_MA, largest_ma=LARGEST_MA, table=None, 
 
     gm = hbt.operating(Q3, largest_ma, "tt", table).gm_s
     spiral = degeneration(request, loop_gain, gm)
-    partner_ohm = spiral_model.resistance(spiral_model.from_micrometres(
-        spiral["w_um"], spiral["s_um"], spiral["d_um"], spiral["turns"]), temperature_c=PARTNER_TEMPERATURE_C) * ratio
-    partner = passives.rppd(partner_ohm, short_width_um(partner_ohm))
+    partner = passives.rsil(spiral["r_dc_ohm"] * ratio, PARTNER_WIDTH_UM)
     top_ohm, bottom_ohm = divider(request, spiral["r_dc_ohm"], largest_ma, table)
     result = Design(
         smallest_ma=smallest_ma,
