@@ -140,14 +140,19 @@ Findings of the review of the revision
        every corner and the ratio (``current_ratio_fast_over_slow_hot`` in build/sizing/predictions.json,
        1.080 in WCDMA and 1.086 in the other profiles), and the comparison table (Model against the
        testbenches) holds every current within 5 percent of the bench, 4.65 percent low at worst. The ratio
-       itself reads 7 percent low and stays in the pending row ``todo:review:r9_current_ratio``.
+       itself reads 7 percent low and stays in the pending row ``todo:review:r9_current_ratio``. On the
+       schematic with the emitter spiral (spec check at commit ce834af) the dc bench reads 6.89 and 5.85 mA in
+       WCDMA (a ratio of 1.177) and 7.30 mA at fast_hot in Bluetooth, against a predicted 1.084; S21 at
+       slow_hot reads 9.99 to 11.97 dB. The case is still open.
    * - R10
      - high
      - An rppd across each tank costs far more gain than it narrows the corner spread. The rppd is a trim
        only, and the IIP3 budget uses each corner's own gain.
      - Measured by the ip3 bench (row iip3, -10.26 to -9.03 dBm at fast_hot) in the full ``signoff run
-       signoff/lna.toml`` at commit 99b846f. Not built yet: the per-stage table of the design note (pending
-       row ``todo:review:r10_stage_table``).
+       signoff/lna.toml`` at commit 99b846f. On the schematic with the emitter spiral the ip3 bench reads
+       -11.84 to -11.45 dBm at fast_hot (spec check at commit ce834af). ``doc/design_note.rst`` gives the gain
+       of each stage at tt and slow_hot and the attempts with an rppd across each tank; the noise and IM3
+       contributions of each stage are not built yet (pending row ``todo:review:r10_stage_table``).
    * - R11
      - high
      - With a temperature-following current, slow_cold becomes the worst IIP3 corner, the IM3 slope can
@@ -158,7 +163,9 @@ Findings of the review of the revision
        lies outside 3 within 0.3 (``tests/test_ip3_figures.py``). In the full ``signoff run signoff/lna.toml``
        at commit 99b846f slow_cold is the worst corner (-14.05 dBm in WCDMA). The 20 MHz form agrees with a 10
        MHz run within 0.34 dB at tt in WCDMA, but reads 1.38 dB high at slow_hot in Bluetooth
-       (``doc/ip3_window.rst``), which stays in the pending row ``todo:review:r11_spacing``.
+       (``doc/ip3_window.rst``), which stays in the pending row ``todo:review:r11_spacing``. On the schematic
+       with the emitter spiral slow_cold is still the worst corner (-15.05 dBm in PCS1900, spec check at
+       commit ce834af), with a constant iref.
    * - R12
      - high
      - The tank banks cannot reach the Bluetooth centre at slow_hot with codes to spare, and the sizing
@@ -174,7 +181,10 @@ Findings of the review of the revision
        ``tests/test_predictions_spice.py`` holds the model's peak at its own codes against an ngspice run of
        lna: 0.82 percent at fast_hot in WCDMA, and a listed miss of 1.75 percent at slow_hot in PCS1900
        (the model has no collector-substrate capacitance on the tank nodes). The design part, codes to spare
-       at every corner, is not built (pending row ``todo:review:r12_loaded_peak``).
+       at every corner, is not built (pending row ``todo:review:r12_loaded_peak``). On the schematic with
+       the emitter spiral (spec check at commit ce834af) the calibration ends at code 0 of tank two in
+       Bluetooth and WLAN at every corner, and the loaded-peak model agrees with the sp bench within 0.45
+       percent at all 16 points.
    * - R13
      - high
      - mu is below 1.05 below about 1.3 GHz because the capacitive-tap output is almost lossless, and
@@ -184,7 +194,9 @@ Findings of the review of the revision
      - The stability bench (``benches/stability.sp`` with ``benches/package_wideband.inc``) shows both cases
        in the full ``signoff run signoff/lna.toml`` at commit 99b846f: mu of 1.004 at 0.1 GHz in every corner
        and profile, and with the Cex bank on Re(Zin) at rfin of -9.7 ohm near 14 GHz at tt in PCS1900 and mu
-       down to -1.12. Not built yet: the fix itself (pending row ``todo:review:r13_cex_switch_side``).
+       down to -1.12. Not built yet: the fix itself (pending row ``todo:review:r13_cex_switch_side``). The
+       schematic with the emitter spiral reads the same (mu of 1.004 at 0.1 GHz, -1.125 at slow_cold in WCDMA,
+       spec check at commit ce834af); its emitter spiral is not the cause (finding F4 below).
 
 Cases of the second review
 --------------------------
@@ -231,11 +243,12 @@ Cases of the second review
 Review of the redesigned circuit
 --------------------------------
 
-The emitter-spiral attempt of ``doc/design_note.rst`` (the spiral in stage two and the gain split judged at
-the four corners) was reviewed once against the table by one reviewer who had not worked on it. The review ran
-after that sizing was written, not before it, and the attempt was not kept. Its runs are the signoff bench decks
-on that netlist and its profile table, with copies of the netlist changed by hand where a fix was tried. Each
-finding stays open for the committed schematic as well, in the pending row named.
+The schematic with the emitter spiral in stage two (``doc/design_note.rst``), as the sizing wrote it at commit
+eee2134, was reviewed once against the table by one reviewer who had not worked on it. The review ran after
+that sizing was written, not before it. Its runs are the signoff bench decks on that netlist and its profile
+table, with copies of the netlist changed by hand where a fix was tried. The state names the spec check of
+``signoff run signoff/lna.toml --only spec`` at commit ce834af, which differs from the reviewed schematic only in
+the emitter spiral's width and Qref2's partner.
 
 .. list-table::
    :header-rows: 1
@@ -252,26 +265,26 @@ finding stays open for the committed schematic as well, in the pending row named
        slow_hot. A temperature-following iref reaches only 11.51 dB at slow_hot and draws 8.64 mA at
        fast_hot, and about 150 ohm across each tank without Cb still leaves a spread of 8.05 dB. The gain
        must be set by a ratio inside a loop of large loop gain, so that the spread falls to about 2 dB.
-     - Open. The sp bench at slow_hot (row s21) shows the same case on the committed schematic; ``signoff/pending``
-       holds the row s21.
+     - Open. The sp bench at slow_hot (row s21) reads 9.99 to 11.97 dB at slow_hot at commit ce834af;
+       ``signoff/pending`` holds the row s21.
    * - F2
      - critical
      - IIP3 reads -13.35 dBm at tt, -14.90 dBm at slow_cold and -11.64 dBm at fast_hot in WCDMA, and the sizing
        wrote the design although no split kept its margins.
-     - Open (row iip3 in ``signoff/pending``). The sizing records whether a split keeps its margins
+     - Open (row iip3, -15.05 dBm at slow_cold at commit ce834af). The sizing records whether a split keeps its margins
        (``keeps_margins`` in sizing.json) and does not refuse the design; no test raises on it.
    * - F3
      - high
      - VCE of Q3 falls to 0.373 V in the two-tone swing at slow_cold, because the emitter spiral now swings
        with the signal and the divider keeps only 30 mV above the floor at DC.
-     - Open (row vce_min_v in ``signoff/pending``, 0.392 V on the committed schematic). At 1.35 V and -40 C
-       the divider of stage two cannot rise further.
+     - Open (row vce_min_v, 0.365 V at slow_cold at commit ce834af). At 1.35 V and -40 C the divider of
+       stage two cannot rise further.
    * - F4
      - high
      - With the Cex bank on (PCS1900, WCDMA) mu is -1.10 to -1.13 and Re(Zin) -11 ohm near 12 to 15 GHz. The
        emitter spiral of stage two is not the cause (Re(Z) into Q3 stays at 34.9 ohm or more up to 20 GHz,
        and the spiral resonates near 29 GHz).
-     - Open, as R13 (row mu_min).
+     - Open, as R13 (row mu_min, -1.125 at slow_cold in WCDMA at commit ce834af).
    * - F5
      - high
      - mu reads 1.004 at 0.1 GHz in every profile and corner.
@@ -279,7 +292,7 @@ finding stays open for the committed schematic as well, in the pending row named
    * - F6
      - high
      - NF at slow_hot reads 4.59, 4.58 and 3.64 dB, a result of F1.
-     - Open (row nf).
+     - Open (row nf, 3.72 to 4.60 dB at slow_hot at commit ce834af).
    * - F7
      - medium
      - In Bluetooth tank two calibrates to code 0 at tt, slow_hot and fast_hot, so there are no codes to
@@ -288,4 +301,4 @@ finding stays open for the committed schematic as well, in the pending row named
    * - F8
      - medium
      - vterm_max reads 1.332 V (a Cex switch, drain to gate) at fast_hot in WCDMA.
-     - Open (row vterm_max_v).
+     - Open (row vterm_max_v, 1.332 V at commit ce834af).
