@@ -184,7 +184,10 @@ Findings of the review of the revision
        at every corner, is not built (pending row ``todo:review:r12_loaded_peak``). On the schematic with
        the emitter spiral (spec check at commit ce834af) the calibration ends at code 0 of tank two in
        Bluetooth and WLAN at every corner, and the loaded-peak model agrees with the sp bench within 0.45
-       percent at all 16 points.
+       percent at all 16 points. A tank sizing with a rule of two codes to spare at every corner (with the
+       collector-substrate junction of Q2 and Q4 in the model, finer varactor units and a wider tank two)
+       held three or more codes on each side on the sp bench with the first schematic's stage two, but with
+       the emitter-spiral stage two its rule found no design, so it is not in the schematic yet.
    * - R13
      - high
      - mu is below 1.05 below about 1.3 GHz because the capacitive-tap output is almost lossless, and
@@ -196,7 +199,13 @@ Findings of the review of the revision
        and profile, and with the Cex bank on Re(Zin) at rfin of -9.7 ohm near 14 GHz at tt in PCS1900 and mu
        down to -1.12. Not built yet: the fix itself (pending row ``todo:review:r13_cex_switch_side``). The
        schematic with the emitter spiral reads the same (mu of 1.004 at 0.1 GHz, -1.125 at slow_cold in WCDMA,
-       spec check at commit ce834af); its emitter spiral is not the cause (finding F4 below).
+       spec check at commit ce834af); its emitter spiral is not the cause (finding F4 below). A fix was built and
+       run apart from the schematic: sg13_lv_pmos switches from b1 to each unit's plate, driven by an inverter
+       on b1, and a tap bleed of 881 ohm sized so that mu below the band stays at 1.08. On the first
+       schematic it read mu of 1.083 or more from 0.1 to 20 GHz and Re(Zin) above 10 GHz of +32.7 ohm or more
+       at every corner, at a cost of up to 0.32 dB of NF in PCS1900. Merged with the emitter-spiral stage two,
+       its sizing raised the row rf_current_mismatch to 8.004 mA in a spec check, above the 8 mA that the
+       committed schematic meets, so the fix is not in the schematic yet.
 
 Cases of the second review
 --------------------------

@@ -85,7 +85,7 @@ def test_a_refused_request_makes_no_build_folder(tmp_path):
 
 def test_a_budget_below_the_profiles_is_refused_after_sizing(earlier_build):
     before = snapshot(earlier_build)
-    result = cestune("--build", earlier_build, "size", "--request", CASES / "request_budget_low.toml")
+    result = cestune("--build", earlier_build, "size", "--request", CASES / "request_budget_4ma.toml")
     assert result.returncode == 2
     # the progress lines of the sizing come first, the refusal is the last line
     assert "supply.rf_rail_budget_ma" in result.stderr.splitlines()[-1]

@@ -198,8 +198,16 @@ def test_profile_band_at_the_tunable_edges(tmp_path, low, high, accepted):
 
 def test_budget_case_writes_nothing(tmp_path):
     with pytest.raises(sizing.BudgetError, match="supply.rf_rail_budget_ma"):
-        sizing.run(tmp_path / "build", CASES / "request_budget_low.toml")
+        sizing.run(tmp_path / "build", CASES / "request_budget_4ma.toml")
     assert not (tmp_path / "build").exists()
+
+
+@pytest.mark.xfail(strict=True, raises=pytest.fail.Exception, reason=(
+    "a listed miss: the budget of 5 mA refused the first schematic, but with the emitter spiral in stage two "
+    "the default request sizes within it, so this case no longer reaches the refusal; the 4 mA case stands in"))
+def test_budget_case_of_5_ma_is_refused(tmp_path):
+    with pytest.raises(sizing.BudgetError, match="supply.rf_rail_budget_ma"):
+        sizing.run(tmp_path / "build", CASES / "request_budget_low.toml")
 
 
 def test_the_default_supplies_lie_within_the_kit_bounds():

@@ -73,7 +73,7 @@ def test_degeneration_sets_the_loop_gain_at_the_largest_current(sized):
 def test_emitter_spiral_is_the_widest_that_fits(sized):
     _, _, design, _ = sized
     assert design.degeneration["w_um"] == stage_two.EMITTER_SPIRAL_WIDTHS_UM[0]
-    assert design.degeneration["turns"] == stage_two.EMITTER_SPIRAL_TURNS
+    assert design.degeneration["turns"] == stage_two.EMITTER_SPIRAL_TURNS[0]
 
 
 def test_loop_gain_by_hand(sized):

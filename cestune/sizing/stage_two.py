@@ -37,8 +37,9 @@ LARGEST_MA = 3.0
 
 # emitter spiral: the widest line whose spiral fits the marker, because its DC resistance takes part of VBE of
 # Q3 and follows the metal's temperature and corner, which the rsil partner of Qref2 tracks only in part
-EMITTER_SPIRAL_WIDTHS_UM = (20.0, 15.0, 10.0)
-EMITTER_SPIRAL_TURNS = 2
+EMITTER_SPIRAL_WIDTHS_UM = (20.0, 15.0, 10.0, 8.0, 6.0)
+# fewest turns first; the low bands need the more turns of a larger inductance
+EMITTER_SPIRAL_TURNS = (2, 3, 4)
 PARTNER_WIDTH_UM = 4.0
 # the divider and its feeds are drawn in rppd of this length where they are short
 DEGENERATION_LENGTH_UM = 1.0
@@ -86,20 +87,21 @@ def degeneration(request, loop_gain, gm_s):
     inductance_nh = loop_gain / (gm_s * 2 * math.pi * frequency) * 1e9
     for w_um in EMITTER_SPIRAL_WIDTHS_UM:
         s_um = tank_spiral.spiral_space(w_um)
-        smallest = tank_spiral.minimum_diameter_um(w_um, s_um, EMITTER_SPIRAL_TURNS)
+        for turns in EMITTER_SPIRAL_TURNS:
+            smallest = tank_spiral.minimum_diameter_um(w_um, s_um, turns)
 
-        def error(d_um):
-            geometry = spiral_model.from_micrometres(w_um, s_um, d_um, EMITTER_SPIRAL_TURNS)
-            return spiral_model.inductance(geometry) * 1e9 - inductance_nh
+            def error(d_um):
+                geometry = spiral_model.from_micrometres(w_um, s_um, d_um, turns)
+                return spiral_model.inductance(geometry) * 1e9 - inductance_nh
 
-        if error(smallest) > 0 or error(2000.0) < 0:
-            continue
-        d_um = round(brentq(error, smallest, 2000.0), 2)
-        try:
-            tank_spiral.check_spiral({"w_um": w_um, "s_um": s_um, "d_um": d_um, "turns": EMITTER_SPIRAL_TURNS})
-        except tank_model.TankError:
-            continue
-        return tank_spiral.spiral_entry(w_um, s_um, d_um, EMITTER_SPIRAL_TURNS, frequency)
+            if error(smallest) > 0 or error(2000.0) < 0:
+                continue
+            d_um = round(brentq(error, smallest, 2000.0), 2)
+            try:
+                tank_spiral.check_spiral({"w_um": w_um, "s_um": s_um, "d_um": d_um, "turns": turns})
+            except tank_model.TankError:
+                continue
+            return tank_spiral.spiral_entry(w_um, s_um, d_um, turns, frequency)
     raise SizingError(f"no emitter spiral of {inductance_nh:.3f} nH for a loop gain of {loop_gain:g} can be drawn")
 
 
