@@ -105,38 +105,55 @@ def cmim_repeated(c_pf):
     return {"w_um": unit["w_um"], "l_um": unit["l_um"], "c_pf": round(unit["c_pf"] * count, 5), "count": count}
 
 
+class Film(NamedTuple):
+    """A kit resistor drawn as one unbent body with a head at each end."""
+
+    name: str
+    sheet_ohm: float
+    width_delta_um: float
+    head_ohm_um: float
+    minimum_width_um: float
+    minimum_length_um: float
+    digits: int
+
+    def resistance(self, w_um, l_um, sheet_ohm=None):
+        sheet = self.sheet_ohm if sheet_ohm is None else sheet_ohm
+        return sheet * l_um / (w_um + self.width_delta_um) + 2 * self.head_ohm_um / w_um
+
+    def drawn(self, ohm, w_um):
+        """An unbent resistor of width w_um whose length on the 10 nm grid gives the resistance nearest ohm."""
+        if w_um < self.minimum_width_um:
+            raise ValueError(f"{self.name} width {w_um} um is below {self.minimum_width_um} um")
+        head = 2 * self.head_ohm_um / w_um
+        if not ohm > head:
+            raise ValueError(f"{self.name} of {ohm} ohm is below the head resistance of {head:.{self.digits - 1}f} ohm "
+                             f"at w {w_um} um")
+        l_um = on_grid((ohm - head) * (w_um + self.width_delta_um) / self.sheet_ohm, RPPD_GRID_UM)
+        if l_um < self.minimum_length_um:
+            raise ValueError(f"{self.name} of {ohm} ohm at w {w_um} um would be {l_um} um long, below the minimum")
+        return {"w_um": w_um, "l_um": l_um, "ohm": round(self.resistance(w_um, l_um), self.digits)}
+
+
+RPPD = Film("rppd", RPPD_SHEET_OHM, RPPD_WIDTH_DELTA_UM, RPPD_HEAD_OHM_UM, RPPD_MINIMUM_WIDTH_UM,
+            RPPD_MINIMUM_LENGTH_UM, 2)
+RSIL = Film("rsil", RSIL_SHEET_OHM, RSIL_WIDTH_DELTA_UM, RSIL_HEAD_OHM_UM, RSIL_MINIMUM_WIDTH_UM,
+            RSIL_MINIMUM_LENGTH_UM, 3)
+
+
 def rppd_resistance(w_um, l_um, sheet_ohm=RPPD_SHEET_OHM):
-    return sheet_ohm * l_um / (w_um + RPPD_WIDTH_DELTA_UM) + 2 * RPPD_HEAD_OHM_UM / w_um
+    return RPPD.resistance(w_um, l_um, sheet_ohm)
 
 
 def rppd(ohm, w_um=RPPD_MINIMUM_WIDTH_UM):
-    """An unbent rppd of width w_um whose length on the 10 nm grid gives the resistance nearest ohm."""
-    if w_um < RPPD_MINIMUM_WIDTH_UM:
-        raise ValueError(f"rppd width {w_um} um is below {RPPD_MINIMUM_WIDTH_UM} um")
-    head = 2 * RPPD_HEAD_OHM_UM / w_um
-    if not ohm > head:
-        raise ValueError(f"rppd of {ohm} ohm is below the head resistance of {head:.1f} ohm at w {w_um} um")
-    l_um = on_grid((ohm - head) * (w_um + RPPD_WIDTH_DELTA_UM) / RPPD_SHEET_OHM, RPPD_GRID_UM)
-    if l_um < RPPD_MINIMUM_LENGTH_UM:
-        raise ValueError(f"rppd of {ohm} ohm at w {w_um} um would be {l_um} um long, below the minimum")
-    return {"w_um": w_um, "l_um": l_um, "ohm": round(rppd_resistance(w_um, l_um), 2)}
+    return RPPD.drawn(ohm, w_um)
 
 
 def rsil_resistance(w_um, l_um):
-    return RSIL_SHEET_OHM * l_um / (w_um + RSIL_WIDTH_DELTA_UM) + 2 * RSIL_HEAD_OHM_UM / w_um
+    return RSIL.resistance(w_um, l_um)
 
 
 def rsil(ohm, w_um):
-    """An unbent rsil of width w_um whose length on the 10 nm grid gives the resistance nearest ohm."""
-    if w_um < RSIL_MINIMUM_WIDTH_UM:
-        raise ValueError(f"rsil width {w_um} um is below {RSIL_MINIMUM_WIDTH_UM} um")
-    head = 2 * RSIL_HEAD_OHM_UM / w_um
-    if not ohm > head:
-        raise ValueError(f"rsil of {ohm} ohm is below the head resistance of {head:.2f} ohm at w {w_um} um")
-    l_um = on_grid((ohm - head) * (w_um + RSIL_WIDTH_DELTA_UM) / RSIL_SHEET_OHM, RPPD_GRID_UM)
-    if l_um < RSIL_MINIMUM_LENGTH_UM:
-        raise ValueError(f"rsil of {ohm} ohm at w {w_um} um would be {l_um} um long, below the minimum")
-    return {"w_um": w_um, "l_um": l_um, "ohm": round(rsil_resistance(w_um, l_um), 3)}
+    return RSIL.drawn(ohm, w_um)
 
 
 def reactance_ohm(c_pf, frequency_hz):
