@@ -7,8 +7,7 @@ below 0.4 V. The spiral drops only its DC resistance, adds no noise of a resisto
 reactance at the tuning range's centre.
 
 Q4 cannot share the stage-one divider node b2. At slow_cold that divider leaves Q1 with 0.43 V, and the
-emitter resistor of Q3 would take its drop from the same margin, so stage two has its own divider set closer
-to vcc. The port of the subcircuit that carries the cascode base keeps the name b2.
+emitter drop of Q3 would come from the same margin, so stage two has its own divider set closer to vcc. The port of the subcircuit that carries the cascode base keeps the name b2.
 """
 
 import math
@@ -166,7 +165,7 @@ def reference_current(current_ma, table, corner="tt"):
 
 def design(request, smallest_ma=SMALLEST_MA, largest_ma=LARGEST_MA, table=None, attenuator=None,
            loop_gain=DEGENERATION_LOOP_GAIN):
-    """Stage two for currents from smallest_ma to largest_ma, with gm Re of loop_gain at largest_ma and 27 C.
+    """Stage two for currents from smallest_ma to largest_ma, with gm omega Le of loop_gain at largest_ma and 27 C.
 
     attenuator (cc_pf, cb_pf) sets Cc and the shunt cap at the base of Q3 (cb_pf None for none); without it, Cc
     is a DC block.
