@@ -252,8 +252,8 @@ Cases of the second review
 Review of the redesigned circuit
 --------------------------------
 
-The schematic with the emitter spiral in stage two (``doc/design_note.rst``), as the sizing wrote it at commit
-eee2134, was reviewed once against the table by one reviewer who had not worked on it. The review ran after
+The schematic with the emitter spiral in stage two (``doc/design_note.rst``), as the sizing writes it at commit
+8e8cd5a, was reviewed once against the table by one reviewer who had not worked on it. The review ran after
 that sizing was written, not before it. Its runs are the signoff bench decks on that netlist and its profile
 table, with copies of the netlist changed by hand where a fix was tried. The state names the spec check of
 ``signoff run signoff/lna.toml --only spec`` at commit ce834af, which differs from the reviewed schematic only in
