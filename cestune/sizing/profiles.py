@@ -285,12 +285,24 @@ class Model:
         self.inputs = {}
         self.elements = {}
         self.fronts = {}
+        self.emitters = {}
 
     def device(self, group, current_ma):
         key = (group, round(current_ma, 6))
         if key not in self.devices:
             self.devices[key] = hbt.operating(group, current_ma, self.corner, self.design.table)
         return self.devices[key]
+
+    def emitter_admittance(self, frequency_hz):
+        """Admittance of Q3's emitter spiral, its series resistance at the corner's metal and temperature."""
+        if frequency_hz not in self.emitters:
+            spiral = self.design.stage.degeneration
+            geometry = spiral_model.from_micrometres(spiral["w_um"], spiral["s_um"], spiral["d_um"], spiral["turns"])
+            resistance = spiral_model.resistance(geometry, frequency_hz, self.passive.metal,
+                                                 self.passive.temperature_c)
+            omega = 2 * math.pi * frequency_hz
+            self.emitters[frequency_hz] = 1 / (resistance + 1j * omega * spiral["l_nh"] * 1e-9)
+        return self.emitters[frequency_hz]
 
     def tank_admittance(self, node, code, frequency_hz):
         """Admittance of a tank's own subcircuit, which the currents of a setting leave alone."""
@@ -382,11 +394,8 @@ class Model:
         # stage two from the base of Q3
         q3 = self.device(stage_two.Q3, setting.stage_two_ma)
         add_hbt(network, "q3", "c3", "b3", "e3", q3, setting.stage_two_ma)
-        spiral = stage.degeneration
-        geometry = spiral_model.from_micrometres(spiral["w_um"], spiral["s_um"], spiral["d_um"], spiral["turns"])
-        resistance = spiral_model.resistance(geometry, frequency_hz, self.passive.metal, self.passive.temperature_c)
-        network.add("e3", "gnd", 1 / (resistance + 1j * network.omega * spiral["l_nh"] * 1e-9))
-        network.capacitor("e3", "gnd", spiral["c_end_pf"] * 1e-12)
+        network.add("e3", "gnd", self.emitter_admittance(frequency_hz))
+        network.capacitor("e3", "gnd", stage.degeneration["c_end_pf"] * 1e-12)
         q4 = self.device(stage_two.Q4, setting.stage_two_ma)
         add_hbt(network, "q4", "t2", "gnd", "c3", q4, setting.stage_two_ma)
         if self.tanks["t2"] is not None:
