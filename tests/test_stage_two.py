@@ -226,3 +226,11 @@ def test_rsil_partner_against_the_kit_model(sized, tmp_path):
         found[temperature] = characterise.values(output)["resistance"]
     assert found[27] == pytest.approx(partner["ohm"], rel=0.005)
     assert found[125] / found[27] == pytest.approx(1 + 3100e-6 * 98 + 0.3e-6 * 98 ** 2, rel=0.005)
+
+
+def test_emitter_spiral_past_the_largest_drawable_raises(sized):
+    # about 10 nH can still be drawn within the marker and the turns tried; 13.3 nH cannot
+    demand, _, _, _ = sized
+    assert stage_two.degeneration(demand, 15.0, 0.11)["l_nh"] == pytest.approx(10.02, rel=0.01)
+    with pytest.raises(input_stage.SizingError, match="no emitter spiral of 13.288 nH"):
+        stage_two.degeneration(demand, 19.9, 0.11)
