@@ -1,4 +1,4 @@
-* tank calibration, as the receiver runs it at power-up: tank one and then tank two are searched in turn, each by
+* tank calibration, run before the bench's own analyses: tank one and then tank two are searched in turn, each by
 * a binary search over its code for the peak nearest the band centre, starting from the profile table's code
 * Tank one is searched on its own node (named by the variable calibration_node_one), because the S21 peak with
 * tank two still at a code several steps off lies between the two tanks and need not cross the centre at any code

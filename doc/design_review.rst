@@ -311,3 +311,8 @@ the emitter spiral's width and Qref2's partner.
      - medium
      - vterm_max reads 1.332 V (a Cex switch, drain to gate) at fast_hot in WCDMA.
      - Open (row vterm_max_v, 1.332 V at commit ce834af).
+   * - F9
+     - medium
+     - Held tank codes leave the Bluetooth and WLAN band when the die temperature changes; the search
+       reads an inner node; crossings miss the DAC and peak rows.
+     - Open; from later runs at ce834af, not repeated here; in ``signoff/pending``.
