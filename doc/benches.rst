@@ -25,10 +25,11 @@ Tank calibration
 
 ``benches/calibrate.inc`` sets the two five-bit tank codes before the bench's own analyses run. The codes
 found hold the tuned peak in its band only near the die temperature at which the search ran. A code found at
-27 C leaves the Bluetooth and WLAN band at 125 C, so the receiver runs the calibration again whenever the die
-temperature changes. Tank one is searched first, on the voltage at its own node (``xdut.t1``), and tank two then
-on the voltage at ``rfout`` with tank one at the code found. Each search is a binary search over the code,
-starting from the profile table's code. Each probe runs an ac sweep of 81 points over the centre frequency
+27 C leaves the Bluetooth and WLAN band at 125 C (runs of the schematic at commit ce834af), so the receiver
+runs the calibration again whenever the die temperature changes. Tank one is searched first, on the voltage
+at its own node (``xdut.t1``), and tank two then on the voltage at ``rfout`` with tank one at the code found.
+Each search is a binary search over the code, starting from the profile table's code.
+Each probe runs an ac sweep of 81 points over the centre frequency
 plus and minus 20 percent, and takes the peak from the greatest point and a parabola through its neighbours.
 A higher code adds capacitance, so the peak falls as the code rises. The search ends with the two codes whose
 peaks bracket the centre, and the nearer of the two is kept.
